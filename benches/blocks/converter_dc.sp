@@ -1,0 +1,63 @@
+converter dc operating point
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../../cells/converter.sp
+.param vdd=3.3
+.option method=gear reltol=1e-4
+
+Vdd avdd 0 {vdd}
+Vref vrefs 0 1.2
+Rref vrefs vref 1k
+
+X1 vref rvi iref ibias_amp ibias_cmp vb avdd 0 converter
+
+* r_vi stand-in, 17 units
+XR1 rvi r1 0 rppd w=2u l=22.94u
+XR2 r1 r2 0 rppd w=2u l=22.94u
+XR3 r2 r3 0 rppd w=2u l=22.94u
+XR4 r3 r4 0 rppd w=2u l=22.94u
+XR5 r4 r5 0 rppd w=2u l=22.94u
+XR6 r5 r6 0 rppd w=2u l=22.94u
+XR7 r6 r7 0 rppd w=2u l=22.94u
+XR8 r7 r8 0 rppd w=2u l=22.94u
+XR9 r8 r9 0 rppd w=2u l=22.94u
+XR10 r9 r10 0 rppd w=2u l=22.94u
+XR11 r10 r11 0 rppd w=2u l=22.94u
+XR12 r11 r12 0 rppd w=2u l=22.94u
+XR13 r12 r13 0 rppd w=2u l=22.94u
+XR14 r13 r14 0 rppd w=2u l=22.94u
+XR15 r14 r15 0 rppd w=2u l=22.94u
+XR16 r15 r16 0 rppd w=2u l=22.94u
+XR17 r16 rb 0 rppd w=2u l=22.94u
+Vrvi rb 0 0
+
+* loads: ladder input, op-amp and comparator bias diodes
+Viref iref 0 0.7
+Vamp ibias_amp 0 {vdd-1.0}
+Vcmp ibias_cmp 0 {vdd-1.0}
+
+.control
+op
+let irvi = i(Vrvi)
+let ideal = v(vref)/(v(rvi)/irvi)
+let err_vi = 100*(irvi-ideal)/ideal
+let err_copy = 100*(-i(Viref)-ideal)/ideal
+let iref = irvi*1e6
+let icopy = -i(Viref)*1e6
+let iamp = -i(Vamp)*1e6
+let icmp = -i(Vcmp)*1e6
+let itotal = (-i(Vdd) - i(Vamp) - i(Vcmp) - i(Viref))*1e6
+let vbv = v(vb)
+let vbd = v(avdd)-v(vb)
+echo "iref_ua = $&iref"
+echo "iref_err_pct = $&err_vi"
+echo "iref_copy_err_pct = $&err_copy"
+echo "i_ladder_ua = $&icopy"
+echo "i_amp_ua = $&iamp"
+echo "i_cmp_ua = $&icmp"
+echo "i_total_ua = $&itotal"
+echo "vb = $&vbv"
+echo "avdd_minus_vb = $&vbd"
+.endc
+.end

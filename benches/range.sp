@@ -1,0 +1,86 @@
+agatrim cancellation range at full code, both gains
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/network.sp
+.include ../cells/opamp.sp
+.include ../cells/converter.sp
+.include ../cells/idac.sp
+.include ../cells/mirror.sp
+.include ../cells/driver.sp
+.include ../cells/comparator.sp
+.include ../cells/level_shift.sp
+.include ../cells/agatrim.sp
+.include harness/next_stage.sp
+.include harness/logic_buffers.sp
+.param vdd=3.3 dvdd=1.2
+.param sign=0 mag=0 gain32=1 vin=0
+
+* supplies and reference through 1 ohm
+vavdd avdd_s 0 {vdd}
+ravdd avdd_s avdd 1
+vdvdd dvdd_s 0 {dvdd}
+rdvdd dvdd_s dvdd 1
+vvref vref_s 0 1.2
+rvref vref_s vref 1
+
+* upstream stage at zero signal, 20 ohm per side
+vcm cm 0 {vdd/2}
+vsp sp cm {vin/2}
+vsn sn cm {-vin/2}
+rsp sp inp 20
+rsn sn inn 20
+
+* codes from dc levels through kit buffers
+va8 a8 0 {sign*dvdd}
+va7 a7 0 {mag*dvdd}
+va6 a6 0 {mag*dvdd}
+va5 a5 0 {mag*dvdd}
+va4 a4 0 {mag*dvdd}
+va3 a3 0 {mag*dvdd}
+va2 a2 0 {mag*dvdd}
+va1 a1 0 {mag*dvdd}
+va0 a0 0 {mag*dvdd}
+vag ag 0 {gain32*dvdd}
+vak ak 0 0
+xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
+
+xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
+xload outp outn 0 cm next_stage
+
+.control
+* eight operating points, op1 to op8: for gain 32 then 8, zero, a 10 mV input, code +255, code -255
+foreach g 1 0
+  alterparam gain32=$g
+  alterparam sign=0
+  alterparam mag=0
+  alterparam vin=0
+  reset
+  op
+  alterparam vin=10m
+  reset
+  op
+  alterparam vin=0
+  alterparam mag=1
+  reset
+  op
+  alterparam sign=1
+  reset
+  op
+end
+let g32_dc = (op2.v(outp) - op2.v(outn) - op1.v(outp) + op1.v(outn)) / 0.01
+let pos32 = (op3.v(outp) - op3.v(outn) - op1.v(outp) + op1.v(outn)) / g32_dc * 1000
+let neg32 = abs(op4.v(outp) - op4.v(outn) - op1.v(outp) + op1.v(outn)) / g32_dc * 1000
+let g8_dc = (op6.v(outp) - op6.v(outn) - op5.v(outp) + op5.v(outn)) / 0.01
+let pos8 = (op7.v(outp) - op7.v(outn) - op5.v(outp) + op5.v(outn)) / g8_dc * 1000
+let neg8 = abs(op8.v(outp) - op8.v(outn) - op5.v(outp) + op5.v(outn)) / g8_dc * 1000
+echo "gain32_dc = $&g32_dc"
+echo "gain8_dc = $&g8_dc"
+echo "range_pos_mv = $&pos32"
+echo "range_neg_mv = $&neg32"
+echo "range_pos8_mv = $&pos8"
+echo "range_neg8_mv = $&neg8"
+.endc
+.end

@@ -1,0 +1,163 @@
+agatrim loop stability at gain 8 from a ramped supply
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/network.sp
+.include ../cells/opamp.sp
+.include ../cells/converter.sp
+.include ../cells/idac.sp
+.include ../cells/mirror.sp
+.include ../cells/driver.sp
+.include ../cells/comparator.sp
+.include ../cells/level_shift.sp
+.include harness/next_stage.sp
+.include harness/logic_buffers.sp
+.param vdd=3.3 dvdd=1.2
+
+* supplies ramp in the transient and sit at their dc values for op and ac
+vavdd avdd_s 0 dc {vdd} pwl(0 0 20u {vdd})
+ravdd avdd_s avdd 1
+vdvdd dvdd_s 0 dc {dvdd} pwl(0 0 10u 0 30u {dvdd})
+rdvdd dvdd_s dvdd 1
+vvref vref_s 0 dc 1.2 ac 0 pwl(0 0 20u 0 60u 1.2)
+rvref vref_s vref 1
+
+* upstream stage at zero signal
+ecm cm 0 avdd 0 0.5
+rsp cm inp 20
+rsn cm inn 20
+
+* code 0, gain 8, comparator clock idle
+xbuf 0 0 0 0 0 0 0 0 0 0 0 code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
+
+* the stage as in cells/agatrim.sp, with the op-amp's output lines broken by tian probes
+xnetwork inp inn injp injn vgp vgn outp outn rvi g32h g32hb avdd 0 network
+xopamp vgp vgn drvp drvn outp outn ibias_amp avdd 0 opamp_core
+vprp outp drvp dc 0 ac 0
+vprn outn drvn dc 0 ac 0
+iprp 0 outp dc 0 ac 0
+iprn 0 outn dc 0 ac 0
+xconverter vref rvi iref ibias_amp ibias_cmp vb avdd 0 converter
+xidac iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 iout avdd 0 idac
+xmirror iout iin vb avdd 0 mirror
+xdriver iin sgn sgnb injp injn vb avdd 0 driver
+xcomparator outp outn clk clkb q qb ibias_cmp avdd 0 comparator
+xlevel_shift code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec
++ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb q qb
++ dvdd avdd 0 level_shift
+cw1 injp 0 10f
+cw2 injn 0 10f
+cw3 rvi 0 15f
+cw4 iref 0 20f
+cw5 iout 0 20f
+cw6 iin 0 10f
+cw7 vb 0 20f
+cw8 ibias_amp 0 15f
+cw9 ibias_cmp 0 20f
+cw14 g32h 0 15f
+cw15 g32hb 0 15f
+xload outp outn 0 cm next_stage
+
+.tran 10n 80u
+
+.control
+save outp outn rvi vb iref ibias_amp vgp vgn vref vprp#branch vprn#branch
+
+* bias from the ramp
+run
+let ramped = vector(8)
+let ramped[0] = outp[length(outp) - 1]
+let ramped[1] = outn[length(outn) - 1]
+let ramped[2] = rvi[length(rvi) - 1]
+let ramped[3] = vb[length(vb) - 1]
+let ramped[4] = iref[length(iref) - 1]
+let ramped[5] = ibias_amp[length(ibias_amp) - 1]
+let ramped[6] = vgp[length(vgp) - 1]
+let ramped[7] = vgn[length(vgn) - 1]
+
+* the operating point that ac linearises about must be the one the ramp reached
+op
+let found = vector(8)
+let found[0] = v(outp)
+let found[1] = v(outn)
+let found[2] = v(rvi)
+let found[3] = v(vb)
+let found[4] = v(iref)
+let found[5] = v(ibias_amp)
+let found[6] = v(vgp)
+let found[7] = v(vgn)
+let op_shift_mv = maximum(abs(tran1.ramped - found)) * 1000
+echo "op_shift_mv = $&op_shift_mv"
+
+* differential pair of runs
+alter @vprp[acmag] = 1
+alter @vprn[acmag] = 1
+alter @vprn[acphase] = 180
+ac dec 20 10 1g
+alter @vprp[acmag] = 0
+alter @vprn[acmag] = 0
+alter @iprp[acmag] = 1
+alter @iprn[acmag] = 1
+alter @iprn[acphase] = 180
+ac dec 20 10 1g
+
+* common-mode pair of runs
+alter @iprp[acmag] = 0
+alter @iprn[acmag] = 0
+alter @vprp[acmag] = 1
+alter @vprn[acmag] = 1
+alter @vprn[acphase] = 0
+ac dec 20 10 1g
+alter @vprp[acmag] = 0
+alter @vprn[acmag] = 0
+alter @iprp[acmag] = 1
+alter @iprn[acmag] = 1
+alter @iprn[acphase] = 0
+ac dec 20 10 1g
+
+* converter loop: a unity follower from vref to rvi, so its loop gain is h / (1 - h)
+alter @iprp[acmag] = 0
+alter @iprn[acmag] = 0
+alter @vvref[acmag] = 1
+ac dec 20 10 1g
+
+let vd1 = (ac1.v(outp) - ac1.v(outn)) / 2
+let id1 = (ac1.i(vprp) - ac1.i(vprn)) / 2
+let vd2 = (ac2.v(outp) - ac2.v(outn)) / 2
+let id2 = (ac2.i(vprp) - ac2.i(vprn)) / 2
+let vc1 = (ac3.v(outp) + ac3.v(outn)) / 2
+let ic1 = (ac3.i(vprp) + ac3.i(vprn)) / 2
+let vc2 = (ac4.v(outp) + ac4.v(outn)) / 2
+let ic2 = (ac4.i(vprp) + ac4.i(vprn)) / 2
+let tdm = -1 / (1 - 1 / (2 * (id1 * vd2 - vd1 * id2) + vd1 + id2))
+let tcm = -1 / (1 - 1 / (2 * (ic1 * vc2 - vc1 * ic2) + vc1 + ic2))
+let follower = ac5.v(rvi) / ac5.v(vref)
+let tvi = follower / (1 - follower)
+let lgdm = db(tdm)
+let lgcm = db(tcm)
+let lgvi = db(tvi)
+let phdm = 180 / pi * cph(tdm)
+let phcm = 180 / pi * cph(tcm)
+let phvi = 180 / pi * cph(tvi)
+meas ac fc_dm when lgdm = 0 fall=1
+meas ac fc_cm when lgcm = 0 fall=1
+meas ac fc_vi when lgvi = 0 fall=1
+meas ac phase_dm find phdm at=fc_dm
+meas ac phase_cm find phcm at=fc_cm
+meas ac phase_vi find phvi at=fc_vi
+let pm_dm_deg = 180 + phase_dm
+let pm_cm_deg = 180 + phase_cm
+let pm_vi_deg = 180 + phase_vi
+let fc_dm_mhz = fc_dm / 1e6
+let fc_cm_mhz = fc_cm / 1e6
+let fc_vi_mhz = fc_vi / 1e6
+echo "fc_dm_mhz = $&fc_dm_mhz"
+echo "fc_cm_mhz = $&fc_cm_mhz"
+echo "fc_vi_mhz = $&fc_vi_mhz"
+echo "pm_dm_deg = $&pm_dm_deg"
+echo "pm_cm_deg = $&pm_cm_deg"
+echo "pm_vi_deg = $&pm_vi_deg"
+.endc
+.end

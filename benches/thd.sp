@@ -1,0 +1,65 @@
+agatrim distortion at 10 kHz, 4 Vpp differential output, gain 8, full code
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/network.sp
+.include ../cells/opamp.sp
+.include ../cells/converter.sp
+.include ../cells/idac.sp
+.include ../cells/mirror.sp
+.include ../cells/driver.sp
+.include ../cells/comparator.sp
+.include ../cells/level_shift.sp
+.include ../cells/agatrim.sp
+.include harness/next_stage.sp
+.include harness/logic_buffers.sp
+.param vdd=3.3 dvdd=1.2
+.param sign=0 mag=1 gain32=0
+.param amp=0.25
+.option method=gear reltol=1e-4
+
+* supplies and reference through 1 ohm
+vavdd avdd_s 0 {vdd}
+ravdd avdd_s avdd 1
+vdvdd dvdd_s 0 {dvdd}
+rdvdd dvdd_s dvdd 1
+vvref vref_s 0 1.2
+rvref vref_s vref 1
+
+* upstream stage, 20 ohm per side, 0.5 Vpp differential at 10 kHz
+vcm cm 0 {vdd/2}
+vsp sp cm dc 0 sin(0 {amp/2} 10k)
+vsn sn cm dc 0 sin(0 {-amp/2} 10k)
+rsp sp inp 20
+rsn sn inn 20
+
+* codes from dc levels through kit buffers
+va8 a8 0 {sign*dvdd}
+va7 a7 0 {mag*dvdd}
+va6 a6 0 {mag*dvdd}
+va5 a5 0 {mag*dvdd}
+va4 a4 0 {mag*dvdd}
+va3 a3 0 {mag*dvdd}
+va2 a2 0 {mag*dvdd}
+va1 a1 0 {mag*dvdd}
+va0 a0 0 {mag*dvdd}
+vag ag 0 {gain32*dvdd}
+vak ak 0 0
+xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
+
+xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
+xload outp outn 0 cm next_stage
+
+.tran 20n 300u 100u 20n
+.control
+save outp outn
+run
+linearize v(outp) v(outn)
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata thd_wave.txt vdiff
+.endc
+.end

@@ -1,0 +1,79 @@
+.subckt converter vref rvi iref ibias_amp ibias_cmp vb avdd avss
+
+* error amplifier
+XA1 oa vref tail avss sg13_hv_nmos w=20u l=2u $ wide pair in weak inversion, tail stays above 0.3 v at 1.2 v input
+XA2 gate rvi tail avss sg13_hv_nmos w=20u l=2u
+XA3 oa oa avdd avdd sg13_hv_pmos w=4u l=2u
+XA4 gate oa avdd avdd sg13_hv_pmos w=4u l=2u
+XA5 tail nd avss avss sg13_hv_nmos w=4u l=4u
+XA6 tail nd avss avss sg13_hv_nmos w=4u l=4u
+XC1 gate avss cap_cmim w=30u l=30u $ dominant pole of the loop
+
+* pass device on r_vi
+XP1 pd gate rvi avss sg13_hv_nmos w=20u l=1u
+
+* pmos mirror, ten units carry iref
+XPM1 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC1 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+XPM2 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC2 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+XPM3 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC3 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+XPM4 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC4 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+XPM5 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC5 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+XPM6 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC6 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+XPM7 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC7 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+XPM8 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC8 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+XPM9 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC9 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+XPM10 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC10 pd vb pm avdd sg13_hv_pmos w=4u l=2u
+
+* copy into the nmos diode, two units
+XPM11 pn pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC11 nd vb pn avdd sg13_hv_pmos w=4u l=2u
+XPM12 pn pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC12 nd vb pn avdd sg13_hv_pmos w=4u l=2u
+XND1 nd nd avss avss sg13_hv_nmos w=4u l=4u
+XND2 nd nd avss avss sg13_hv_nmos w=4u l=4u
+
+* ladder sink, ten units
+XNR1 iref nd avss avss sg13_hv_nmos w=4u l=4u
+XNR2 iref nd avss avss sg13_hv_nmos w=4u l=4u
+XNR3 iref nd avss avss sg13_hv_nmos w=4u l=4u
+XNR4 iref nd avss avss sg13_hv_nmos w=4u l=4u
+XNR5 iref nd avss avss sg13_hv_nmos w=4u l=4u
+XNR6 iref nd avss avss sg13_hv_nmos w=4u l=4u
+XNR7 iref nd avss avss sg13_hv_nmos w=4u l=4u
+XNR8 iref nd avss avss sg13_hv_nmos w=4u l=4u
+XNR9 iref nd avss avss sg13_hv_nmos w=4u l=4u
+XNR10 iref nd avss avss sg13_hv_nmos w=4u l=4u
+
+* bias sinks
+XNA1 ibias_amp nd avss avss sg13_hv_nmos w=4u l=4u
+XNA2 ibias_amp nd avss avss sg13_hv_nmos w=4u l=4u
+XNA3 ibias_amp nd avss avss sg13_hv_nmos w=4u l=4u
+XNA4 ibias_amp nd avss avss sg13_hv_nmos w=4u l=4u
+XNC1 ibias_cmp nd avss avss sg13_hv_nmos w=4u l=4u
+XNC2 ibias_cmp nd avss avss sg13_hv_nmos w=4u l=4u
+
+* cascode gate
+XNB1 vb nd avss avss sg13_hv_nmos w=4u l=4u
+XPB1 vb vb avdd avdd sg13_hv_pmos w=1u l=4u $ one eighth of a unit, about 0.4 v across each device of a cascoded unit
+
+* start-up
+XS1 su avss avdd avdd sg13_hv_pmos w=0.5u l=80u $ always-on trickle, small against the xs2 pull-down
+XS2 su nd avss avss sg13_hv_nmos w=4u l=4u
+XS3 pd su avss avss sg13_hv_nmos w=1u l=1u
+XS4 vb su avss avss sg13_hv_nmos w=1u l=1u $ vb floats near avdd with no current, which shuts the cascodes
+
+Cw1 pd avss 20f $ wire load estimate
+Cw2 nd avss 20f $ wire load estimate
+Cw3 vb avss 10f $ wire load estimate
+Cw4 gate avss 5f $ wire load estimate
+.ends converter

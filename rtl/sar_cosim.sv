@@ -1,0 +1,20 @@
+`timescale 1ns / 1ps
+
+module sar_cosim (
+    input  logic [4:0]  din,   // {dec, gain, cal, rst_n, clk}
+    output logic [11:0] dout   // {cmpclk, g32, done, trim[8:0]}
+);
+
+    sar core (
+        .clk    (din[0]),
+        .rst_n  (din[1]),
+        .cal    (din[2]),
+        .gain   (din[3]),
+        .dec    (din[4]),
+        .trim   (dout[8:0]),
+        .done   (dout[9]),
+        .g32    (dout[10]),
+        .cmpclk (dout[11])
+    );
+
+endmodule

@@ -1,0 +1,39 @@
+# Current DAC
+
+The DAC is an 8-bit MOS R-2R ladder of identical NMOS units (w=20u l=4u) with one common gate. The converter's NMOS copy sinks Iref from the input node. Each leg is two units in series, and the series elements and the termination are one and two units. Every leg drain is an output and stays saturated, so a leg's share does not depend on where its current goes. A pair of NMOS switches (w=16u l=0.5u) steers each leg drain to iout (bit high) or to AVDD (bit low), and the termination leg dumps to AVDD through a matched switch held on.
+
+| Port | Direction | Description |
+|---|---|---|
+| iref | in | ladder input, sunk by the converter |
+| b7 to b0 | in | bit k steers leg k to iout, at AVDD levels |
+| bb7 to bb0 | in | complements of b7 to b0 |
+| iout | out | n/256 of Iref, into the range mirror's input diode |
+| avdd, avss | supply | idump is tied to avdd inside the cell |
+
+## Bias
+
+The common gate vg comes from two stacked NMOS diodes (w=1.5u l=6u) fed by an always-on long PMOS. The stack puts vg between 1.45 V (ff_hot) and 1.97 V (ss_cold). The ladder input then sits between 0.50 and 0.78 V, which leaves the converter's sink in saturation. A 0.15 pF cap_cmim holds vg when the leg drains step.
+
+## Why the legs must stay saturated
+
+Because every leg's drain is above pinch-off, all the output ends sit at the same pseudo-potential and the ladder divides exactly in the ideal long-channel picture, whatever the potentials of iout and AVDD. The switches are wide, so their Vgs is low and the leg drains stay high: the MSB leg drain sits between 1.87 V (ss_cold) and 2.52 V (ff_cold) at full code, against vg of 1.45 to 1.97 V.
+
+## Results
+
+Figures from benches/blocks/idac_dnl.sp (all 256 codes by a DC sweep, Iref from an ideal 23.5 µA sink, iout held at AVDD - 1.0 V, schematic, no mismatch) and benches/blocks/trimpath_range.sp.
+
+| Corner | DNL (LSB) | INL (LSB) | Full code (µA) | Full code against 255/256 Iref (%) | Ladder input (V) |
+|---|---|---|---|---|---|
+| tt | 0.31 | 0.24 | 23.411 | 0.013 | 0.72 |
+| ss_cold | 0.42 | 0.38 | 23.411 | 0.013 | 0.78 |
+| ff_hot | 0.19 | 0.21 | 23.410 | 0.006 | 0.50 |
+
+The specification's limits are 0.5 LSB DNL and 1 LSB INL under mismatch. The figures above are systematic only, and little room is left at ss_cold for mismatch. The mismatch run has not been made, nor were ss_hot and ff_cold run on this bench.
+
+## Design notes
+
+| Failure | Cause | Fix |
+|---|---|---|
+| DNL 0.91 LSB at the 127 to 128 step at tt with units w=8u l=2u | the ladder did not divide exactly even with every leg drain at the same 2.2 V (MSB leg 128.56/256, LSB leg 0.924/256): the MSB legs run in strong inversion and the LSB legs in weak inversion, and the short channel breaks the pseudo-linearity between them | units w=20u l=4u, where the two errors balance (MSB 127.98/256 at tt) |
+| DNL 0.57 LSB at the MSB step at ss_cold | at 3.0 V with iout at 2.0 V the legs had less margin above pinch-off, and the MSB leg drain moved between its two states | lower vg (bias diodes from w=1u l=8u to w=1.5u l=6u) and wider switches (w=4u to w=16u), which gave 0.42 LSB at ss_cold |
+| cascodes on the legs with their gates at vg | the leg drains sat too close to pinch-off and the division got worse (MSB 122.6/256) | dropped |

@@ -1,0 +1,90 @@
+# SAR logic
+
+The SAR (rtl/sar.sv) runs the sign-and-magnitude search that trims the stage. It is plain synchronous logic on the 250 kHz clock, with two exceptions: a capture flop clocked by the calibrate strobe, and a comparator clock gated from the falling edge.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 250 kHz clock |
+| rst_n | in | asynchronous reset, active low |
+| cal | in | calibrate strobe, rising edge starts a trim |
+| gain | in | gain pin (1 selects 32, 0 selects 8) |
+| dec | in | comparator decision, 1 when outp > outn |
+| trim[8:0] | out | code, bit 8 is the sign |
+| done | out | code valid |
+| g32 | out | gain tap select to the level shift |
+| cmpclk | out | comparator clock |
+
+## Operation
+
+The rising edge of cal sets the capture flop asynchronously, so a strobe of any width or phase is kept. The flop is held clear while busy, so a strobe during a trim is ignored, and a strobe held high past done does not start a second trim because only its edge counts. Rising clock edges are counted from the moment the flop is set.
+
+| Edge | Action |
+|---|---|
+| 1 | capture flop sampled (first synchroniser stage) |
+| 2 | code cleared to 0, busy set, g32 forced high, first cmpclk pulse |
+| 3 | sign bit taken from the decision at code 0, bit 7 tried |
+| 4 to 10 | bit k kept when the decision still equals the sign, bit k-1 tried |
+| 11 | bit 0 decided, busy cleared, done set |
+
+Sign bit 0 sources current into injp and moves outp - outn up. A positive output at code 0 (dec = 1) therefore gives sign 1, and a tried bit is kept while the decision still equals the sign. For a total offset x in LSB at the comparator, the search ends at the largest magnitude m that leaves x - m > 0 (sign 1) or x + m <= 0 (sign 0), clipped at 255.
+
+done is the registered result gated by the inverted capture flop, so it falls as soon as a new strobe is captured and stays low until edge 11 of the new trim. A code is never flagged valid while a new trim is pending. g32 is busy OR gain, so a trim always runs at gain 32 and the pin applies again once idle.
+
+cmpclk is clk AND an enable that is registered on the falling edge, while clk is low, so the gate never cuts a pulse. The enable opens on the falling edge after edge 1 and closes on the falling edge after edge 10. This gives exactly nine cmpclk pulses, from edge 2 to edge 10. The comparator evaluates on each falling edge and the SAR samples dec on the next rising edge. The code changes on the rising edge, so the analog loop has 2 us to settle before each decision.
+
+Note for the flow: cal is a clock of its own, and the capture flop's clear comes from busy and rst_n. A strobe that rises within the recovery time of busy falling at edge 11 may or may not be kept.
+
+## d_cosim wrapper
+
+rtl/sar_cosim.sv has one input vector and one output vector, because vlnggen reorders separate ports.
+
+| Vector | Bits, MSB first |
+|---|---|
+| din[4:0] | dec, gain, cal, rst_n, clk |
+| dout[11:0] | cmpclk, g32, done, trim[8:0] |
+
+In an XSPICE instance the nodes of a vector are listed MSB first, for example `[dec_d gain_d cal_d rst_d clk_d]`.
+
+## Build and benches
+
+| Target | Command | Output |
+|---|---|---|
+| sar-lib | make sar-lib | build/sar/lib/sar_cosim.so |
+| sar-tb | tests/sar/run_tb.sh | `failures = N` |
+| sar-reset | tests/sar/run_reset.sh | `unknown_outputs = N` |
+
+vlnggen names its library after the first source ending in .v and builds in the current folder. The make rule copies both sources into build/sar/lib under that suffix and runs `ngspice vlnggen sar_cosim.v sar.v` there. Verilator options cannot be passed on that command line, because ngspice takes them as its own options (`--top-module` was rejected), so the top is found by Verilator itself.
+
+The Verilator testbench (tests/sar/sar_tb.sv) models the stage output as offset - signed code in LSB (sign 1 counts positive) and a comparator with its own offset, evaluated on the falling edge of cmpclk and held. It checks the code against the expected search result, done at edge 11, exactly nine comparator decisions, g32 and cmpclk against busy, and done low from the strobe until the new code. Offsets run over both signs, the range ends and beyond (up to 1000 LSB), with comparator offsets of 0 and 5.35 LSB of either sign. Offsets are kept off integer totals so that no decision is a tie. Other cases are a 100 ns strobe at eight clock phases, the code held after done, the gain pin at 8 and toggling during a trim, a strobe held past done, a strobe while busy, a second calibration with a changed offset, and a reset in the middle of a trim. The Icarus test (tests/sar/sar_reset.sv) asserts reset with the clock running and counts output bits that are x or z during and after reset.
+
+## d_cosim deck
+
+benches/blocks/sar_cosim.sp runs the compiled SAR through adc_bridge and dac_bridge, with kit sg13g2_buf_1 cells at transistor level between the bridges and the level shift, and the clock through a kit buffer. The decision comes from an ideal comparator stand-in driven by the level-shifted code, for this block bench only.
+
+d_cosim opens its library when the transient starts, with dlopen on the path as given, so a relative path is taken from the current folder. A model card naming `$ROOT/build/sar/lib/sar_cosim.so` was tried and fails, because ngspice passes the string to dlopen unexpanded. The control language does expand environment variables: `cd $ROOT` followed by `run` in the .control section works, with the model card naming `build/sar/lib/sar_cosim.so`. This was run from the tools/spice.py run folder and from a folder under /tmp with ROOT set. Without ROOT, ngspice reports `ROOT: no such variable` and the library fails to load, which tools/spice.py reports as an error. Note that anything the control section writes after the `cd` lands in the project root, so the deck writes no files.
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| failures | 0 of 1852 checks | tests/sar/run_tb.sh |
+| unknown_outputs | 0 | tests/sar/run_reset.sh |
+| cycles, cal to done | 10.95 | sar_cosim.sp, tt and ss_cold |
+| code at offset_lsb = -37.4 | sign 0, magnitude 37 | sar_cosim.sp, tt and ss_cold |
+| code at offset_lsb = +200.3 | sign 1, magnitude 200 | sar_cosim.sp copy run from /tmp |
+| CPU, whole deck | 0.54 s per simulated us | sar_cosim.sp, tt, 60 us in 32 s |
+| CPU, d_cosim and its output bridges | 0.7 ms per simulated us | bridges and d_cosim with ideal sources, 6000 us, with and without the d_cosim |
+
+The cost of the co-simulation is negligible. The deck's time goes into the 12 kit buffers and the level shift at a 10 ns step.
+
+## Design failures met
+
+| What failed | Cause | Fix |
+|---|---|---|
+| vlnggen built `verilated.so` in `_obj_dir` | it only recognises sources ending in .v | sources copied to build/sar/lib as .v |
+| vlnggen stopped at `--top-module` | ngspice parsed the option as its own | option dropped, Verilator finds the top |
+| figures in .control came out empty, and empty files appeared in the project root | `>` in a `let` line is output redirection, which wrote into $ROOT after the `cd`, and `round` and `4u` are not accepted there | `gt`, `floor(x + 0.5)` and `4e-6`, stray files removed |
+| `.meas ... param=` failed with `insertnumber: fails` | netlist param measures fail when the run is started from .control | figures computed with `meas` and `let` in .control |
+| one bench case reported a wrong code | offset -200.1 with comparator offset 5.1 is a tie at -195 LSB | comparator offset moved to 5.35 LSB |
