@@ -14,7 +14,8 @@ setup:
 
 # main job: one trim at the typical corner
 trim: sar-lib
-	signoff sim signoff/agatrim.toml trim --corner tt
+	@$(PYTHON) tools/spice.py benches/trim.sp tt > build/trim_tt.log || { tail -20 build/trim_tt.log; exit 1; }
+	@grep -E '^(offset_before_mv|residual_mv|code|cycles|gain8|gain32|psrr_db|power_mw) = ' build/trim_tt.log
 
 test: setup sar-lib pytest signoff pending
 

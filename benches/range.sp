@@ -16,6 +16,8 @@ agatrim cancellation range at full code, both gains
 .include harness/next_stage.sp
 .include harness/logic_buffers.sp
 .param vdd=3.3 dvdd=1.2
+* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
+.option rshunt=1e12
 .param sign=0 mag=0 gain32=1 vin=0
 
 * supplies and reference through 1 ohm
@@ -49,6 +51,11 @@ xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 
 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
+
+* a first guess at mid-supply keeps the operating point out of a gmin-stepping failure in the rppd strings,
+* and one stored state for the comparator's latches, which have no unique operating point
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.injp)={vdd/2} v(xdut.injn)={vdd/2}
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)=0 v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)={vdd}
 
 .control
 * eight operating points, op1 to op8: for gain 32 then 8, zero, a 10 mV input, code +255, code -255

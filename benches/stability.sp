@@ -15,6 +15,8 @@ agatrim loop stability at gain 8 from a ramped supply
 .include harness/next_stage.sp
 .include harness/logic_buffers.sp
 .param vdd=3.3 dvdd=1.2
+* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
+.option rshunt=1e12
 
 * supplies ramp in the transient and sit at their dc values for op and ac
 vavdd avdd_s 0 dc {vdd} pwl(0 0 20u {vdd})

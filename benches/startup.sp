@@ -17,7 +17,8 @@ agatrim start-up from ramped supplies
 .include harness/logic_buffers.sp
 .param vdd=3.3 dvdd=1.2
 .param sign=0 mag=0 gain32=0
-.option method=gear reltol=1e-4
+* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and reference ramp from zero, through 1 ohm
 vavdd avdd_s 0 pwl(0 0 20u {vdd})

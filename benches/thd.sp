@@ -18,7 +18,8 @@ agatrim distortion at 10 kHz, 4 Vpp differential output, gain 8, full code
 .param vdd=3.3 dvdd=1.2
 .param sign=0 mag=1 gain32=0
 .param amp=0.25
-.option method=gear reltol=1e-4
+* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and reference through 1 ohm
 vavdd avdd_s 0 {vdd}
@@ -51,6 +52,11 @@ xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 
 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
+
+* a first guess at mid-supply keeps the operating point out of a gmin-stepping failure in the rppd strings,
+* and one stored state for the comparator's latches, which have no unique operating point
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.injp)={vdd/2} v(xdut.injn)={vdd/2}
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)=0 v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)={vdd}
 
 .tran 20n 300u 100u 20n
 .control

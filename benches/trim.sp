@@ -17,7 +17,8 @@ agatrim trim at gain 32 with the gain pin at 8, then gain, hold, tones
 .param vdd=3.3 dvdd=1.2
 .param up_mv=4
 .param step8=50m step32=10m tone_in=0.5m tone_supply=0.1
-.option method=gear
+* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
+.option method=gear rshunt=1e12
 
 * supplies and reference through 1 ohm, 1 MHz supply tone from 66 to 70 us
 vavdd avdd_s 0 {vdd}
@@ -68,6 +69,11 @@ xbk cmpclk cmpclk_a dvdd 0 sg13g2_buf_1
 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
+
+* a first guess at mid-supply keeps the operating point out of a gmin-stepping failure in the rppd strings,
+* and one stored state for the comparator's latches, which have no unique operating point
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.injp)={vdd/2} v(xdut.injn)={vdd/2}
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)=0 v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)={vdd}
 
 .tran 10n 74u
 

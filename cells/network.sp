@@ -1,3 +1,4 @@
+* typed out by cells/network_gen.py, edit the script and run it again
 .subckt network inp inn injp injn vgp vgn outp outn rvi g32h g32hb avdd avss
 * every resistor is a string of units (rppd w=2u l=22.94u, about 3.0k at tt)
 * layout order: 5 rows of 43 units with a dummy at each row end, p and n units

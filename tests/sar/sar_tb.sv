@@ -31,6 +31,7 @@ module sar_tb;
 
     int checks = 0;
     int failures = 0;
+    int recal_failures = 0;
 
     task automatic check(input bit ok, input string what);
         checks++;
@@ -216,6 +217,7 @@ module sar_tb;
         check(!dut.busy && done === 1'b1 && done_rises == 1, "strobe while busy started a second trim");
 
         // second calibration with a changed offset
+        recal_failures = failures;
         trim_case(150.7, 0.0, 1234.0, "first calibration");
         fork
             trim_case(-88.8, 0.0, 2345.0, "second calibration");
@@ -228,6 +230,7 @@ module sar_tb;
                 end
             end
         join
+        recal_failures = failures - recal_failures;
 
         // reset in the middle of a trim
         fork
@@ -249,6 +252,7 @@ module sar_tb;
         trim_case(5.5, 0.0, 300.0, "after reset");
 
         $display("checks = %0d", checks);
+        $display("recal_failures = %0d", recal_failures);
         $display("failures = %0d", failures);
         $finish;
     end
