@@ -21,7 +21,7 @@ agatrim loop stability at gain 8 from a ramped supply
 * supplies ramp in the transient and sit at their dc values for op and ac
 vavdd avdd_s 0 dc {vdd} pwl(0 0 20u {vdd})
 ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 dc {dvdd} pwl(0 0 10u 0 30u {dvdd})
+vdvdd dvdd_s 0 dc {dvdd} pwl(0 0 20u {dvdd})
 rdvdd dvdd_s dvdd 1
 vvref vref_s 0 dc 1.2 ac 0 pwl(0 0 20u 0 60u 1.2)
 rvref vref_s vref 1

@@ -75,7 +75,8 @@ xload outp outn 0 cm next_stage
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.injp)={vdd/2} v(xdut.injn)={vdd/2}
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)=0 v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)={vdd}
 
-.tran 10n 74u
+* the 20 ns step limit gives 50 points a period of the 1 MHz tones
+.tran 20n 74u
 
 * d_cosim opens its library relative to the current folder when the transient starts
 .control

@@ -69,8 +69,8 @@ XPB1 vb vb avdd avdd sg13_hv_pmos w=1u l=4u $ one eighth of a unit, about 0.4 v 
 * start-up
 XS1 su avss avdd avdd sg13_hv_pmos w=0.5u l=80u $ always-on trickle, small against the xs2 pull-down
 XS2 su rvi avss avss sg13_hv_nmos w=2u l=2u $ senses r_vi, not nd, so the start-up kick cannot switch itself off
-XS3 pd su avss avss sg13_hv_nmos w=1u l=20u $ long, limits the kick while vref is still low
-XS4 vb su avss avss sg13_hv_nmos w=1u l=20u $ long, limits the pull on vb against xpb1
+XS3 pd su avss avss sg13_hv_nmos w=1u l=40u $ long, limits the kick while vref is still low
+XS4 vb su avss avss sg13_hv_nmos w=1u l=40u $ long, limits the pull on vb against xpb1
 
 Cw1 pd avss 20f $ wire load estimate
 Cw2 nd avss 20f $ wire load estimate

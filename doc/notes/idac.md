@@ -18,6 +18,12 @@ The common gate vg comes from two stacked NMOS diodes (w=1.5u l=6u) fed by an al
 
 Because every leg's drain is above pinch-off, all the output ends sit at the same pseudo-potential and the ladder divides exactly in the ideal long-channel picture, whatever the potentials of iout and AVDD. The switches are wide, so their Vgs is low and the leg drains stay high: the MSB leg drain sits between 1.87 V (ss_cold) and 2.52 V (ff_cold) at full code, against vg of 1.45 to 1.97 V.
 
+## Power-up
+
+While DVDD is still low the level shift leaves b and bb both low, so every leg switch is off and the ladder is fed through the termination alone. The converter's sink then pulls the ladder input to about 10 mV, and every leg drain follows it.
+
+The stage start-up bench with a 50 ns step stops with 'timestep too small' at the moment the level shifters leave this state (20.27 µs at tt and 19.02 µs at ff_cold, when DVDD passes about 0.6 V). At ss_cold it completes with the same figures as at 5 ns. With DVDD ramped together with AVDD the deck completes at 50 ns at tt. The stop moves or disappears with changes that have no physical bearing, such as a 45 ns or 20 ns step, the width of the iout steering switches or removing the op-amp, and gmin, rshunt and the Newton iteration limit do not help. Its cause is not yet known, so the bench keeps its 5 ns step.
+
 ## Results
 
 Figures from benches/blocks/idac_dnl.sp (all 256 codes by a DC sweep, Iref from an ideal 23.5 µA sink, iout held at AVDD - 1.0 V, schematic, no mismatch) and benches/blocks/trimpath_range.sp.
