@@ -37,9 +37,10 @@ esn sn cm step 0 -0.5
 rsp sp inp 20
 rsn sn inn 20
 
-* codes and gain select from 1.2 V levels through kit buffers
-vmag amag 0 pwl(0 0 10u 0 10.02u {dvdd} 18u {dvdd} 18.02u 0 28u 0 28.02u {dvdd})
-vsign asign 0 pwl(0 0 14u 0 14.02u {dvdd} 18u {dvdd} 18.02u 0 32u 0 32.02u {dvdd})
+* codes and gain select from 1.2 V levels through kit buffers; after the gain-32 states
+* the gain, the sign and the magnitude return one at a time, 0.5 us apart
+vmag amag 0 pwl(0 0 10u 0 10.02u {dvdd} 19u {dvdd} 19.02u 0 28u 0 28.02u {dvdd})
+vsign asign 0 pwl(0 0 14u 0 14.02u {dvdd} 18.5u {dvdd} 18.52u 0 32u 0 32.02u {dvdd})
 vgain again 0 pwl(0 {dvdd} 18u {dvdd} 18.02u 0)
 xbuf asign amag amag amag amag amag amag amag amag again 0 code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 

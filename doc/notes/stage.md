@@ -10,6 +10,8 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 **Range bench at gain 8 at ss_cold.** The first range bench took eight separate operating points with `alterparam` and `reset`. At ss_cold the two at gain 8 failed, with the level shifter's latch nodes at nan, because a new operating point has to find the state of every latch again. Fix: the range bench is a transient that steps the input, the code and the gain select, so each state grows out of the one before it.
 
+**Many level shifters switching at once.** In that transient, the step from code -255 at gain 32 to code 0 at gain 8 switched ten up shifters in the same 20 ns, and at ss_cold ngspice stopped with "timestep too small, trouble with node avdd". The stage start-up bench stops the same way at a 50 ns step when DVDD passes about 0.6 V and every shifter leaves its undefined state. The cause is not found yet. The range bench now returns the gain, the sign and the magnitude 0.5 µs apart, and the start-up bench runs at a 5 ns step. Both stand in the pending list until the cause is fixed, because the SAR clears a code of up to 255 in one edge at every new trim.
+
 ## Measurement slips in the decks
 
 **A comparison in the control language wrote a file.** `let code = ... (sign > half)` sent the output to a file named `half))` in the project root, because `>` is a redirection in ngspice's control language. Fix: the comparison is written `gt`.
