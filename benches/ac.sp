@@ -35,7 +35,7 @@ vsn sn cm dc 0 ac -0.5
 rsp sp inp 20
 rsn sn inn 20
 
-* codes from dc levels through kit buffers
+* codes from dc levels through kit buffers, the comparator clock resting high as the sar leaves it
 va8 a8 0 {sign*dvdd}
 va7 a7 0 {mag*dvdd}
 va6 a6 0 {mag*dvdd}
@@ -46,7 +46,7 @@ va2 a2 0 {mag*dvdd}
 va1 a1 0 {mag*dvdd}
 va0 a0 0 {mag*dvdd}
 vag ag 0 {gain32*dvdd}
-vak ak 0 0
+vak ak 0 {dvdd}
 xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
@@ -55,7 +55,7 @@ xload outp outn 0 cm next_stage
 * a first guess at mid-supply keeps the operating point out of a gmin-stepping failure in the rppd strings,
 * and one stored state for the comparator's latches, which have no unique operating point
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.injp)={vdd/2} v(xdut.injn)={vdd/2}
-.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)=0 v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)={vdd}
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)={vdd} v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)=0
 
 .control
 ac dec 40 1k 100meg

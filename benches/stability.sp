@@ -18,12 +18,12 @@ agatrim loop stability at gain 8 from a ramped supply
 * 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
 .option rshunt=1e12
 
-* supplies ramp in the transient and sit at their dc values for op and ac
-vavdd avdd_s 0 dc {vdd} pwl(0 0 20u {vdd})
+* supplies ramp from zero in the transient; op and ac take the final levels through alter
+vavdd avdd_s 0 pwl(0 0 20u {vdd})
 ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 dc {dvdd} pwl(0 0 20u {dvdd})
+vdvdd dvdd_s 0 pwl(0 0 20u {dvdd})
 rdvdd dvdd_s dvdd 1
-vvref vref_s 0 dc 1.2 ac 0 pwl(0 0 20u 0 60u 1.2)
+vvref vref_s 0 ac 0 pwl(0 0 20u 0 60u 1.2)
 rvref vref_s vref 1
 
 * upstream stage at zero signal
@@ -31,8 +31,8 @@ ecm cm 0 avdd 0 0.5
 rsp cm inp 20
 rsn cm inn 20
 
-* code 0, gain 8, comparator clock idle
-xbuf 0 0 0 0 0 0 0 0 0 0 0 code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
+* code 0, gain 8, the comparator clock resting high as the sar leaves it
+xbuf 0 0 0 0 0 0 0 0 0 0 dvdd code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
 * the stage as in cells/agatrim.sp, with the op-amp's output lines broken by tian probes
 xnetwork inp inn injp injn vgp vgn outp outn rvi g32h g32hb avdd 0 network
@@ -62,10 +62,16 @@ cw14 g32h 0 15f
 cw15 g32hb 0 15f
 xload outp outn 0 cm next_stage
 
+* a first guess at mid-supply keeps the operating point out of a gmin-stepping failure in the rppd strings,
+* and one stored state for the comparator's latches, which have no unique operating point
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(drvp)={vdd/2} v(drvn)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2} v(injp)={vdd/2} v(injn)={vdd/2}
+.nodeset v(rvi)=1.2 v(vb)={vdd-1.47} v(ibias_amp)={vdd-1.05} v(ibias_cmp)={vdd-1.05}
+.nodeset v(q)=0 v(qb)={vdd} v(xcomparator.xa)={vdd} v(xcomparator.xb)={vdd} v(xcomparator.sa)=0 v(xcomparator.sb)=0
+
 .tran 10n 80u
 
 .control
-save outp outn rvi vb iref ibias_amp vgp vgn vref vprp#branch vprn#branch
+save outp outn rvi vb iref ibias_amp vgp vgn vref avdd_s dvdd_s vref_s vprp#branch vprn#branch
 
 * bias from the ramp
 run
@@ -80,6 +86,12 @@ let ramped[6] = vgp[length(vgp) - 1]
 let ramped[7] = vgn[length(vgn) - 1]
 
 * the operating point that ac linearises about must be the one the ramp reached
+let supply_end = avdd_s[length(avdd_s) - 1]
+let logic_end = dvdd_s[length(dvdd_s) - 1]
+let reference_end = vref_s[length(vref_s) - 1]
+alter @vavdd[dc] = supply_end
+alter @vdvdd[dc] = logic_end
+alter @vvref[dc] = reference_end
 op
 let found = vector(8)
 let found[0] = v(outp)

@@ -33,7 +33,7 @@ ecm cm 0 avdd 0 0.5
 rsp cm inp 20
 rsn cm inn 20
 
-* codes from dc levels through kit buffers
+* codes from dc levels through kit buffers, the comparator clock resting high as the sar leaves it
 va8 a8 0 {sign*dvdd}
 va7 a7 0 {mag*dvdd}
 va6 a6 0 {mag*dvdd}
@@ -44,7 +44,7 @@ va2 a2 0 {mag*dvdd}
 va1 a1 0 {mag*dvdd}
 va0 a0 0 {mag*dvdd}
 vag ag 0 {gain32*dvdd}
-vak ak 0 0
+eak ak 0 dvdd 0 1
 xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim

@@ -69,13 +69,13 @@ module sar (
     assign g32 = busy | gain;
 
     // comparator clock gate
-    // the enable changes on the falling edge, while clk is low, so the and never cuts a
-    // pulse; it opens half a cycle before busy so that the first falling edge of cmpclk
-    // decides code 0, and shuts before the edge that ends the search
+    // cmpclk rests high, which holds the comparator's latch in reset while no search runs;
+    // the enable rises on the falling edge after busy, so the first low phase decides
+    // code 0, and busy closes the gate at the edge that ends the search, while clk is high
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) compare_enable <= 1'b0;
-        else        compare_enable <= busy ? (step != 4'd8) : sync;
+        else        compare_enable <= busy;
 
-    assign cmpclk = clk & compare_enable;
+    assign cmpclk = clk | ~(compare_enable & busy);
 
 endmodule

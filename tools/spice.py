@@ -28,8 +28,9 @@ def spiceinit(pdk: pathlib.Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def localise(deck: pathlib.Path, corner: str) -> str:
+def localise(deck: pathlib.Path, corner: str, supply=None) -> str:
     process, rc, vdd, temp, dvdd = CORNERS[corner]
+    vdd = supply if supply is not None else vdd
     text = deck.read_text().splitlines()
     out = [text[0], f".temp {temp}"]
     for line in text[1:]:
@@ -56,13 +57,15 @@ def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("corner", nargs="?", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's")
     args = parser.parse_args()
     pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     deck = pathlib.Path(args.deck).resolve()
-    run = ROOT / "build/spice" / f"{deck.stem}_{args.corner}"
+    name = f"{deck.stem}_{args.corner}" + (f"_vdd{args.vdd:g}" if args.vdd is not None else "")
+    run = ROOT / "build/spice" / name
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(spiceinit(pdk))
-    (run / "run.sp").write_text(localise(deck, args.corner))
+    (run / "run.sp").write_text(localise(deck, args.corner, args.vdd))
     env = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

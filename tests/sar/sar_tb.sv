@@ -78,9 +78,9 @@ module sar_tb;
         if (rst_n) check(dut.busy, "cmpclk falling edge while idle");
     end
 
-    always @(posedge cmpclk) begin
+    always @(negedge clk) begin
         #1;
-        check(dut.busy, "cmpclk high while idle");
+        if (rst_n && !dut.busy) check(cmpclk === 1'b1, "cmpclk not held high while idle");
     end
 
     always @(gain or g32 or dut.busy) begin
@@ -145,7 +145,7 @@ module sar_tb;
         $timeformat(-9, 0, " ns", 0);
         #(PERIOD * 2.3);
         rst_n = 1'b1;
-        check(trim === 9'd0 && done === 1'b0 && cmpclk === 1'b0, "outputs after reset");
+        check(trim === 9'd0 && done === 1'b0 && cmpclk === 1'b1, "outputs after reset");
         #(PERIOD * 2);
 
         // offsets at the range ends and beyond
@@ -240,7 +240,7 @@ module sar_tb;
                 #700;
                 rst_n = 1'b0;
                 #10;
-                check(trim === 9'd0 && done === 1'b0 && cmpclk === 1'b0 && g32 === gain && !dut.busy,
+                check(trim === 9'd0 && done === 1'b0 && cmpclk === 1'b1 && g32 === gain && !dut.busy,
                       "outputs during reset");
             end
         join

@@ -1,6 +1,6 @@
 # SAR logic
 
-The SAR (rtl/sar.sv) runs the sign-and-magnitude search that trims the stage. It is plain synchronous logic on the 250 kHz clock, with two exceptions: a capture flop clocked by the calibrate strobe, and a comparator clock gated from the falling edge.
+The SAR (rtl/sar.sv) runs the sign-and-magnitude search that trims the stage. It is plain synchronous logic on the 250 kHz clock, with two exceptions: a capture flop clocked by the calibrate strobe, and a comparator clock gated on the falling edge.
 
 ## Ports
 
@@ -23,7 +23,7 @@ The rising edge of cal sets the capture flop asynchronously, so a strobe of any 
 | Edge | Action |
 |---|---|
 | 1 | capture flop sampled (first synchroniser stage) |
-| 2 | code cleared to 0, busy set, g32 forced high, first cmpclk pulse |
+| 2 | code cleared to 0, busy set, g32 forced high, cmpclk follows clk |
 | 3 | sign bit taken from the decision at code 0, bit 7 tried |
 | 4 to 10 | bit k kept when the decision still equals the sign, bit k-1 tried |
 | 11 | bit 0 decided, busy cleared, done set |
@@ -32,7 +32,9 @@ Sign bit 0 sources current into injp and moves outp - outn up. A positive output
 
 done is the registered result gated by the inverted capture flop, so it falls as soon as a new strobe is captured and stays low until edge 11 of the new trim. A code is never flagged valid while a new trim is pending. g32 is busy OR gain, so a trim always runs at gain 32 and the pin applies again once idle.
 
-cmpclk is clk AND an enable that is registered on the falling edge, while clk is low, so the gate never cuts a pulse. The enable opens on the falling edge after edge 1 and closes on the falling edge after edge 10. This gives exactly nine cmpclk pulses, from edge 2 to edge 10. The comparator evaluates on each falling edge and the SAR samples dec on the next rising edge. The code changes on the rising edge, so the analog loop has 2 us to settle before each decision.
+cmpclk rests high while no search runs, which holds the comparator's latch in reset, so an idle comparator neither draws latch current nor kicks back on the stage outputs. During a search it follows clk: cmpclk is clk OR NOT (enable AND busy), where the enable copies busy on each falling edge. The enable rises on the falling edge after edge 2, so the first low phase of cmpclk decides code 0, and busy falls at edge 11 while clk is high, so the gate closes without a glitch. This gives exactly nine falling edges of cmpclk, after edges 2 to 10. The comparator evaluates on each falling edge and the SAR samples dec on the next rising edge. The code changes on the rising edge, so the analog loop has 2 us to settle before each decision.
+
+The first cut gated cmpclk with AND, so it rested low, and the comparator sat in its evaluation phase whenever the SAR was idle. Its latch then flipped whenever the stage output changed sign, with the nodes of the off side floating, and at ff_cold the THD bench stopped with 'timestep too small' at a zero crossing of the 10 kHz output (the same run without the comparator went through). Fix: the gate is an OR and cmpclk rests high.
 
 Note for the flow: cal is a clock of its own, and the capture flop's clear comes from busy and rst_n. A strobe that rises within the recovery time of busy falling at edge 11 may or may not be kept.
 
@@ -57,7 +59,7 @@ In an XSPICE instance the nodes of a vector are listed MSB first, for example `[
 
 vlnggen names its library after the first source ending in .v and builds in the current folder. The make rule copies both sources into build/sar/lib under that suffix and runs `ngspice vlnggen sar_cosim.v sar.v` there. Verilator options cannot be passed on that command line, because ngspice takes them as its own options (`--top-module` was rejected), so the top is found by Verilator itself.
 
-The Verilator testbench (tests/sar/sar_tb.sv) models the stage output as offset - signed code in LSB (sign 1 counts positive) and a comparator with its own offset, evaluated on the falling edge of cmpclk and held. It checks the code against the expected search result, done at edge 11, exactly nine comparator decisions, g32 and cmpclk against busy, and done low from the strobe until the new code. Offsets run over both signs, the range ends and beyond (up to 1000 LSB), with comparator offsets of 0 and 5.35 LSB of either sign. Offsets are kept off integer totals so that no decision is a tie. Other cases are a 100 ns strobe at eight clock phases, the code held after done, the gain pin at 8 and toggling during a trim, a strobe held past done, a strobe while busy, a second calibration with a changed offset, and a reset in the middle of a trim. The Icarus test (tests/sar/sar_reset.sv) asserts reset with the clock running and counts output bits that are x or z during and after reset.
+The Verilator testbench (tests/sar/sar_tb.sv) models the stage output as offset - signed code in LSB (sign 1 counts positive) and a comparator with its own offset, evaluated on the falling edge of cmpclk and held. It checks the code against the expected search result, done at edge 11, exactly nine comparator decisions, g32 against busy, cmpclk high whenever idle, and done low from the strobe until the new code. Offsets run over both signs, the range ends and beyond (up to 1000 LSB), with comparator offsets of 0 and 5.35 LSB of either sign. Offsets are kept off integer totals so that no decision is a tie. Other cases are a 100 ns strobe at eight clock phases, the code held after done, the gain pin at 8 and toggling during a trim, a strobe held past done, a strobe while busy, a second calibration with a changed offset, and a reset in the middle of a trim. The Icarus test (tests/sar/sar_reset.sv) asserts reset with the clock running and counts output bits that are x or z during and after reset.
 
 ## d_cosim deck
 

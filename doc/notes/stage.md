@@ -19,3 +19,15 @@ Failures met while the stage benches were brought up, with their cause and fix.
 **Parameters are not expanded in .control.** `{dvdd}` and the stimulus parameters gave empty figures. Fix: the deck measures the logic level, the steps and the tone amplitudes on the circuit's own nodes.
 
 **Noise plots after reset.** After `reset`, the second .noise run's plot is noise2, not noise3, so the full-code noise was missing. Fix: both spectra are read by plot name at the end.
+
+## Run time of the trim bench
+
+The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101 s of CPU time at tt (benches/trim.sp through tools/spice.py, user time), over the budget. ngspice takes the step limit from the print step when none is given, so the 10 ns print step forced 7,400 steps over 74 µs on its own. With a 20 ns print step it took 64 s, and every printed figure stayed the same to five digits but the 1 MHz gain (27.285 against 27.273). A 40 ns step saved only 7 s more and moved the 1 MHz gain by 0.8%, so 20 ns was kept. Most of the remaining time is spent evaluating devices (61 of 77 s in one profiled run), and the kit buffers and the level shift take a large share of it.
+
+## Stability bench
+
+**The loop-gain operating point missed the ramped state at ss_cold.** The stability bench ramps the supplies in a transient and then takes the operating point that the ac runs linearise about. At ss_cold that operating point came out with every checked node near 0 V, 2029 mV from where the ramp had settled, so no crossover was found. Two things were wrong. The supply sources carried a DC value beside their ramp, and ngspice 45 takes the DC value for the transient's own first point as well, so the ramp began from full supply. And the separate operating point fell back to a pseudo-transient that stopped in a state the ramp never reaches. Fix: the sources ramp from zero with no DC value, the control section sets their DC values to the ramp's final levels by `alter` before the operating point, and the converter's nodes get a first guess near their working levels. The difference is then 0.12 mV at ss_cold and 0.012 mV at tt.
+
+## Idle comparator
+
+The THD bench stopped at ff_cold, 3.0 V, in the middle of a sine period. The comparator was the cause: its clock rested low, so its latch sat in evaluation and flipped at each zero crossing of the output. doc/notes/sar.md gives the fix, a comparator clock that rests high. The THD bench at ff_cold, 3.0 V then ran to the end at -98.4 dBc.
