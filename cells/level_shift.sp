@@ -6,9 +6,8 @@ XMNI inb in avss avss sg13_lv_nmos w=0.5u l=0.13u    $ minimum width is enough f
 * latch
 XMN1 set in avss avss sg13_hv_nmos w=8u l=0.45u ng=2    $ 1.08 v gate against 0.8 v threshold cold, so wide
 XMN2 reset inb avss avss sg13_hv_nmos w=8u l=0.45u ng=2 $ same as xmn1
-XMP1 set reset avdd avdd sg13_hv_pmos w=2u l=1u      $ twice xmp2, so the latch powers up with out low before dvdd
-XMP2 reset set avdd avdd sg13_hv_pmos w=1u l=1u      $ long so the input device wins at ss cold
-XC1 reset avss cap_cmim w=6u l=6u                 $ holds reset low while avdd ramps without dvdd
+XMP1 set reset avdd avdd sg13_hv_pmos w=0.5u l=1u    $ long so the input device wins at ss cold
+XMP2 reset set avdd avdd sg13_hv_pmos w=0.5u l=1u    $ same as xmp1
 * output inverters
 XMPO out set avdd avdd sg13_hv_pmos w=4u l=0.4u      $ drives 50 ff plus wire in a few ns
 XMNO out set avss avss sg13_hv_nmos w=2u l=0.45u     $ same

@@ -37,12 +37,13 @@ esn sn cm step 0 -0.5
 rsp sp inp 20
 rsn sn inn 20
 
-* codes and gain select from 1.2 V levels through kit buffers; at 18 us the code goes from -255 to 0
-* and the gain from 32 to 8 together, so ten up shifters fall on one edge
+* codes and gain select from 1.2 V levels through kit buffers, the comparator clock resting
+* high as the sar leaves it; at 18 us the code goes from -255 to 0 and the gain from 32 to 8
+* on one edge, so ten up shifters fall together
 vmag amag 0 pwl(0 0 10u 0 10.02u {dvdd} 18u {dvdd} 18.02u 0 28u 0 28.02u {dvdd})
 vsign asign 0 pwl(0 0 14u 0 14.02u {dvdd} 18u {dvdd} 18.02u 0 32u 0 32.02u {dvdd})
 vgain again 0 pwl(0 {dvdd} 18u {dvdd} 18.02u 0)
-xbuf asign amag amag amag amag amag amag amag amag again 0 code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
+xbuf asign amag amag amag amag amag amag amag amag again dvdd code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
@@ -50,7 +51,7 @@ xload outp outn 0 cm next_stage
 * a first guess at mid-supply keeps the operating point out of a gmin-stepping failure in the rppd strings,
 * and one stored state for the comparator's latches, which have no unique operating point
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.injp)={vdd/2} v(xdut.injn)={vdd/2}
-.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)=0 v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)={vdd}
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)={vdd} v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)=0
 
 .tran 10n 36u
 

@@ -1,60 +1,0 @@
-agatrim start-up from ramped supplies
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
-.include ../../cells/network.sp
-.include ../../cells/opamp.sp
-.include ../../cells/converter.sp
-.include ../../cells/idac.sp
-.include ../../cells/mirror.sp
-.include ../../cells/driver.sp
-.include ../../cells/comparator.sp
-.include ../../cells/level_shift.sp
-.include ../../cells/agatrim.sp
-.include ../harness/next_stage.sp
-.include ../harness/logic_buffers.sp
-.param vdd=3.3 dvdd=1.2
-.param sign=0 mag=0 gain32=0
-* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
-.option method=gear reltol=1e-4 rshunt=1e12
-
-* supplies and reference ramp from zero, through 1 ohm
-vavdd avdd_s 0 pwl(0 0 20u {vdd})
-ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 pwl(0 0 10u 0 30u {dvdd})
-rdvdd dvdd_s dvdd 1
-vvref vref_s 0 pwl(0 0 20u 0 60u 1.2)
-rvref vref_s vref 1
-
-* upstream stage ramps with the supply
-ecm cm 0 avdd 0 0.5
-rsp cm inp 20
-rsn cm inn 20
-
-* codes from dc levels through kit buffers
-va8 a8 0 {sign*dvdd}
-va7 a7 0 {mag*dvdd}
-va6 a6 0 {mag*dvdd}
-va5 a5 0 {mag*dvdd}
-va4 a4 0 {mag*dvdd}
-va3 a3 0 {mag*dvdd}
-va2 a2 0 {mag*dvdd}
-va1 a1 0 {mag*dvdd}
-va0 a0 0 {mag*dvdd}
-vag ag 0 {gain32*dvdd}
-vak ak 0 0
-xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
-
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
-xload outp outn 0 cm next_stage
-
-.tran 5n 20.6u 20.0u 2n
-
-.control
-set filetype=binary
-run
-write /tmp/ls/dbg_su.raw
-.endc
-.end

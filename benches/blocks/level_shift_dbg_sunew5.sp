@@ -1,67 +1,0 @@
-agatrim start-up from ramped supplies
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
-.include ../../cells/network.sp
-.include ../../cells/opamp.sp
-.include ../../cells/converter.sp
-.include ../../cells/idac.sp
-.include ../../cells/mirror.sp
-.include ../../cells/driver.sp
-.include ../../cells/comparator.sp
-.include ../../cells/level_shift.sp
-.include ../../cells/agatrim.sp
-.include ../harness/next_stage.sp
-.include ../harness/logic_buffers.sp
-.param vdd=3.3 dvdd=1.2
-.param sign=0 mag=0 gain32=0
-* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
-.option method=gear reltol=1e-4 rshunt=1e12
-
-* supplies and reference ramp from zero, through 1 ohm
-vavdd avdd_s 0 pwl(0 0 20u {vdd})
-ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 pwl(0 0 10u 0 30u {dvdd})
-rdvdd dvdd_s dvdd 1
-vvref vref_s 0 pwl(0 0 20u 0 60u 1.2)
-rvref vref_s vref 1
-
-* upstream stage ramps with the supply
-ecm cm 0 avdd 0 0.5
-rsp cm inp 20
-rsn cm inn 20
-
-* codes from dc levels through kit buffers
-va8 a8 0 {sign*dvdd}
-va7 a7 0 {mag*dvdd}
-va6 a6 0 {mag*dvdd}
-va5 a5 0 {mag*dvdd}
-va4 a4 0 {mag*dvdd}
-va3 a3 0 {mag*dvdd}
-va2 a2 0 {mag*dvdd}
-va1 a1 0 {mag*dvdd}
-va0 a0 0 {mag*dvdd}
-vag ag 0 {gain32*dvdd}
-vak ak 0 0
-xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
-
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
-xload outp outn 0 cm next_stage
-
-.tran 5n 200u
-.control
-save vref outp outn avdd xdut.rvi
-run
-meas tran rvi_end find v(xdut.rvi) at=199u
-meas tran vref_end find v(vref) at=199u
-meas tran outp_end find v(outp) at=199u
-meas tran outn_end find v(outn) at=199u
-meas tran avdd_end find v(avdd) at=199u
-let ref_err_mv = abs(rvi_end - vref_end) * 1000
-let cm_err_mv = abs((outp_end + outn_end) / 2 - avdd_end / 2) * 1000
-echo "ref_err_mv = $&ref_err_mv"
-echo "cm_err_mv = $&cm_err_mv"
-.endc
-.end

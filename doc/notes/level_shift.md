@@ -44,3 +44,26 @@ The specification's limit is 50 ns at dvdd = 1.08 V and ss_cold. The static curr
 |---|---|---|
 | measures in .control rejected `val={dvdd/2}` | deck parameters are not vectors in the control language | measures moved to .meas lines in the netlist |
 | the corner's dvdd was at risk of being overridden | tools/spice.py drops a `.param vdd` line but not a separate `.param dvdd` line | vdd and dvdd set on one `.param vdd=3.3 dvdd=1.2` line |
+
+## Many up shifters on one edge
+
+Stage decks stop with 'Timestep too small ... trouble with node "avdd"' when many up shifters switch together. benches/blocks/level_shift_burst.sp is the range bench with the gain, the sign and the magnitude switching on one edge at 18 µs, so ten up shifters fall together. benches/blocks/level_shift_powerup.sp holds the SAR at code 0 and ramps AVDD over 20 µs and dvdd from 10 to 30 µs into the idac and the range mirror.
+
+The power-up case is a circuit effect. With AVDD up and dvdd still low, both pull-downs of every up shifter are off and the PMOS pair alone holds no state. The latch nodes are set by capacitive division and leakage, and one of them sits near mid-rail for microseconds, so both output inverters conduct. In that state b and bb are both low, so every idac leg drain floats and the ladder current pulls it below ground. When dvdd reaches about 0.6 V, every shifter resolves at once.
+
+| Figure, power-up deck | ff_cold | tt |
+|---|---|---|
+| peak AVDD current while dvdd is low (µA) | 4184 | 2288 |
+| lowest idac leg drain d7 (V) | -0.40 | -0.40 |
+
+A latch with one PMOS twice as wide as the other and a 54 fF cap_cmim from reset to avss powers up in the code-0 state (b low, bb high) before dvdd arrives. In the power-up deck at ff_cold this cut the peak AVDD current to 25 µA and kept d7 above 1.30 V, and the stage start-up bench with a 50 ns step then ran at tt, ss_cold and ff_cold. The up delay at ss_cold rose from 2.0 to 4.4 ns. This latch was not kept, because the range bench then stopped at its 10 µs edge (eight shifters rising) at tt and ss_cold.
+
+The edge case is a numerical trap, not a circuit fault. Run with a 0.5 ns step limit across the edge, the waveforms are clean at ss_cold. AVDD dips less than 4 mV through its 1 Ω, the supply current peaks at 3.9 mA, every latch resolves within 2 ns, and no node leaves the rails by more than 0.27 V (the latch nodes, kicked by the gate-drain overlap of the 8 µm pull-downs). The stop has these signatures:
+
+- It comes from a quiet point about 7 ns after the input edge starts, before any buffer output has moved. The step that fails is the first one to span the kit buffers' switching.
+- After the stop, `show all` reports NaN for every device current, so a Newton iterate has produced NaN and every retry starts from it. Smaller steps cannot recover, which is why the step runs down to 1e-20.
+- The reported node is only the first one in the list. With AVDD ideal, the same stop names inp.
+- KLU and Sparse stop at the same time, and itl4=200 or pivrel=0.1 changes nothing.
+- It moves or disappears with changes that have no physical bearing on the edge. Examples are removing the driver or the op-amp, a 200 fF load on iout, or the comparator clock's resting level. With reltol=1e-4 it moves to the rising edge at 10 µs.
+
+A tighter step limit avoids it in some decks but not in all. The start-up bench runs at 5 ns, and the burst deck ran at tt and ss_cold with a 2 ns limit but still stopped at ff_cold. The source of the NaN has not been found, so no change to the cell is claimed as a fix.
