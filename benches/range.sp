@@ -17,8 +17,9 @@ agatrim cancellation range at full code, both gains
 .include harness/logic_buffers.sp
 .param vdd=3.3 dvdd=1.2
 .param step=10m
-* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
-.option method=gear rshunt=1e12
+* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold,
+* and gear at the default reltol ended in nan at ff_cold where a code edge reaches the level shift
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and reference through 1 ohm
 vavdd avdd_s 0 {vdd}
@@ -31,7 +32,7 @@ rvref vref_s vref 1
 * four states at gain 32, then the same four at gain 8, 4 us each:
 * zero, a 10 mV input step, code +255, code -255
 vcm cm 0 {vdd/2}
-vstep step 0 pwl(0 0 6u 0 6.02u {step} 10u {step} 10.02u 0 24u 0 24.02u {step} 28u {step} 28.02u 0)
+vstep step 0 pwl(0 0 6u 0 6.001u {step} 10u {step} 10.001u 0 24u 0 24.001u {step} 28u {step} 28.001u 0)
 esp sp cm step 0 0.5
 esn sn cm step 0 -0.5
 rsp sp inp 20
@@ -40,9 +41,9 @@ rsn sn inn 20
 * codes and gain select from 1.2 V levels through kit buffers, the comparator clock resting
 * high as the sar leaves it; after the gain-32 states
 * the gain, the sign and the magnitude return one at a time, 0.5 us apart
-vmag amag 0 pwl(0 0 10u 0 10.02u {dvdd} 19u {dvdd} 19.02u 0 28u 0 28.02u {dvdd})
-vsign asign 0 pwl(0 0 14u 0 14.02u {dvdd} 18.5u {dvdd} 18.52u 0 32u 0 32.02u {dvdd})
-vgain again 0 pwl(0 {dvdd} 18u {dvdd} 18.02u 0)
+vmag amag 0 pwl(0 0 10u 0 10.001u {dvdd} 19u {dvdd} 19.001u 0 28u 0 28.001u {dvdd})
+vsign asign 0 pwl(0 0 14u 0 14.001u {dvdd} 18.5u {dvdd} 18.501u 0 32u 0 32.001u {dvdd})
+vgain again 0 pwl(0 {dvdd} 18u {dvdd} 18.001u 0)
 xbuf asign amag amag amag amag amag amag amag amag again dvdd code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim

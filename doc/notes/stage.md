@@ -10,7 +10,9 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 **Range bench at gain 8 at ss_cold.** The first range bench took eight separate operating points with `alterparam` and `reset`. At ss_cold the two at gain 8 failed, with the level shifter's latch nodes at nan, because a new operating point has to find the state of every latch again. Fix: the range bench is a transient that steps the input, the code and the gain select, so each state grows out of the one before it.
 
-**Many level shifters switching at once.** In that transient, the step from code -255 at gain 32 to code 0 at gain 8 switched ten up shifters in the same 20 ns, and at ss_cold ngspice stopped with "timestep too small, trouble with node avdd". The stage start-up bench stops the same way at a 50 ns step when DVDD passes about 0.6 V and every shifter leaves its undefined state. The cause is not found yet. The range bench now returns the gain, the sign and the magnitude 0.5 µs apart, and the start-up bench runs at a 5 ns step. Both stand in the pending list until the cause is fixed, because the SAR clears a code of up to 255 in one edge at every new trim.
+**Many level shifters switching at once.** In that transient, the step from code -255 at gain 32 to code 0 at gain 8 switched ten up shifters in the same 20 ns, and at ss_cold ngspice stopped with "timestep too small, trouble with node avdd". After the stop every device current reads nan, so each retry starts from nan, and the node named is only the first in the list. The stop moved with unrelated changes (the driver or the op-amp removed, a load on iout) and did not follow any circuit quantity. With a 0.5 to 1 ns step limit the same edge runs through at ss_cold with AVDD dipping less than 4 mV and every latch flipping within 2 ns, so the circuit is sound there. At ff_cold the range bench still stopped at its first code edge with 1 ns edges, and it ran through with the trapezoidal method or with gear at reltol=1e-4. The range bench now runs gear at reltol=1e-4, with 1 ns edges on the code and gain inputs as the SAR's bridges give them, and returns the gain, the sign and the magnitude 0.5 µs apart. The model that returns nan was not found, so this stays on the pending list.
+
+**Level shift at power-up.** While AVDD is up and DVDD is still low, both pull-downs of every up shifter are off and its latch holds no defined state. b and bb are then both low, every idac leg drain floats down to about -0.4 V, and AVDD draws up to 4.2 mA at ff_cold (benches/blocks/level_shift_powerup.sp). When DVDD reaches about 0.6 V all eleven shifters flip together, and the stage start-up bench stops there at a 50 ns step, so it runs at 5 ns. A latch with a defined power-up state (doc/notes/level_shift.md) fixed the start-up bench at 50 ns but moved the nan stop into the range bench, so it was taken out. It stays on the pending list.
 
 ## Measurement slips in the decks
 
