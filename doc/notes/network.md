@@ -1,6 +1,6 @@
 # Feedback network
 
-The network contains both gain strings, R_VI, the lead capacitors and the tap switches. Every resistor is a series string of one unit, Ru = rppd w=2u l=22.94u (about 3.0 kΩ at tt), repeated as separate instances. The same unit is used for R_VI so that Iref tracks the gain resistors.
+The network contains both gain strings, R_VI, lead capacitors and tap switches. Every resistor is a series string of one unit, Ru = rppd w=2u l=22.94u (about 3.0 kΩ at tt), repeated as separate instances. The same unit is used for R_VI so that Iref tracks the gain resistors.
 
 | Segment | Units | Nodes (inp string) | Nodes (inn string) |
 |---|---|---|---|
@@ -52,6 +52,6 @@ The closed-loop gains with the op-amp are in the op-amp's note (gain32 = 31.91 a
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Feedback phase swung from -24° to +11° at 5 MHz as Cb went from 7 µm to 10 µm square | The lead capacitor is comparable to the 0.58 pF spread along Rb, so the line's response changes quickly with it | Swept in steps of 0.5 µm and set where every corner stays within 10° at 5 MHz |
+| Feedback phase swung from -24° to +11° at 5 MHz as Cb went from 7 µm to 10 µm square | Each lead capacitor is comparable to the 0.58 pF spread along Rb, so the line's response changes quickly with it | Swept in steps of 0.5 µm and set where every corner stays within 10° at 5 MHz |
 | With a 9.5 µm Cb the gain-8 loop gain flattened at -4 dB above the crossover | Lead capacitance sized for 0.3 pF on the tap overcompensates the smaller real input capacitance, so the feedback factor rises at high frequency | Cb reduced, and the op-amp input pair enlarged later, which brought the real tap load nearer 0.3 pF |
 | Phase at 5 MHz of -12.2° at ff_cold with an 8.5 µm Cb | MIM capacitance and rppd resistance move apart at the fast corner | Cb at 9 µm square, -6.8° at ff_cold |
