@@ -18,7 +18,8 @@ agatrim trim at gain 32 with the gain pin at 8, then gain, hold, tones
 .param up_mv=4
 .param step8=50m step32=10m tone_in=0.5m tone_supply=0.1
 * 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
-.option method=gear rshunt=1e12
+* reltol=5e-4: at the default a mismatch sample stopped in nan at a code edge (doc/notes/stage.md)
+.option method=gear reltol=5e-4 rshunt=1e12
 
 * supplies and reference through 1 ohm, 1 MHz supply tone from 66 to 70 us
 vavdd avdd_s 0 {vdd}

@@ -26,6 +26,21 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101 s of CPU time at tt (benches/trim.sp through tools/spice.py, user time), over the budget. ngspice takes the step limit from the print step when none is given, so the 10 ns print step forced 7,400 steps over 74 µs on its own. With a 20 ns print step it took 64 s, and every printed figure stayed the same to five digits but the 1 MHz gain (27.285 against 27.273). A 40 ns step saved only 7 s more and moved the 1 MHz gain by 0.8%, so 20 ns was kept. Most of the remaining time is spent evaluating devices (61 of 77 s in one profiled run), and the kit buffers and the level shift take a large share of it.
 
+**The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop of the pending list (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py, then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
+
+| Attempt | sample 8 at ff_cold | sample 7 at ss_cold | trim at tt | all 44 runs |
+|---|---|---|---|---|
+| gear, default reltol (the deck as it was) | stops at 34.0035 µs | ran in the CI run | 64 s (earlier run) | 43 of 44 |
+| gear, reltol=1e-4 | runs, residual 1.459 mV | not run | 103.6 s, over the 90 s budget | not run |
+| gear, trtol=1 | stops at 34.0035 µs | not run | not run | not run |
+| trap, default reltol | runs, residual 1.459 mV | not run | stops at 16.19 µs | not run |
+| gear, reltol=3e-4 | runs, 88 s | operating point fails (nan) | 77.6 s | 43 of 44 |
+| gear, reltol=2e-4 | runs, 103 s | operating point fails (nan) | not run | not run |
+| gear, reltol=3e-4, itl1=400 | runs, 103 s | operating point fails (nan) | not run | not run |
+| gear, reltol=5e-4 | runs, 82 s | runs, residual 0.406 mV | 76.9 s, alone on the machine | 44 of 44 |
+
+Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes: its cause is still not found, the failing operating point at ss_cold sample 7 shows the same nan in every node, and the nan stop stays on the pending list.
+
 ## Stability bench
 
 **The loop-gain operating point missed the ramped state at ss_cold.** The stability bench ramps the supplies in a transient and then takes the operating point that the ac runs linearise about. At ss_cold that operating point came out with every checked node near 0 V, 2029 mV from where the ramp had settled, so no crossover was found. Two things were wrong. The supply sources carried a DC value beside their ramp, and ngspice 45 takes the DC value for the transient's own first point as well, so the ramp began from full supply. And the separate operating point fell back to a pseudo-transient that stopped in a state the ramp never reaches. Fix: the sources ramp from zero with no DC value, the control section sets their DC values to the ramp's final levels by `alter` before the operating point, and the converter's nodes get a first guess near their working levels. The difference is then 0.12 mV at ss_cold and 0.012 mV at tt.
