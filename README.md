@@ -20,7 +20,40 @@ Agatrim is a fully differential resistive gain stage for the front end of a sens
 
 ## Results
 
-RESULTS_TABLE
+The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit 8a7ed48 (2026-12-25, verdict SIGNOFF OPEN). Every analog figure comes from the schematic: the SPICE netlists of the cells, with no layout drawn or extracted. The SAR rows come from the Verilator bench and the Icarus reset test. The two noise rows are stretch rows and are missed. The model and SAR flow rows are not built yet and stand in signoff/pending, with the open items listed there.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Residual output offset after trim, gain 32, typical | at most 20 | 0.14708 | mV | tt | 0.14708 | 0.14708 | met on the schematic |
+| Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.4921 | mV | ff_cold up_mv=-4 | 0.14708 | 1.4921 | met on the schematic |
+| Residual output offset after trim, gain 32, under mismatch | at most 20 | 6.9605 | mV | ss_hot sample 2 | 0.08192 | 6.9605 | met on the schematic |
+| Output offset before trim, gain 32 (reported) | no limit | 127.65 | mV | tt | 127.63 | 127.68 | measured on the schematic (stretch) |
+| Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | tt | 10.988 | 10.988 | met on the schematic |
+| Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.907 | V/V | ff_cold | 31.907 | 31.92 | met on the schematic |
+| Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9937 | V/V | ff_cold | 7.9937 | 7.9947 | met on the schematic |
+| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8809 | mW | tt | 1.8809 | 1.8809 | met on the schematic |
+| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 58.391 | dB | tt sample 2 | 58.391 | 59.248 | met on the schematic |
+| Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.198 | mV | ff_cold | 14.063 | 14.198 | met on the schematic |
+| Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.198 | mV | ff_cold | 14.064 | 14.198 | met on the schematic |
+| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 70.799 | deg | ff_cold | 70.799 | 79.581 | met on the schematic |
+| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 80.801 | deg | ff_cold | 80.801 | 83.026 | met on the schematic |
+| Phase margin of the voltage-to-current converter loop, bias from a ramped supply | at least 55 | 85.319 | deg | ff_cold | 85.319 | 86.935 | met on the schematic |
+| Converter regulation error after a supply ramp | at most 5 | 1.699 | mV | ff_cold | 0.466 | 1.699 | met on the schematic |
+| Output common-mode error after a supply ramp | at most 50 | 42.45 | mV | ss_cold | 2.8715 | 42.45 | met on the schematic |
+| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -93.221 | dBc | ss_hot vdd=3.0 | -98.378 | -93.221 | met on the schematic |
+| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1058.1 | kHz | ss_hot | 1058.1 | 2378.7 | met on the schematic |
+| Input-referred noise at 10 kHz, gain 32 (.noise) | at most 40 | 46.794 | nV/rtHz | ss_hot | 30.114 | 46.794 | missed on the schematic (stretch) |
+| Noise rise at full code over code zero, 10 kHz, gain 32 (.noise) | at most 0.5 | 0.97705 | dB | ff_cold | 0.54261 | 0.97705 | missed on the schematic (stretch) |
+| Model against transistors, cancellation range at full code | at most 3 |  | % |  |  |  | not measured |
+| SAR self-checking bench around the stage model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| SAR reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| SAR routed in sg13g2_stdcell, worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| SAR routed in sg13g2_stdcell, worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| SAR routed in sg13g2_stdcell, router violations | at most 0 |  |  |  |  |  | not measured |
+| Input-referred cancellation range at full positive code, gain 8 | at least 13.3, at most 14.7 | 14.194 | mV | ff_cold | 14.052 | 14.194 | met on the schematic |
+| Input-referred cancellation range at full negative code, gain 8 (magnitude) | at least 13.3, at most 14.7 | 14.215 | mV | ff_cold | 14.113 | 14.215 | met on the schematic |
+| Operating point of the loop-gain runs against the state reached by the supply ramp, largest node difference | at most 10 | 0.31002 | mV | ff_cold | 0.11241 | 0.31002 | met on the schematic |
+| SAR bench, second calibration: done low from the strobe to the new code, and the new code right | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## Using the stage
 
