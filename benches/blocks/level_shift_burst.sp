@@ -1,4 +1,6 @@
 agatrim cancellation range with the gain, sign and magnitude switching on one edge
+* benches/range.sp as it was before its edges were cut to 1 ns and reltol set to 1e-4, with the
+* gain, sign and magnitude returning on one edge: it stopped in nan at ss_cold (doc/notes/level_shift.md), kept to find the cause
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

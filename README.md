@@ -20,7 +20,7 @@ Agatrim is a fully differential resistive gain stage for the front end of a sens
 
 ## Results
 
-The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit 8a7ed48 (2026-12-25, verdict SIGNOFF OPEN). Every analog figure comes from the schematic: the SPICE netlists of the cells, with no layout drawn or extracted. The SAR rows come from the Verilator bench and the Icarus reset test. The two noise rows are stretch rows and are missed. The model and SAR flow rows are not built yet and stand in signoff/pending, with the open items listed there.
+The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit 8a7ed48 (2026-12-25, verdict SIGNOFF OPEN); the same run on a clean clone of commit 01e71be gave the same table. Every analog figure comes from the schematic: the SPICE netlists of the cells, with no layout drawn or extracted. The SAR rows come from the Verilator bench and the Icarus reset test. The two noise rows are stretch rows and are missed. The model and SAR flow rows are not built yet and stand in signoff/pending, with the open items listed there.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run 
 | done | 1.2 V logic | low from the strobe until the new code is ready |
 | avdd, dvdd, avss | supplies | 3.0 to 3.6 V, 1.2 V, ground |
 
-A trim runs at gain 32 whatever the gain pin says. With the upstream stage connected at zero signal, cal is strobed, and done rises at the eleventh rising clock edge after the strobe. The code is then held until the next strobe or reset. Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. One LSB is 55 µV at the input, so full code is ±14.06 mV input-referred.
+A trim runs at gain 32 whatever the gain pin says. With the upstream stage connected at zero signal, cal is strobed, and done rises at the eleventh rising clock edge after the strobe. The code is then held until the next strobe or reset. Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. One LSB is about 55 µV at the input: at full code the range bench measured ±14.06 to ±14.20 mV input-referred at gain 32 over the corners (schematic, the CI run named under Results).
 
 ## Repository
 
@@ -91,9 +91,9 @@ It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus V
 
 | Command | What it does |
 |---|---|
-| `make` | builds the SAR library and runs one trim at tt, printing offset before and after, the code, the cycles and the other trim figures (about 80 s on one core) |
+| `make` | builds the SAR library and runs one trim at tt, printing offset before and after, the code, the cycles and the other trim figures (76.9 s of CPU time in one run of its command, tools/spice.py benches/trim.sp tt, on the schematic and alone on the machine; doc/notes/stage.md) |
 | `make test` | builds everything, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `python3 tools/spice.py DECK [CORNER]` | runs one deck at one corner outside sign-off, while designing |
+| `python3 tools/spice.py DECK [CORNER] [--vdd V]` | runs one deck at one corner outside sign-off, while designing; --vdd sets AVDD in place of the corner's |
 | `signoff sim signoff/agatrim.toml BENCH --corner tt` | runs one bench under sign-off's own set-up |
 
 CI (`.ci/run`) installs what is missing and calls `make test`.

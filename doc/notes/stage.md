@@ -41,12 +41,12 @@ The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101
 
 Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes: its cause is still not found, the failing operating point at ss_cold sample 7 shows the same nan in every node, and the nan stop stays on the pending list.
 
-**Whole CI.** `.ci/run` on a clean clone of commit 8a7ed48 with an empty HOME took 523 s of wall time on 8 cores (2026-12-25): the SAR library build, pytest, and `signoff run signoff/agatrim.toml` with 471 s of spec runs and 44 s of faults. Its verdict was SIGNOFF OPEN with 23 of 27 spec items met and both faults caught. The four that failed are the model and SAR flow rows, which are not built yet.
+**Whole CI.** `.ci/run` on a clean clone of commit 8a7ed48 with an empty HOME took 523 s of wall time on 8 cores (2026-12-25): the SAR library build, pytest, and `signoff run signoff/agatrim.toml` with 471 s of spec runs and 44 s of faults. Its verdict was SIGNOFF OPEN with 23 of 27 spec items met and both faults caught. The four that failed are the model and SAR flow rows, which are not built yet. The same run on a clean clone of commit 01e71be, started just after a reboot of the machine, took 735 s (650 s of spec runs, 73 s of faults) with the same verdict and the same spec table.
 
 ## Stability bench
 
-**The loop-gain operating point missed the ramped state at ss_cold.** The stability bench ramps the supplies in a transient and then takes the operating point that the ac runs linearise about. At ss_cold that operating point came out with every checked node near 0 V, 2029 mV from where the ramp had settled, so no crossover was found. Two things were wrong. The supply sources carried a DC value beside their ramp, and ngspice 45 takes the DC value for the transient's own first point as well, so the ramp began from full supply. And the separate operating point fell back to a pseudo-transient that stopped in a state the ramp never reaches. Fix: the sources ramp from zero with no DC value, the control section sets their DC values to the ramp's final levels by `alter` before the operating point, and the converter's nodes get a first guess near their working levels. The difference is then 0.12 mV at ss_cold and 0.012 mV at tt.
+**The loop-gain operating point missed the ramped state at ss_cold.** The stability bench ramps the supplies in a transient and then takes the operating point that the ac runs linearise about. At ss_cold that operating point came out with every checked node near 0 V, 2029 mV from where the ramp had settled, so no crossover was found. Two things were wrong. The supply sources carried a DC value beside their ramp, and ngspice 45 takes the DC value for the transient's own first point as well, so the ramp began from full supply. And the separate operating point fell back to a pseudo-transient that stopped in a state the ramp never reaches. Fix: the sources ramp from zero with no DC value, the control section sets their DC values to the ramp's final levels by `alter` before the operating point, and the converter's nodes get a first guess near their working levels. In the clean-clone CI run of commit 01e71be the difference was 0.118 mV at ss_cold, 0.177 mV at tt and 0.310 mV at ff_cold, the worst.
 
 ## Idle comparator
 
-The THD bench stopped at ff_cold, 3.0 V, in the middle of a sine period. The comparator was the cause: its clock rested low, so its latch sat in evaluation and flipped at each zero crossing of the output. doc/notes/sar.md gives the fix, a comparator clock that rests high. The THD bench at ff_cold, 3.0 V then ran to the end at -98.4 dBc.
+The THD bench stopped at ff_cold, 3.0 V, in the middle of a sine period. The comparator was the cause: its clock rested low, so its latch sat in evaluation and flipped at each zero crossing of the output. doc/notes/sar.md gives the fix, a comparator clock that rests high. The THD bench at ff_cold, 3.0 V then ran to the end, at -98.4 dBc in the clean-clone CI run of commit 01e71be.
