@@ -12,10 +12,9 @@ include mk/logic.mk
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
-# main job: one trim at the typical corner
+# main job: one trim at the typical corner, under sign-off's own set-up
 trim: sar-lib
-	@$(PYTHON) tools/spice.py benches/trim.sp tt > build/trim_tt.log || { tail -20 build/trim_tt.log; exit 1; }
-	@grep -E '^(offset_before_mv|residual_mv|code|cycles|gain8|gain32|psrr_db|power_mw) = ' build/trim_tt.log
+	signoff sim signoff/agatrim.toml trim --corner tt --out build/trim
 
 test: setup sar-lib pytest signoff pending
 

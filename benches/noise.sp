@@ -50,10 +50,7 @@ xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
 
-* a first guess at mid-supply keeps the operating point out of a gmin-stepping failure in the rppd strings,
-* and one stored state for the comparator's latches, which have no unique operating point
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.injp)={vdd/2} v(xdut.injn)={vdd/2}
-.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)={vdd} v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)=0
+.include harness/stage_nodeset.sp
 
 * the klu solver gives wrong noise, so the sparse solver is used
 * 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold

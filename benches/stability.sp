@@ -12,6 +12,7 @@ agatrim loop stability at gain 8 from a ramped supply
 .include ../cells/driver.sp
 .include ../cells/comparator.sp
 .include ../cells/level_shift.sp
+.include ../cells/agatrim.sp
 .include harness/next_stage.sp
 .include harness/logic_buffers.sp
 .param vdd=3.3 dvdd=1.2
@@ -34,56 +35,39 @@ rsn cm inn 20
 * code 0, gain 8, the comparator clock resting high as the sar leaves it
 xbuf 0 0 0 0 0 0 0 0 0 0 dvdd code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
-* the stage as in cells/agatrim.sp, with the op-amp's output lines broken by tian probes
-xnetwork inp inn injp injn vgp vgn outp outn rvi g32h g32hb avdd 0 network
-xopamp vgp vgn drvp drvn outp outn ibias_amp avdd 0 opamp_core
+* the stage is cells/agatrim.sp's own agatrim_open, so the loops are broken in the product netlist
+* itself: tian probes sit between the op-amp drains and the output nets that the network, the
+* op-amp's cm sense, the comparator and the load see
+xdut inp inn drvp drvn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec
++ dvdd avdd 0 agatrim_open
 vprp outp drvp dc 0 ac 0
 vprn outn drvn dc 0 ac 0
 iprp 0 outp dc 0 ac 0
 iprn 0 outn dc 0 ac 0
-xconverter vref rvi iref ibias_amp ibias_cmp vb avdd 0 converter
-xidac iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 iout avdd 0 idac
-xmirror iout iin vb avdd 0 mirror
-xdriver iin sgn sgnb injp injn vb avdd 0 driver
-xcomparator outp outn clk clkb q qb ibias_cmp avdd 0 comparator
-xlevel_shift code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec
-+ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb q qb
-+ dvdd avdd 0 level_shift
-cw1 injp 0 10f
-cw2 injn 0 10f
-cw3 rvi 0 15f
-cw4 iref 0 20f
-cw5 iout 0 20f
-cw6 iin 0 10f
-cw7 vb 0 20f
-cw8 ibias_amp 0 15f
-cw9 ibias_cmp 0 20f
-cw14 g32h 0 15f
-cw15 g32hb 0 15f
 xload outp outn 0 cm next_stage
 
 * a first guess at mid-supply keeps the operating point out of a gmin-stepping failure in the rppd strings,
 * and one stored state for the comparator's latches, which have no unique operating point
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(drvp)={vdd/2} v(drvn)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2} v(injp)={vdd/2} v(injn)={vdd/2}
-.nodeset v(rvi)=1.2 v(vb)={vdd-1.47} v(ibias_amp)={vdd-1.05} v(ibias_cmp)={vdd-1.05}
-.nodeset v(q)=0 v(qb)={vdd} v(xcomparator.xa)={vdd} v(xcomparator.xb)={vdd} v(xcomparator.sa)=0 v(xcomparator.sb)=0
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(drvp)={vdd/2} v(drvn)={vdd/2} v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.injp)={vdd/2} v(xdut.injn)={vdd/2}
+.nodeset v(xdut.rvi)=1.2 v(xdut.vb)={vdd-1.47} v(xdut.ibias_amp)={vdd-1.05} v(xdut.ibias_cmp)={vdd-1.05}
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)={vdd} v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)=0
 
 .tran 10n 80u
 
 .control
-save outp outn rvi vb iref ibias_amp vgp vgn vref avdd_s dvdd_s vref_s vprp#branch vprn#branch
+save outp outn xdut.rvi xdut.vb xdut.iref xdut.ibias_amp xdut.vgp xdut.vgn vref avdd_s dvdd_s vref_s vprp#branch vprn#branch
 
 * bias from the ramp
 run
 let ramped = vector(8)
 let ramped[0] = outp[length(outp) - 1]
 let ramped[1] = outn[length(outn) - 1]
-let ramped[2] = rvi[length(rvi) - 1]
-let ramped[3] = vb[length(vb) - 1]
-let ramped[4] = iref[length(iref) - 1]
-let ramped[5] = ibias_amp[length(ibias_amp) - 1]
-let ramped[6] = vgp[length(vgp) - 1]
-let ramped[7] = vgn[length(vgn) - 1]
+let ramped[2] = xdut.rvi[length(xdut.rvi) - 1]
+let ramped[3] = xdut.vb[length(xdut.vb) - 1]
+let ramped[4] = xdut.iref[length(xdut.iref) - 1]
+let ramped[5] = xdut.ibias_amp[length(xdut.ibias_amp) - 1]
+let ramped[6] = xdut.vgp[length(xdut.vgp) - 1]
+let ramped[7] = xdut.vgn[length(xdut.vgn) - 1]
 
 * the operating point that ac linearises about must be the one the ramp reached
 let supply_end = avdd_s[length(avdd_s) - 1]
@@ -96,12 +80,12 @@ op
 let found = vector(8)
 let found[0] = v(outp)
 let found[1] = v(outn)
-let found[2] = v(rvi)
-let found[3] = v(vb)
-let found[4] = v(iref)
-let found[5] = v(ibias_amp)
-let found[6] = v(vgp)
-let found[7] = v(vgn)
+let found[2] = v(xdut.rvi)
+let found[3] = v(xdut.vb)
+let found[4] = v(xdut.iref)
+let found[5] = v(xdut.ibias_amp)
+let found[6] = v(xdut.vgp)
+let found[7] = v(xdut.vgn)
 let op_shift_mv = maximum(abs(tran1.ramped - found)) * 1000
 echo "op_shift_mv = $&op_shift_mv"
 
@@ -147,7 +131,7 @@ let vc2 = (ac4.v(outp) + ac4.v(outn)) / 2
 let ic2 = (ac4.i(vprp) + ac4.i(vprn)) / 2
 let tdm = -1 / (1 - 1 / (2 * (id1 * vd2 - vd1 * id2) + vd1 + id2))
 let tcm = -1 / (1 - 1 / (2 * (ic1 * vc2 - vc1 * ic2) + vc1 + ic2))
-let follower = ac5.v(rvi) / ac5.v(vref)
+let follower = ac5.v(xdut.rvi) / ac5.v(vref)
 let tvi = follower / (1 - follower)
 let lgdm = db(tdm)
 let lgcm = db(tcm)

@@ -52,9 +52,9 @@ xload outp outn 0 cm next_stage
 
 .tran 5n 200u
 .control
-save vref outp outn avdd xdut.rvi
+save vref outp outn avdd xdut.xstage.rvi
 run
-meas tran rvi_end find v(xdut.rvi) at=199u
+meas tran rvi_end find v(xdut.xstage.rvi) at=199u
 meas tran vref_end find v(vref) at=199u
 meas tran outp_end find v(outp) at=199u
 meas tran outn_end find v(outn) at=199u

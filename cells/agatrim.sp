@@ -1,8 +1,16 @@
 .subckt agatrim inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd avss
+xstage inp inn outp outn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd avss
++ agatrim_open
+.ends agatrim
+
+* the stage with the op-amp drains (drvp, drvn) apart from the output nets, so that the
+* stability bench breaks both loops in this very netlist; agatrim ties them together
+.subckt agatrim_open inp inn drvp drvn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec
++ dvdd avdd avss
 
 * signal path
 xnetwork inp inn injp injn vgp vgn outp outn rvi g32h g32hb avdd avss network
-xopamp vgp vgn outp outn ibias_amp avdd avss opamp
+xopamp vgp vgn drvp drvn outp outn ibias_amp avdd avss opamp
 
 * trim current path
 xconverter vref rvi iref ibias_amp ibias_cmp vb avdd avss converter
@@ -32,4 +40,4 @@ Cw12 sgn avss 10f $ wire load estimate
 Cw13 sgnb avss 10f $ wire load estimate
 Cw14 g32h avss 15f $ wire load estimate
 Cw15 g32hb avss 15f $ wire load estimate
-.ends agatrim
+.ends agatrim_open

@@ -1,4 +1,4 @@
-* up shifter, 1.2 V in, true and complement at avdd out
+* up shifter, 1.2 V in, true and complement at avdd out; with dvdd absent it powers up with out low
 .subckt level_shift_up in out outb dvdd avdd avss
 * local complement
 XMPI inb in dvdd dvdd sg13_lv_pmos w=1u l=0.13u      $ balances the input inverter edges
@@ -6,8 +6,11 @@ XMNI inb in avss avss sg13_lv_nmos w=0.5u l=0.13u    $ minimum width is enough f
 * latch
 XMN1 set in avss avss sg13_hv_nmos w=8u l=0.45u ng=2    $ 1.08 v gate against 0.8 v threshold cold, so wide
 XMN2 reset inb avss avss sg13_hv_nmos w=8u l=0.45u ng=2 $ same as xmn1
-XMP1 set reset avdd avdd sg13_hv_pmos w=0.5u l=1u    $ long so the input device wins at ss cold
-XMP2 reset set avdd avdd sg13_hv_pmos w=0.5u l=1u    $ same as xmp1
+XMP1 set reset avdd avdd sg13_hv_pmos w=1u l=1u      $ twice xmp2, so set wins the race as avdd rises without dvdd
+XMP2 reset set avdd avdd sg13_hv_pmos w=0.5u l=1u    $ long so the input device wins at ss cold
+XCR reset avss cap_cmim w=6u l=6u                    $ about 54 ff holds reset low while avdd ramps, so out powers up low
+XMK1 set reset avss avss sg13_hv_nmos w=0.5u l=2u    $ weak keepers hold the low node at avss with dvdd absent
+XMK2 reset set avss avss sg13_hv_nmos w=0.5u l=2u    $ same as xmk1, else it floats near threshold and the inverters conduct
 * output inverters
 XMPO out set avdd avdd sg13_hv_pmos w=4u l=0.4u      $ drives 50 ff plus wire in a few ns
 XMNO out set avss avss sg13_hv_nmos w=2u l=0.45u     $ same
@@ -44,7 +47,9 @@ XU8 code8 sgn sgnb dvdd avdd avss level_shift_up
 
 * gain tap and comparator clock
 XUG g32 g32h g32hb dvdd avdd avss level_shift_up
-XUC cmpclk clk clkb dvdd avdd avss level_shift_up
+XPK cmpclkb cmpclk dvdd dvdd sg13_lv_pmos w=1u l=0.13u
+XNK cmpclkb cmpclk avss avss sg13_lv_nmos w=0.5u l=0.13u
+XUC cmpclkb clkb clk dvdd avdd avss level_shift_up $ inverted in and out, so clk powers up high and the comparator rests in reset
 
 * decision
 XD q qb dec dvdd avss level_shift_down

@@ -239,8 +239,8 @@ XRdummy9 avss avss avss rppd w=2u l=22.94u
 XRdummy10 avss avss avss rppd w=2u l=22.94u
 
 * lead capacitors
-XCbp t2p outn cap_cmim w=9u l=9u $ about 0.12 pf, flattens beta past 5 mhz at gain 8
-XCbn t2n outp cap_cmim w=9u l=9u
+XCbp t2p outn cap_cmim w=9.2u l=9.2u $ flattens beta past 5 mhz at gain 8
+XCbn t2n outp cap_cmim w=9.2u l=9.2u
 XCap t1p t2p cap_cmim w=7u l=7u $ lead for the gain-32 tap
 XCan t1n t2n cap_cmim w=7u l=7u
 
@@ -253,14 +253,4 @@ XMt1nn vgn g32h t1n avss sg13_hv_nmos w=1u l=0.45u
 XMt1np vgn g32hb t1n avdd sg13_hv_pmos w=1u l=0.4u
 XMt2nn vgn g32hb t2n avss sg13_hv_nmos w=1u l=0.45u
 XMt2np vgn g32h t2n avdd sg13_hv_pmos w=1u l=0.4u
-
-* wire load estimate
-Cwt1p t1p avss 5f
-Cwt1n t1n avss 5f
-Cwt2p t2p avss 5f
-Cwt2n t2n avss 5f
-Cwvgp vgp avss 10f
-Cwvgn vgn avss 10f
-Cwinjp injp avss 5f
-Cwinjn injn avss 5f
 .ends network

@@ -4,6 +4,10 @@ import pathlib
 
 UNIT = "rppd w=2u l=22.94u"
 
+# lead capacitor sides in um, drawn by layout/network.py from these same values
+LEAD_B = 9.2
+LEAD_A = 7.0
+
 HEAD = """\
 * typed out by cells/network_gen.py, edit the script and run it again
 .subckt network inp inn injp injn vgp vgn outp outn rvi g32h g32hb avdd avss
@@ -15,10 +19,10 @@ HEAD = """\
 
 TAIL = """
 * lead capacitors
-XCbp t2p outn cap_cmim w=9u l=9u $ about 0.12 pf, flattens beta past 5 mhz at gain 8
-XCbn t2n outp cap_cmim w=9u l=9u
-XCap t1p t2p cap_cmim w=7u l=7u $ lead for the gain-32 tap
-XCan t1n t2n cap_cmim w=7u l=7u
+XCbp t2p outn cap_cmim w={b}u l={b}u $ flattens beta past 5 mhz at gain 8
+XCbn t2n outp cap_cmim w={b}u l={b}u
+XCap t1p t2p cap_cmim w={a}u l={a}u $ lead for the gain-32 tap
+XCan t1n t2n cap_cmim w={a}u l={a}u
 
 * tap switches, which carry only the op-amp gate current
 XMt1pn vgp g32h t1p avss sg13_hv_nmos w=1u l=0.45u
@@ -29,16 +33,6 @@ XMt1nn vgn g32h t1n avss sg13_hv_nmos w=1u l=0.45u
 XMt1np vgn g32hb t1n avdd sg13_hv_pmos w=1u l=0.4u
 XMt2nn vgn g32hb t2n avss sg13_hv_nmos w=1u l=0.45u
 XMt2np vgn g32h t2n avdd sg13_hv_pmos w=1u l=0.4u
-
-* wire load estimate
-Cwt1p t1p avss 5f
-Cwt1n t1n avss 5f
-Cwt2p t2p avss 5f
-Cwt2n t2n avss 5f
-Cwvgp vgp avss 10f
-Cwvgn vgn avss 10f
-Cwinjp injp avss 5f
-Cwinjn injn avss 5f
 .ends network
 """
 
@@ -66,7 +60,7 @@ def netlist():
     lines += string("vi", "rvi", "avss", 17)
     lines += ["", "* dummies at the row ends, both terminals on avss"]
     lines += [f"XRdummy{k} avss avss avss {UNIT}" for k in range(1, 11)]
-    return "\n".join(lines) + "\n" + TAIL
+    return "\n".join(lines) + "\n" + TAIL.format(a=f"{LEAD_A:g}", b=f"{LEAD_B:g}")
 
 
 if __name__ == "__main__":

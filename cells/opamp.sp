@@ -1,50 +1,50 @@
-.subckt opamp_core inp inn outp outn sensep sensen ibias avdd avss
+.subckt opamp inp inn outp outn sensep sensen ibias avdd avss
 
 * bias from the ibias sink, about 10 ua
-XMpb0 ibias ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=4 $ 10 ua unit
-XMpb1 nbn ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=4
-XMnb1 nbn nbn avss avss sg13_hv_nmos w=20u l=4u ng=4
-XMpb2 vbnc ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=4
+XMpb0 ibias ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=2 $ 10 ua unit
+XMpb1 nbn ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=2
+XMnb1 nbn nbn avss avss sg13_hv_nmos w=20u l=4u ng=2
+XMpb2 vbnc ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=2
 XMnb2 vbnc vbnc avss avss sg13_hv_nmos w=1u l=2u $ weak diode, about 0.4 v across the sinks
-XMnb3 vbpc nbn avss avss sg13_hv_nmos w=20u l=4u ng=4
+XMnb3 vbpc nbn avss avss sg13_hv_nmos w=20u l=4u ng=2
 XMpb3 vbpc vbpc avdd avdd sg13_hv_pmos w=2u l=2u $ weak diode sets the cascode headroom
 
 * class-ab bias stacks
-XMpb4 vbnab ibias avdd avdd sg13_hv_pmos w=36u l=4u ng=8
+XMpb4 vbnab ibias avdd avdd sg13_hv_pmos w=36u l=4u ng=2
 XMnab2 vbnab vbnab nd1 avss sg13_hv_nmos w=4u l=0.5u
 XMnab1 nd1 nd1 avss avss sg13_hv_nmos w=2u l=0.5u $ output nmos over 5
-XMnb4 vbpab nbn avss avss sg13_hv_nmos w=36u l=4u ng=8
-XMpab2 vbpab vbpab pd1 avdd sg13_hv_pmos w=10u l=0.5u ng=2
+XMnb4 vbpab nbn avss avss sg13_hv_nmos w=36u l=4u ng=2
+XMpab2 vbpab vbpab pd1 avdd sg13_hv_pmos w=10u l=0.5u
 XMpab1 pd1 pd1 avdd avdd sg13_hv_pmos w=6u l=0.5u $ output pmos over 5
 
 * input pair
-XMin1 foldp inp tail avss sg13_hv_nmos w=80u l=2u ng=16 $ area for offset and flicker noise
-XMin2 foldn inn tail avss sg13_hv_nmos w=80u l=2u ng=16 $ area for offset and flicker noise
-XMtail tail nbn avss avss sg13_hv_nmos w=200u l=4u ng=40
+XMin1 foldp inp tail avss sg13_hv_nmos w=80u l=2u ng=4 $ area for offset and flicker noise
+XMin2 foldn inn tail avss sg13_hv_nmos w=80u l=2u ng=4 $ area for offset and flicker noise
+XMtail tail nbn avss avss sg13_hv_nmos w=200u l=4u ng=10
 
 * folded cascode, side driving outp
-XMtopp foldp ibias avdd avdd sg13_hv_pmos w=170u l=4u ng=34 $ long l for flicker noise
-XMcasp ap vbpc foldp avdd sg13_hv_pmos w=40u l=0.5u ng=8
+XMtopp foldp ibias avdd avdd sg13_hv_pmos w=170u l=4u ng=10 $ long l for flicker noise
+XMcasp ap vbpc foldp avdd sg13_hv_pmos w=40u l=0.5u ng=2
 XMabnp ap vbnab bp avss sg13_hv_nmos w=4u l=0.5u
-XMabpp bp vbpab ap avdd sg13_hv_pmos w=10u l=0.5u ng=2
-XMcanp bp vbnc yp avss sg13_hv_nmos w=20u l=0.5u ng=4
-XMsinkp yp nbn avss avss sg13_hv_nmos w=60u l=4u ng=12 $ long l for flicker noise
-XMcmp yp vcmfb avss avss sg13_hv_nmos w=10u l=4u ng=2 $ half the diode, slows the cm loop
+XMabpp bp vbpab ap avdd sg13_hv_pmos w=10u l=0.5u
+XMcanp bp vbnc yp avss sg13_hv_nmos w=20u l=0.5u ng=2
+XMsinkp yp nbn avss avss sg13_hv_nmos w=60u l=4u ng=4 $ long l for flicker noise
+XMcmp yp vcmfb avss avss sg13_hv_nmos w=10u l=4u $ half the diode, slows the cm loop
 
 * folded cascode, side driving outn
-XMtopn foldn ibias avdd avdd sg13_hv_pmos w=170u l=4u ng=34 $ long l for flicker noise
-XMcasn an vbpc foldn avdd sg13_hv_pmos w=40u l=0.5u ng=8
+XMtopn foldn ibias avdd avdd sg13_hv_pmos w=170u l=4u ng=10 $ long l for flicker noise
+XMcasn an vbpc foldn avdd sg13_hv_pmos w=40u l=0.5u ng=2
 XMabnn an vbnab bn avss sg13_hv_nmos w=4u l=0.5u
-XMabpn bn vbpab an avdd sg13_hv_pmos w=10u l=0.5u ng=2
-XMcann bn vbnc yn avss sg13_hv_nmos w=20u l=0.5u ng=4
-XMsinkn yn nbn avss avss sg13_hv_nmos w=60u l=4u ng=12 $ long l for flicker noise
-XMcmn yn vcmfb avss avss sg13_hv_nmos w=10u l=4u ng=2 $ half the diode, slows the cm loop
+XMabpn bn vbpab an avdd sg13_hv_pmos w=10u l=0.5u
+XMcann bn vbnc yn avss sg13_hv_nmos w=20u l=0.5u ng=2
+XMsinkn yn nbn avss avss sg13_hv_nmos w=60u l=4u ng=4 $ long l for flicker noise
+XMcmn yn vcmfb avss avss sg13_hv_nmos w=10u l=4u $ half the diode, slows the cm loop
 
 * output stages
-XMoutpp outp ap avdd avdd sg13_hv_pmos w=30u l=0.5u ng=6
-XMoutpn outp bp avss avss sg13_hv_nmos w=10u l=0.5u ng=2 $ about 95 ua quiescent
-XMoutnp outn an avdd avdd sg13_hv_pmos w=30u l=0.5u ng=6
-XMoutnn outn bn avss avss sg13_hv_nmos w=10u l=0.5u ng=2
+XMoutpp outp ap avdd avdd sg13_hv_pmos w=30u l=0.5u ng=2
+XMoutpn outp bp avss avss sg13_hv_nmos w=10u l=0.5u $ about 95 ua quiescent
+XMoutnp outn an avdd avdd sg13_hv_pmos w=30u l=0.5u ng=2
+XMoutnn outn bn avss avss sg13_hv_nmos w=10u l=0.5u
 
 * miller compensation
 XCcap outp zap cap_cmim w=22u l=22u $ about 0.7 pf, gbw near 45 mhz at tt
@@ -68,11 +68,11 @@ XRdb vocm avss avss rppd w=1u l=400u
 XCdv vocm avss cap_cmim w=20u l=20u
 
 * cmfb amplifier
-XMcft cmt ibias avdd avdd sg13_hv_pmos w=40u l=4u ng=8
-XMcf1 vcmfb vcms cmt avdd sg13_hv_pmos w=12u l=1u ng=2 $ low gm holds the cm crossover under the differential one
-XMcf2 cfd2 vocm cmt avdd sg13_hv_pmos w=12u l=1u ng=2
-XMcfd1 vcmfb vcmfb avss avss sg13_hv_nmos w=20u l=4u ng=4
-XMcfd2 cfd2 cfd2 avss avss sg13_hv_nmos w=20u l=4u ng=4
+XMcft cmt ibias avdd avdd sg13_hv_pmos w=40u l=4u ng=2
+XMcf1 vcmfb vcms cmt avdd sg13_hv_pmos w=12u l=1u $ low gm holds the cm crossover under the differential one
+XMcf2 cfd2 vocm cmt avdd sg13_hv_pmos w=12u l=1u
+XMcfd1 vcmfb vcmfb avss avss sg13_hv_nmos w=20u l=4u ng=2
+XMcfd2 cfd2 cfd2 avss avss sg13_hv_nmos w=20u l=4u ng=2
 
 * wire load estimate
 Cwap ap avss 5f
@@ -84,10 +84,4 @@ Cwfoldp foldp avss 5f
 Cwtail tail avss 5f
 Cwcms vcms avss 5f
 Cwcmfb vcmfb avss 10f
-.ends opamp_core
-
-* the sense inputs are brought out of the core so that a testbench probe can break
-* the common-mode loop between the output drains and the sense resistors
-.subckt opamp inp inn outp outn ibias avdd avss
-Xcore inp inn outp outn outp outn ibias avdd avss opamp_core
 .ends opamp

@@ -91,9 +91,9 @@ It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus V
 
 | Command | What it does |
 |---|---|
-| `make` | builds the SAR library and runs one trim at tt, printing offset before and after, the code, the cycles and the other trim figures (76.9 s of CPU time in one run of its command, tools/spice.py benches/trim.sp tt, on the schematic and alone on the machine; doc/notes/stage.md) |
+| `make` | builds the SAR library and runs one trim at tt through `signoff sim signoff/agatrim.toml trim --corner tt`, printing offset before and after, the code, the cycles and the other trim figures |
 | `make test` | builds everything, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `python3 tools/spice.py DECK [CORNER] [--vdd V]` | runs one deck at one corner outside sign-off, while designing; --vdd sets AVDD in place of the corner's |
-| `signoff sim signoff/agatrim.toml BENCH --corner tt` | runs one bench under sign-off's own set-up |
+| `signoff sim signoff/agatrim.toml BENCH --corner tt` | runs one bench under sign-off's own set-up while designing (`--at vdd=3.0` another supply, `--samples 16` mismatch) |
+| `make crossings`, `make block-mismatch` | block benches at the crossing corners and under 16 mismatch samples at tt, outside CI (benches/blocks/blocks.toml) |
 
 CI (`.ci/run`) installs what is missing and calls `make test`.

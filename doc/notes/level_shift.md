@@ -25,7 +25,7 @@ The down shifter (level_shift_down) is a cross-coupled lv PMOS pair on dvdd pull
 
 ## Results
 
-benches/blocks/level_shift_delay.sp drives code0 and q/qb with 2 ns edges through 200 ohm, loads b0 and bb0 with 70 fF and dec with 10 fF, and reports the worst 50 % to 50 % delay of both up shifter outputs and of the down shifter, and the supply currents averaged over 300 ns in each state. It was run with tools/spice.py at every corner. The ss, -40 C row with AVDD at 3.6 V and dvdd at 1.08 V (the strongest latch against the weakest pull-down) was run once from a copy of the ss_cold run deck with vdd changed.
+benches/blocks/level_shift_delay.sp drives code0 and q/qb with 2 ns edges through 200 ohm, loads b0 and bb0 with 70 fF and dec with 10 fF, and reports the worst 50 % to 50 % delay of both up shifter outputs and of the down shifter, and the supply currents averaged over 300 ns in each state. It was run at every corner with tools/spice.py, a runner since replaced by `signoff sim`. The ss, -40 C row with AVDD at 3.6 V and dvdd at 1.08 V (the strongest latch against the weakest pull-down) was run once from a copy of the ss_cold run deck with vdd changed.
 
 | Corner | up_delay_ns | down_delay_ns | static_avdd_na | static_dvdd_na |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The specification's limit is 50 ns at dvdd = 1.08 V and ss_cold. The static curr
 | What failed | Cause | Fix |
 |---|---|---|
 | measures in .control rejected `val={dvdd/2}` | deck parameters are not vectors in the control language | measures moved to .meas lines in the netlist |
-| the corner's dvdd was at risk of being overridden | tools/spice.py drops a `.param vdd` line but not a separate `.param dvdd` line | vdd and dvdd set on one `.param vdd=3.3 dvdd=1.2` line |
+| the corner's dvdd was at risk of being overridden | the old runner (tools/spice.py, since removed) dropped a `.param vdd` line but not a separate `.param dvdd` line | vdd and dvdd set on one `.param vdd=3.3 dvdd=1.2` line |
 
 ## Many up shifters on one edge
 

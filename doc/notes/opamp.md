@@ -8,14 +8,15 @@ The output common mode is sensed by two 50 kΩ rppd resistors, each bypassed by 
 
 All bias comes from the ibias pin, a PMOS diode (w=20u l=4u) that the converter sinks about 10 µA from. The pin sits 1.00 V (ff_cold) to 1.11 V (ss_cold) below AVDD.
 
-## Subcircuits
+## Ports
 
-The file holds two subcircuits. `opamp_core` contains the whole amplifier and brings out the ends of the sense resistors as sensep and sensen. `opamp` is the cell with the fixed port order and ties sensep to outp and sensen to outn. The loop testbench instantiates `opamp_core` so that its probes can sit between the output drains and everything they drive, including the sense resistors. Without the split the common-mode loop closes inside the cell and a probe at the pins cannot break it.
+The common-mode sense resistors end on their own pins (sensep, sensen) rather than on the output drains. The stage top ties them to outp and outn. The loop testbench and the stage's stability bench leave them on the far side of their Tian probes, so that both the differential and the common-mode loop are broken outside the cell, which is needed once the op-amp is drawn and simulated from its extraction.
 
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | in | inputs, from vgp and vgn of the network |
 | outp, outn | out | outputs, outp - outn = +A (inp - inn) |
+| sensep, sensen | in | ends of the common-mode sense resistors, tied to outp and outn in the stage |
 | ibias | in | bias diode, about 10 µA sunk by the converter |
 | avdd, avss | supply | |
 

@@ -65,7 +65,7 @@ The Verilator testbench (tests/sar/sar_tb.sv) models the stage output as offset 
 
 benches/blocks/sar_cosim.sp runs the compiled SAR through adc_bridge and dac_bridge, with kit sg13g2_buf_1 cells at transistor level between the bridges and the level shift, and the clock through a kit buffer. The decision comes from an ideal comparator stand-in driven by the level-shifted code, for this block bench only.
 
-d_cosim opens its library when the transient starts, with dlopen on the path as given, so a relative path is taken from the current folder. A model card naming `$ROOT/build/sar/lib/sar_cosim.so` was tried and fails, because ngspice passes the string to dlopen unexpanded. The control language does expand environment variables: `cd $ROOT` followed by `run` in the .control section works, with the model card naming `build/sar/lib/sar_cosim.so`. This was run from the tools/spice.py run folder and from a folder under /tmp with ROOT set. Without ROOT, ngspice reports `ROOT: no such variable` and the library fails to load, which tools/spice.py reports as an error. Note that anything the control section writes after the `cd` lands in the project root, so the deck writes no files.
+d_cosim opens its library when the transient starts, with dlopen on the path as given, so a relative path is taken from the current folder. A model card naming `$ROOT/build/sar/lib/sar_cosim.so` was tried and fails, because ngspice passes the string to dlopen unexpanded. The control language does expand environment variables: `cd $ROOT` followed by `run` in the .control section works, with the model card naming `build/sar/lib/sar_cosim.so`. This was run from a sign-off run folder and from a folder under /tmp with ROOT set. Without ROOT, ngspice reports `ROOT: no such variable` and the library fails to load. Note that anything the control section writes after the `cd` lands in the project root, so the deck writes no files.
 
 ## Results
 

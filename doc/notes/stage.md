@@ -24,9 +24,9 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 ## Run time of the trim bench
 
-The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101 s of CPU time at tt (benches/trim.sp through tools/spice.py, user time), over the budget. ngspice takes the step limit from the print step when none is given, so the 10 ns print step forced 7,400 steps over 74 µs on its own. With a 20 ns print step it took 64 s, and every printed figure stayed the same to five digits but the 1 MHz gain (27.285 against 27.273). A 40 ns step saved only 7 s more and moved the 1 MHz gain by 0.8%, so 20 ns was kept. Most of the remaining time is spent evaluating devices (61 of 77 s in one profiled run), and the kit buffers and the level shift take a large share of it.
+The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101 s of CPU time at tt (benches/trim.sp through tools/spice.py, a runner since removed, user time), over the budget. ngspice takes the step limit from the print step when none is given, so the 10 ns print step forced 7,400 steps over 74 µs on its own. With a 20 ns print step it took 64 s, and every printed figure stayed the same to five digits but the 1 MHz gain (27.285 against 27.273). A 40 ns step saved only 7 s more and moved the 1 MHz gain by 0.8%, so 20 ns was kept. Most of the remaining time is spent evaluating devices (61 of 77 s in one profiled run), and the kit buffers and the level shift take a large share of it.
 
-**The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop of the pending list (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py, then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
+**The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop of the pending list (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py (since removed), then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
 
 | Attempt | sample 8 at ff_cold | sample 7 at ss_cold | trim at tt | all 44 runs |
 |---|---|---|---|---|
@@ -50,3 +50,17 @@ Every run that finished gave the same code, residual and gains, and the 1 MHz fi
 ## Idle comparator
 
 The THD bench stopped at ff_cold, 3.0 V, in the middle of a sine period. The comparator was the cause: its clock rested low, so its latch sat in evaluation and flipped at each zero crossing of the output. doc/notes/sar.md gives the fix, a comparator clock that rests high. The THD bench at ff_cold, 3.0 V then ran to the end, at -98.4 dBc in the clean-clone CI run of commit 01e71be.
+
+## The nan stop
+
+The stop was traced in the burst deck (benches/blocks/level_shift_burst.sp) at ff_cold on commit 2bd802f. `signoff sim` ran it from a configuration that includes signoff/agatrim.toml and lists the deck, and copies of its run deck were then rerun with `ngspice -b` on one thread. The unchanged copy stops at 10.0007 µs on the rising magnitude edge at 10 µs, after 18 s. Every attempt below is a change to that copy.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | The eleven kit buffers replaced by PWL sources with 1 ns edges, each code, gain and clock net fed through 200 Ω | Runs to 36 µs in 41 s and prints every figure (range_pos8_mv = 14.19, range_neg8_mv = 14.21) |
+| 2 | None. The rppd warnings placed in the log with line-buffered output and `set ngdebug` | All 238 vmax warnings come from one rejected gmin step of the operating point, in the opamp's nulling and sense resistors and the network strings. None is printed in the transient. |
+| 3 | The kit's psp103.va rebuilt with OpenVAF, with a `$strobe` on every non-finite current or charge and on terminal voltages beyond 20 V | Same stop at 10.0007 µs. In the trial step to 10.0015 µs the first Newton iterate already leaves the rails, at -32 V on the up shifters' outb nets and the idac switch gates and -243 V in the mirror. The iterates then grow to megavolts, and the first nan is the drain junction current of xu6.xmni (sg13_lv_nmos) at a drain voltage of -6.95 MV. |
+
+The rppd warnings do not mark a resistor out of range. The kit sets no vmax, so the r3_cmc default of 9.9e9 V applies, and a warning means an iterate beyond 10 GV. Under `set ngdebug` the plain Newton of the same operating point also ends in nan (node avdd) before gmin stepping recovers it.
+
+The nan comes from the kit's PSP103 model. Its JUNCAP200 junction current is nan at megavolt bias, which benches/blocks/mos_junction_nan.sp shows on lone devices at ff_cold. The sg13_lv_nmos drain current collapses to 0 A at -3 MV, and at -10 MV (and at +10 MV) the operating point ends in "timestep too small" with every branch current nan. Such biases are reached because psp103.va has no `$limit`, so ngspice cannot limit the Newton step of any kit MOS, and one step that overshoots runs away. The stop follows because ngspice evaluates OSDI devices at the last iterate, so after one nan iterate every shorter retry starts from nan and the step runs down to 1e-20. This is an effect of the model and the simulator, not of the circuit. Attempt 1 does not clear the buffers, since unrelated changes move the stop as well.
