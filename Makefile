@@ -3,20 +3,38 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup trim test pytest signoff pending clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+DRAWN := $(basename $(notdir $(filter-out layout/rules.py layout/picture.py,$(wildcard layout/*.py))))
+
+.PHONY: all setup trim test pytest layout pictures kit-lvs signoff pending clean
 
 all: trim
 
 include mk/logic.mk
+include mk/blocks.mk
 
 setup:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout
 
 # main job: one trim at the typical corner, under sign-off's own set-up
 trim: sar-lib
 	signoff sim signoff/agatrim.toml trim --corner tt --out build/trim
 
-test: setup sar-lib pytest signoff pending
+test: setup sar-lib layout pytest signoff pending
+
+# every drawn cell into build/gds, which sign-off reads
+layout:
+	@mkdir -p build/gds
+	@for cell in $(DRAWN); do klayout -zz -r layout/$$cell.py || exit 1; done
+
+# the committed pictures beside each drawing script
+pictures: layout
+	@for cell in $(DRAWN); do klayout -zz -rd cell=$$cell -r layout/picture.py || exit 1; done
+
+# the kit's own klayout lvs, outside sign-off
+kit-lvs: layout
+	@status=0; for cell in $(DRAWN); do $(PYTHON) tools/kit_lvs.py $$cell || status=1; done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests/python

@@ -24,6 +24,4 @@ XW2 injn sgnb src avdd sg13_hv_pmos w=2u l=0.5u
 XW3 injn sgnb snk avss sg13_hv_nmos w=2u l=0.5u
 XW4 injp sgn snk avss sg13_hv_nmos w=2u l=0.5u
 
-Cw1 injp avss 10f $ wire load estimate
-Cw2 injn avss 10f $ wire load estimate
 .ends driver

@@ -239,8 +239,11 @@ XRdummy9 avss avss avss rppd w=2u l=22.94u
 XRdummy10 avss avss avss rppd w=2u l=22.94u
 
 * lead capacitors
-XCbp t2p outn cap_cmim w=9.2u l=9.2u $ flattens beta past 5 mhz at gain 8
-XCbn t2n outp cap_cmim w=9.2u l=9.2u
+* one cap across a whole rb leaves beta steep near 5 mhz, so the line is split in two
+XCbp1 t2p rbp_45 cap_cmim w=14.3u l=14.3u $ flattens beta past 5 mhz at gain 8
+XCbp2 rbp_45 outn cap_cmim w=14.3u l=14.3u
+XCbn1 t2n rbn_45 cap_cmim w=14.3u l=14.3u
+XCbn2 rbn_45 outp cap_cmim w=14.3u l=14.3u
 XCap t1p t2p cap_cmim w=7u l=7u $ lead for the gain-32 tap
 XCan t1n t2n cap_cmim w=7u l=7u
 

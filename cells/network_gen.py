@@ -5,8 +5,11 @@ import pathlib
 UNIT = "rppd w=2u l=22.94u"
 
 # lead capacitor sides in um, drawn by layout/network.py from these same values
-LEAD_B = 9.2
+LEAD_B = 14.3
 LEAD_A = 7.0
+
+# each rb is compensated in two halves, split where the string leaves the third row
+LEAD_SPLIT = 45
 
 HEAD = """\
 * typed out by cells/network_gen.py, edit the script and run it again
@@ -19,8 +22,11 @@ HEAD = """\
 
 TAIL = """
 * lead capacitors
-XCbp t2p outn cap_cmim w={b}u l={b}u $ flattens beta past 5 mhz at gain 8
-XCbn t2n outp cap_cmim w={b}u l={b}u
+* one cap across a whole rb leaves beta steep near 5 mhz, so the line is split in two
+XCbp1 t2p rbp_{split} cap_cmim w={b}u l={b}u $ flattens beta past 5 mhz at gain 8
+XCbp2 rbp_{split} outn cap_cmim w={b}u l={b}u
+XCbn1 t2n rbn_{split} cap_cmim w={b}u l={b}u
+XCbn2 rbn_{split} outp cap_cmim w={b}u l={b}u
 XCap t1p t2p cap_cmim w={a}u l={a}u $ lead for the gain-32 tap
 XCan t1n t2n cap_cmim w={a}u l={a}u
 
@@ -60,7 +66,7 @@ def netlist():
     lines += string("vi", "rvi", "avss", 17)
     lines += ["", "* dummies at the row ends, both terminals on avss"]
     lines += [f"XRdummy{k} avss avss avss {UNIT}" for k in range(1, 11)]
-    return "\n".join(lines) + "\n" + TAIL.format(a=f"{LEAD_A:g}", b=f"{LEAD_B:g}")
+    return "\n".join(lines) + "\n" + TAIL.format(a=f"{LEAD_A:g}", b=f"{LEAD_B:g}", split=LEAD_SPLIT)
 
 
 if __name__ == "__main__":

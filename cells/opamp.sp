@@ -74,14 +74,4 @@ XMcf2 cfd2 vocm cmt avdd sg13_hv_pmos w=12u l=1u
 XMcfd1 vcmfb vcmfb avss avss sg13_hv_nmos w=20u l=4u ng=2
 XMcfd2 cfd2 cfd2 avss avss sg13_hv_nmos w=20u l=4u ng=2
 
-* wire load estimate
-Cwap ap avss 5f
-Cwan an avss 5f
-Cwbp bp avss 5f
-Cwbn bn avss 5f
-Cwfoldn foldn avss 5f
-Cwfoldp foldp avss 5f
-Cwtail tail avss 5f
-Cwcms vcms avss 5f
-Cwcmfb vcmfb avss 10f
 .ends opamp

@@ -1,23 +1,20 @@
 #!/usr/bin/env python3
-# Draws the feedback network (cell network) into build/gds/network.gds and its picture into
-# layout/network.png. Run from the project root: klayout -zz -r layout/network.py
-import os
+# Draws the feedback network (cell network) into build/gds/network.gds.
+# Run from the project root: klayout -zz -r layout/network.py
 import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
-from network_gen import LEAD_A, LEAD_B  # noqa: E402
+from network_gen import LEAD_A, LEAD_B, LEAD_SPLIT  # noqa: E402
 
 # lead capacitor sides (um), also typed into cells/network.sp
 CAP_A = LEAD_A
 CAP_B = LEAD_B
 
 GDS = ROOT / "build" / "gds" / "network.gds"
-PICTURE = ROOT / "layout" / "network.png"
 
 UNIT_W = 2.0
 UNIT_L = 22.94
@@ -37,6 +34,8 @@ LAYERS = {
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
 }
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+# the kit's klayout lvs reads net names from the text purpose (25), magic from the pin shapes
+TEXT_LAYERS = {name: (number, 25) for name, (number, _) in PIN_LAYERS.items()}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
@@ -46,6 +45,7 @@ layout.dbu = 0.001
 top = layout.create_cell("network")
 index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 pin_index = {name: layout.layer(*spec) for name, spec in PIN_LAYERS.items()}
+text_index = {name: layout.layer(*spec) for name, spec in TEXT_LAYERS.items()}
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -69,6 +69,7 @@ def stack(x, y, lower, upper):
 def pin(layer, x, y, name):
     top.shapes(pin_index[layer]).insert(db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
     top.shapes(pin_index[layer]).insert(db.DText(name, db.DTrans(x, y)))
+    top.shapes(text_index[layer]).insert(db.DText(name, db.DTrans(x, y)))
 
 
 def place(cell, x, y):
@@ -187,7 +188,7 @@ LEFT_EDGE = -9.0
 LEFT_RAIL = (-5.4, -4.2)
 LEFT_TRACK = -6.6
 RIGHT_RAIL = (COLUMNS * PITCH_X + 3.2, COLUMNS * PITCH_X + 4.4)
-RIGHT_TRACK = [COLUMNS * PITCH_X + 5.6, COLUMNS * PITCH_X + 7.0, COLUMNS * PITCH_X + 8.4]
+RIGHT_TRACK = [COLUMNS * PITCH_X + 5.6 + 1.4 * k for k in range(5)]
 
 
 def side_route(track, upper, lower, upper_column, lower_column):
@@ -208,7 +209,7 @@ side_route(LEFT_TRACK, 3, 4, 0, 0)
 
 # avss: rails, dummies, r_vi foot
 bottom = body(ROWS - 1) - LAND - 1.4
-y_dev = body(0) + UNIT_L + LAND + 17.0
+y_dev = body(0) + UNIT_L + LAND + 20.0
 rect("Metal1", LEFT_RAIL[0], bottom - 0.5, LEFT_RAIL[1], y_dev + 1.0)
 rect("Metal1", RIGHT_RAIL[0], bottom - 0.5, RIGHT_RAIL[1], head(0, "t") + 0.6)
 rect("Metal1", LEFT_RAIL[0], bottom - 0.5, RIGHT_RAIL[1], bottom + 0.5)
@@ -258,7 +259,7 @@ for net, column in tap_columns.items():
     stack(cx(column), y_pick, "Metal1", "Metal3")
 
 # buses over the array, metal2, joined by metal3 drops
-bus_nets = ["t1p", "t1n", "t2p", "t2n", "vgp", "vgn", "outn", "outp"]
+bus_nets = ["t1p", "t1n", "t2p", "t2n", "vgp", "vgn", "outn", "outp", "midp", "midn"]
 bus_y = {net: y_pick + 2.0 + 1.4 * k for k, net in enumerate(bus_nets)}
 taps = {net: [] for net in bus_nets + ["g32h", "g32hb"]}
 
@@ -284,6 +285,19 @@ for net in ("injp", "injn"):
 
 for net, track in (("outp", RIGHT_TRACK[1]), ("outn", RIGHT_TRACK[2])):
     wire("Metal3", track, head(4, "t") if net == "outp" else head(4, "b"), track, bus_y[net], 0.5)
+    stack(track, bus_y[net], "Metal2", "Metal3")
+    taps[net].append(track)
+
+# rb midpoints, where each string drops from the third row to the fourth
+assert sum(len(row_plan(row)[0]) for row in range(3)) - 11 == LEAD_SPLIT
+assert sum(len(row_plan(row)[2]) for row in range(3)) - 11 == LEAD_SPLIT
+for net, string, offset, track in (("midp", "p", 0.5, RIGHT_TRACK[3]), ("midn", "n", -0.5, RIGHT_TRACK[4])):
+    column = exits[2, string][0]
+    y = gap_23 + offset
+    stack(cx(column), y, "Metal1", "Metal2")
+    wire("Metal2", cx(column), y, track, y, 0.4)
+    stack(track, y, "Metal2", "Metal3")
+    wire("Metal3", track, y, track, bus_y[net], 0.4)
     stack(track, bus_y[net], "Metal2", "Metal3")
     taps[net].append(track)
 
@@ -320,8 +334,8 @@ place(ntap, 62.6, y_dev - 1.0)
 pin("Metal1", 63.0, y_dev + 0.5, "avdd")
 
 # lead capacitors: bottom plate by a metal5 tab, top plate by a topmetal1 strip to its own metal5 pad
-caps = [(cap_a, CAP_A, "t1p", "t2p"), (cap_b, CAP_B, "t2p", "outn"),
-        (cap_a, CAP_A, "t1n", "t2n"), (cap_b, CAP_B, "t2n", "outp")]
+caps = [(cap_a, CAP_A, "t1p", "t2p"), (cap_b, CAP_B, "t2p", "midp"), (cap_b, CAP_B, "midp", "outn"),
+        (cap_a, CAP_A, "t1n", "t2n"), (cap_b, CAP_B, "t2n", "midn"), (cap_b, CAP_B, "midn", "outp")]
 cap_x = 70.0
 cap_y = y_dev + 1.0
 for cell, side, upper, lower in caps:
@@ -349,11 +363,4 @@ for net in ("vgp", "vgn", "g32h", "g32hb"):
 GDS.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(GDS))
 
-# picture
-view = lay.LayoutView()
-view.load_layout(str(GDS), True)
-view.load_layer_props(os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(str(PICTURE), 900, 700)
-print(f"wrote {GDS} and {PICTURE}")
+print(f"wrote {GDS}")

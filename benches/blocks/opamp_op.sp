@@ -30,17 +30,17 @@ Cln outn 0 2p
 
 .control
 op
-print v(outp) v(outn) v(xamp.xcore.ap) v(xamp.xcore.bp) v(xamp.xcore.foldp) v(xamp.xcore.yp) v(xamp.xcore.tail) v(xamp.xcore.cmt) v(xamp.xcore.vcmfb) v(xamp.xcore.vcms) v(xamp.xcore.vocm)
+print v(outp) v(outn) v(xamp.ap) v(xamp.bp) v(xamp.foldp) v(xamp.yp) v(xamp.tail) v(xamp.cmt) v(xamp.vcmfb) v(xamp.vcms) v(xamp.vocm)
 let iq = -i(vdd) * 1e6
 echo "iq_ua = $&iq"
-let cm_err = (v(outp) + v(outn)) / 2 - v(xamp.xcore.vocm)
+let cm_err = (v(outp) + v(outn)) / 2 - v(xamp.vocm)
 let cm_err_mv = cm_err * 1e3
 echo "cm_err_mv = $&cm_err_mv"
 let vbias = v(avdd) - v(ibias)
 echo "ibias_drop_v = $&vbias"
 
 * output pole from the output stage gm, with 2 pf load, sense and lead capacitance
-let gm2 = @n.xamp.xcore.xmoutpn.nsg13_hv_nmos[gm] + @n.xamp.xcore.xmoutpp.nsg13_hv_pmos[gm]
+let gm2 = @n.xamp.xmoutpn.nsg13_hv_nmos[gm] + @n.xamp.xmoutpp.nsg13_hv_pmos[gm]
 let gm2_us = gm2 * 1e6
 let fp2 = gm2 / (2 * pi * 2.4e-12) / 1e6
 echo "gm2_us = $&gm2_us"
