@@ -11,7 +11,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def kit_netlist(cell):
+def tap_sizes(extracted):
+    # the schematics have no tap devices, so their area and perimeter come from the kit's extraction
+    sizes = {}
+    for line in extracted.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 3 and fields[3] in ("ptap1", "ntap1"):
+            sizes[fields[3]] = " ".join(fields[4:])
+    return sizes
+
+
+def kit_netlist(cell, taps):
     # the kit deck reads m, r and c cards, and extracts every ptap1 and ntap1 as a device
     # between its rail and the substrate or well, so bodies move to those nets
     lines = []
@@ -20,15 +30,18 @@ def kit_netlist(cell):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
-        if fields[0][:2] in ("XM", "XR", "XC"):
-            fields[0] = fields[0][1:]
-        if fields[0].startswith("M"):
+        if fields[0].startswith("X") and len(fields) > 5 and fields[5].startswith("sg13_hv_"):
+            fields[0] = "M" + fields[0][1:]
             fields[4] = "well" if "pmos" in fields[5] else "sub"
-        elif fields[0].startswith("R") and "rppd" in fields:
+        elif fields[0].startswith("X") and "rppd" in fields:
+            fields[0] = "R" + fields[0][1:]
             fields[3] = "sub"
+        elif fields[0].startswith("X") and "cap_cmim" in fields:
+            fields[0] = "C" + fields[0][1:]
         elif fields[0] == ".ends":
-            lines.append("Rptap avss sub ptap1 A=3p P=8u")
-            lines.append("Rntap avdd well ntap1 A=3p P=8u")
+            lines.append(f"Rptap avss sub ptap1 {taps.get('ptap1', '')}".rstrip())
+            if "well" in " ".join(lines):
+                lines.append(f"Rntap avdd well ntap1 {taps.get('ntap1', '')}".rstrip())
         lines.append(" ".join(fields))
     return "\n".join(lines + [".end"]) + "\n"
 
@@ -37,13 +50,13 @@ def main(cell):
     run = ROOT / "build" / "kit_lvs" / cell
     run.mkdir(parents=True, exist_ok=True)
     netlist = run / f"{cell}.cir"
-    netlist.write_text(kit_netlist(cell))
     deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     python = os.environ.get("PYTHON_EXE", sys.executable)
-    result = subprocess.run(
-        [python, str(deck), f"--layout={ROOT / 'build' / 'gds' / f'{cell}.gds'}", f"--netlist={netlist}",
-         f"--topcell={cell}", f"--run_dir={run}"],
-        capture_output=True, text=True)
+    command = [python, str(deck), f"--layout={ROOT / 'build' / 'gds' / f'{cell}.gds'}", f"--topcell={cell}",
+               f"--run_dir={run}"]
+    subprocess.run(command + ["--net_only"], capture_output=True, text=True)
+    netlist.write_text(kit_netlist(cell, tap_sizes(run / f"{cell}_extracted.cir")))
+    result = subprocess.run(command + [f"--netlist={netlist}"], capture_output=True, text=True)
     (run / "run.log").write_text(result.stdout + result.stderr)
     outcome = [line for line in (result.stdout + result.stderr).splitlines() if "Outcome" in line]
     print(f"{cell}: {outcome[-1].split('|')[-2].strip() if outcome else 'no outcome line, see ' + str(run / 'run.log')}")
