@@ -76,6 +76,14 @@ let reference_end = vref_s[length(vref_s) - 1]
 alter @vavdd[dc] = supply_end
 alter @vdvdd[dc] = logic_end
 alter @vvref[dc] = reference_end
+
+* newton from the nodesets runs into the kit models' nan on the extracted op-amp, so the operating
+* point comes from a supply ramp of its own, which op_shift_mv holds against the ramp above; that
+* ramp scales the sources' transient values, so they are set flat at the final levels first
+alter @vavdd[pwl] = [ 0 $&supply_end 1 $&supply_end ]
+alter @vdvdd[pwl] = [ 0 $&logic_end 1 $&logic_end ]
+alter @vvref[pwl] = [ 0 $&reference_end 1 $&reference_end ]
+optran 0 0 0 10n 40u 10u
 op
 let found = vector(8)
 let found[0] = v(outp)

@@ -22,32 +22,33 @@ agatrim distortion at 10 kHz, 4 Vpp differential output, gain 8, full code
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and reference through 1 ohm
-vavdd avdd_s 0 {vdd}
+* supplies ramp up over the first microsecond, so the operating point is the trivial one at zero supply
+vavdd avdd_s 0 pwl(0 0 1u {vdd})
 ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 {dvdd}
+vdvdd dvdd_s 0 pwl(0 0 1u {dvdd})
 rdvdd dvdd_s dvdd 1
-vvref vref_s 0 1.2
+vvref vref_s 0 pwl(0 0 1u 1.2)
 rvref vref_s vref 1
 
 * upstream stage, 20 ohm per side, 0.5 Vpp differential at 10 kHz
-vcm cm 0 {vdd/2}
+ecm cm 0 avdd_s 0 0.5
 vsp sp cm dc 0 sin(0 {amp/2} 10k)
 vsn sn cm dc 0 sin(0 {-amp/2} 10k)
 rsp sp inp 20
 rsn sn inn 20
 
 * codes from dc levels through kit buffers, the comparator clock resting high as the sar leaves it
-va8 a8 0 {sign*dvdd}
-va7 a7 0 {mag*dvdd}
-va6 a6 0 {mag*dvdd}
-va5 a5 0 {mag*dvdd}
-va4 a4 0 {mag*dvdd}
-va3 a3 0 {mag*dvdd}
-va2 a2 0 {mag*dvdd}
-va1 a1 0 {mag*dvdd}
-va0 a0 0 {mag*dvdd}
-vag ag 0 {gain32*dvdd}
-vak ak 0 {dvdd}
+ea8 a8 0 dvdd_s 0 {sign}
+ea7 a7 0 dvdd_s 0 {mag}
+ea6 a6 0 dvdd_s 0 {mag}
+ea5 a5 0 dvdd_s 0 {mag}
+ea4 a4 0 dvdd_s 0 {mag}
+ea3 a3 0 dvdd_s 0 {mag}
+ea2 a2 0 dvdd_s 0 {mag}
+ea1 a1 0 dvdd_s 0 {mag}
+ea0 a0 0 dvdd_s 0 {mag}
+eag ag 0 dvdd_s 0 {gain32}
+eak ak 0 dvdd_s 0 1
 xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim

@@ -22,16 +22,17 @@ agatrim trim at gain 32 with the gain pin at 8, then gain, hold, tones
 .option method=gear reltol=5e-4 rshunt=1e12
 
 * supplies and reference through 1 ohm, 1 MHz supply tone from 66 to 70 us
-vavdd avdd_s 0 {vdd}
+* supplies ramp up over the first microsecond, so the operating point is the trivial one at zero supply
+vavdd avdd_s 0 pwl(0 0 1u {vdd})
 btone avdd_t avdd_s v = {tone_supply} * sin(6.283185307e6 * time) * (time > 66u) * (time < 70u)
 ravdd avdd_t avdd 1
-vdvdd dvdd_s 0 {dvdd}
+vdvdd dvdd_s 0 pwl(0 0 1u {dvdd})
 rdvdd dvdd_s dvdd 1
-vvref vref_s 0 1.2
+vvref vref_s 0 pwl(0 0 1u 1.2)
 rvref vref_s vref 1
 
 * upstream stage: its own offset, a gain step at 8, a 1 MHz tone, a gain step at 32
-vcm cm 0 {vdd/2}
+ecm cm 0 avdd_s 0 0.5
 vstep step 0 pwl(0 0 55u 0 55.02u {step8} 58u {step8} 58.02u 0 70u 0 70.02u {step32})
 bsignal signal 0 v = {up_mv * 1m} + v(step) + {tone_in} * sin(6.283185307e6 * time) * (time > 62u) * (time < 66u)
 esp sp cm signal 0 0.5
@@ -83,7 +84,7 @@ cd $ROOT
 run
 
 * trim
-meas tran logic_high find v(dvdd_s) at=1u
+meas tran logic_high find v(dvdd_s) at=2u
 let half = logic_high / 2
 meas tran t_cal when v(cal_a)=half rise=1
 meas tran t_done when v(done)=half rise=1

@@ -5,7 +5,7 @@ XMpb0 ibias ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=2 $ 10 ua unit
 XMpb1 nbn ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=2
 XMnb1 nbn nbn avss avss sg13_hv_nmos w=20u l=4u ng=2
 XMpb2 vbnc ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=2
-XMnb2 vbnc vbnc avss avss sg13_hv_nmos w=1u l=2u $ weak diode, about 0.4 v across the sinks
+XMnb2 vbnc vbnc avss avss sg13_hv_nmos w=1u l=3u $ weak diode, about 0.5 v across the sinks
 XMnb3 vbpc nbn avss avss sg13_hv_nmos w=20u l=4u ng=2
 XMpb3 vbpc vbpc avdd avdd sg13_hv_pmos w=2u l=2u $ weak diode sets the cascode headroom
 
@@ -20,24 +20,24 @@ XMpab1 pd1 pd1 avdd avdd sg13_hv_pmos w=6u l=0.5u $ output pmos over 5
 * input pair
 XMin1 foldp inp tail avss sg13_hv_nmos w=80u l=2u ng=4 $ area for offset and flicker noise
 XMin2 foldn inn tail avss sg13_hv_nmos w=80u l=2u ng=4 $ area for offset and flicker noise
-XMtail tail nbn avss avss sg13_hv_nmos w=200u l=4u ng=10
+XMtail tail nbn avss avss sg13_hv_nmos w=200u l=4u ng=20
 
 * folded cascode, side driving outp
-XMtopp foldp ibias avdd avdd sg13_hv_pmos w=170u l=4u ng=10 $ long l for flicker noise
+XMtopp foldp ibias avdd avdd sg13_hv_pmos w=170u l=4u ng=17 $ long l for flicker noise
 XMcasp ap vbpc foldp avdd sg13_hv_pmos w=40u l=0.5u ng=2
 XMabnp ap vbnab bp avss sg13_hv_nmos w=4u l=0.5u
 XMabpp bp vbpab ap avdd sg13_hv_pmos w=10u l=0.5u
 XMcanp bp vbnc yp avss sg13_hv_nmos w=20u l=0.5u ng=2
-XMsinkp yp nbn avss avss sg13_hv_nmos w=60u l=4u ng=4 $ long l for flicker noise
+XMsinkp yp nbn avss avss sg13_hv_nmos w=60u l=4u ng=6 $ long l for flicker noise
 XMcmp yp vcmfb avss avss sg13_hv_nmos w=10u l=4u $ half the diode, slows the cm loop
 
 * folded cascode, side driving outn
-XMtopn foldn ibias avdd avdd sg13_hv_pmos w=170u l=4u ng=10 $ long l for flicker noise
+XMtopn foldn ibias avdd avdd sg13_hv_pmos w=170u l=4u ng=17 $ long l for flicker noise
 XMcasn an vbpc foldn avdd sg13_hv_pmos w=40u l=0.5u ng=2
 XMabnn an vbnab bn avss sg13_hv_nmos w=4u l=0.5u
 XMabpn bn vbpab an avdd sg13_hv_pmos w=10u l=0.5u
 XMcann bn vbnc yn avss sg13_hv_nmos w=20u l=0.5u ng=2
-XMsinkn yn nbn avss avss sg13_hv_nmos w=60u l=4u ng=4 $ long l for flicker noise
+XMsinkn yn nbn avss avss sg13_hv_nmos w=60u l=4u ng=6 $ long l for flicker noise
 XMcmn yn vcmfb avss avss sg13_hv_nmos w=10u l=4u $ half the diode, slows the cm loop
 
 * output stages
@@ -68,7 +68,7 @@ XRdb vocm avss avss rppd w=1u l=400u
 XCdv vocm avss cap_cmim w=20u l=20u
 
 * cmfb amplifier
-XMcft cmt ibias avdd avdd sg13_hv_pmos w=40u l=4u ng=2
+XMcft cmt ibias avdd avdd sg13_hv_pmos w=40u l=4u ng=4
 XMcf1 vcmfb vcms cmt avdd sg13_hv_pmos w=12u l=1u $ low gm holds the cm crossover under the differential one
 XMcf2 cfd2 vocm cmt avdd sg13_hv_pmos w=12u l=1u
 XMcfd1 vcmfb vcmfb avss avss sg13_hv_nmos w=20u l=4u ng=2

@@ -5,18 +5,26 @@ Agatrim is a fully differential resistive gain stage for the front end of a sens
 ```
             vref 1.2 V
                 |
-          +-----------+ iref  +------+ iout  +--------+ iin  +--------+
-          | converter |<------| idac |------>| mirror |----->| driver |
-          +-----------+       +------+       | 10 : 1 |      +--------+
+          +-----------+ iref  +------+ iout  +--------+ iin  +=========+
+          | converter |<------| idac |------>| mirror |----->| driver* |
+          +-----------+       +------+       | 10 : 1 |      +=========+
              | rvi               ^ b, bb     +--------+     injp |  | injn
   inp --[R1A]-+-[R1B]-T1-[Ra]-T2-|---[Rb]-----------------------|--+-- outn
   inn --[R1A]-+-[R1B]-T1-[Ra]-T2-|---[Rb]-----------------------+  |   outp
-              network   T1/T2 tap select  +-------+                  |
-                        to opamp inputs ->| opamp |-> outp, outn ----+--> comparator
-                                          +-------+                          | q
+              network*  T1/T2 tap select  +========+                 |
+                        to opamp inputs ->| opamp* |-> outp, outn ---+--> comparator
+                                          +========+                         | q
   clk, cal, rst_n, gain (1.2 V) --> sar <--> level_shift <-------------------+
                                     trim[8:0], done     (code, g32, cmpclk up; dec down)
 ```
+
+Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/driver.py) and every stage bench simulates their extracted netlists. The other cells are simulated as schematics.
+
+| Drawn cell | Layout |
+|---|---|
+| opamp | ![opamp](layout/opamp.png) |
+| network | ![network](layout/network.png) |
+| driver | ![driver](layout/driver.png) |
 
 ## Results
 

@@ -23,7 +23,7 @@ Figures from benches/blocks/comparator_decide.sp (schematic, no mismatch): ±1 L
 | ss_cold | 3.7 | 3.3 | 0.61 | 54 |
 | ff_cold | 3.3 | 3.2 | 1.01 | 55 |
 
-Offset under mismatch was not simulated. The kickback at ff_cold is at the 1 mV target through the bench's 200 Ω, and the stage's real output impedance at gain 32 is lower.
+Under 16 fixed-seed mismatch samples at tt (benches/blocks/comparator_offset.sp, doc/notes/block_mismatch.md) the offset has a mean of -0.31 mV and σ of 2.90 mV, so mean - 3σ is -9.02 mV against the 9 mV target. The kickback at ff_cold is at the 1 mV target through the bench's 200 Ω, and the stage's real output impedance at gain 32 is lower.
 
 ## Design failures
 

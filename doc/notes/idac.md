@@ -34,7 +34,7 @@ Figures from benches/blocks/idac_dnl.sp (all 256 codes by a DC sweep, Iref from 
 | ss_cold | 0.42 | 0.38 | 23.411 | 0.013 | 0.78 |
 | ff_hot | 0.19 | 0.21 | 23.410 | 0.006 | 0.50 |
 
-The specification's limits are 0.5 LSB DNL and 1 LSB INL under mismatch. The figures above are systematic only, and little room is left at ss_cold for mismatch. The mismatch run has not been made, nor were ss_hot and ff_cold run on this bench.
+The specification's limits are 0.5 LSB DNL and 1 LSB INL under mismatch. The figures above are systematic only, and little room is left at ss_cold for mismatch. Under 16 fixed-seed mismatch samples at tt the DNL misses that limit and the INL meets it (doc/notes/block_mismatch.md). ss_hot was not run on this bench, and ff_cold gave 0.502 LSB without mismatch (doc/notes/crossings.md).
 
 ## Design notes
 
@@ -43,3 +43,4 @@ The specification's limits are 0.5 LSB DNL and 1 LSB INL under mismatch. The fig
 | DNL 0.91 LSB at the 127 to 128 step at tt with units w=8u l=2u | the ladder did not divide exactly even with every leg drain at the same 2.2 V (MSB leg 128.56/256, LSB leg 0.924/256): the MSB legs run in strong inversion and the LSB legs in weak inversion, and the short channel breaks the pseudo-linearity between them | units w=20u l=4u, where the two errors balance (MSB 127.98/256 at tt) |
 | DNL 0.57 LSB at the MSB step at ss_cold | at 3.0 V with iout at 2.0 V the legs had less margin above pinch-off, and the MSB leg drain moved between its two states | lower vg (bias diodes from w=1u l=8u to w=1.5u l=6u) and wider switches (w=4u to w=16u), which gave 0.42 LSB at ss_cold |
 | cascodes on the legs with their gates at vg | the leg drains sat too close to pinch-off and the division got worse (MSB 122.6/256) | dropped |
+| DNL 0.502 LSB at ff_cold and at the ff_cold_slow_passives crossing, without mismatch | at the ff MOS corner and -40 C bit 6 carries about half an LSB too little (steps into codes 64 and 192), while at ss_cold the MSB step is the worst, so the division error changes sign across the corners | not changed and no resizing tried, because a unit size aimed at ff_cold trades against the MSB step at ss_cold and the target under mismatch is missed by more at tt (Block mismatch). Listed in Block benches at the crossings of the ranges |

@@ -37,10 +37,12 @@ Operating point testbench (benches/blocks/opamp_op.sp). The output pole is estim
 
 | Corner | Supply current (µA) | Output CM error (mV) | Output pole (MHz) |
 |---|---|---|---|
-| tt | 469 | -5.8 | 83 |
-| ss_hot | 469 | -8.0 | 66 |
-| ss_cold | 437 | -44.0 | 83 |
-| ff_cold | 477 | +3.2 | 97 |
+| tt | 461 | +6.6 | 79 |
+| ss_hot | 461 | +5.1 | 65 |
+| ss_cold | 424 | -29.2 | 78 |
+| ff_cold | 463 | +15.0 | 91 |
+
+These operating-point figures are from the schematic with the finger counts and the vbnc diode of the current cell (`signoff sim` of benches/blocks/opamp_op.sp through a configuration that includes signoff/opamp.toml, `--schematic`). The loop and closed-loop tables around it were made before those changes.
 
 The output pole is at least 14 times the higher crossover at every corner (the requirement is 2.5 times at ff_cold).
 
@@ -62,9 +64,57 @@ The rppd model makes thermal noise (a single unit against a noiseless resistor g
 
 The offset run uses the kit's mos_tt_mismatch library with a fixed seed and refers the output offset at gain 8 to the op-amp input by the noise gain of 9. The hand estimate (input pair 0.78 mV, sinks 0.26 mV, sources 0.06 mV) agrees.
 
+## Layout
+
+The cell is drawn by layout/opamp.py from the kit's PCells and straight wires, and measures 265.4 µm by 211.9 µm. Devices stand in six rows with vertical fingers, NMOS below and PMOS above, every row centred on the cell's vertical axis. From the bottom up:
+
+| Row | Contents |
+|---|---|
+| passives | XCsp, XRsp, XRdt, XCdv, XRdb, XRsn, XCsn, mirrored about the axis |
+| N1 | XMtail in two ten-finger units with the NMOS bias devices and the class-AB diodes XMnab1, XMnab2 |
+| N2 | XMin1 and XMin2 in two-finger units as ABBA, a dummy finger (all terminals on avss) at each end, inside one ptap ring |
+| N3 | XMsinkp and XMsinkn in three-finger units as ABBA, XMcmp and XMcmn side by side at the axis, XMcfd1 and XMcfd2 in single-finger units as ABBA across the row, XMoutpn and XMoutnn at the row ends |
+| N4 | XMcanp and XMcann in single-finger units as ABBA, XMabnp and XMabnn at the ends |
+| P1 | XMcasp and XMcasn in single-finger units as ABBA around XMpb3, XMabpp and XMabpn, XMoutpp and XMoutnp, XMpab2 and XMpab1 at the ends |
+| P2 | XMtopp and XMtopn in eight-finger units as ABBA at the row ends and their seventeenth fingers side by side at the axis, the PMOS bias mirrors, XMcft in two halves around them and XMcf1 and XMcf2 |
+| passives | XCcap, XRzap, XRzbp, XCcbp and their mirror images XCcbn, XRzbn, XRzan, XCcan |
+
+Every p-side device has its n-side twin at the mirrored position. XMcmp and XMcmn, like XMcf1 and XMcf2, have a single finger each, so they are mirrored about the axis rather than common-centroid. The width and finger count of XMcf1 and XMcf2 are the constants CF_W and CF_NG at the top of the script, and P2 keeps room for w=24u ng=2 (four single-finger units as ABBA). That variant was drawn once outside the checkout and gave the same cell size and zero in every figure of the project's own rule script. Its kit DRC was not run.
+
+A tie row runs below every device row and above its gate channel, ptap under the NMOS rows and ntap inside one n-well for the PMOS rows, so that every N+ area lies within 20 µm of a tie as the project's own rule script measures it. Source and drain strips are joined by metal2 tracks that run over their own row, one track for each net, and the gates by metal2 tracks in a channel above the row. Nets that leave a row climb metal3 trunks at the two sides. Each p-side net's trunk stands at the same distance from the axis as its n-side twin's. avss and avdd are 2 µm metal1 straps down the left and right edges, and they also feed the ptap and ntap rows. Ports are labelled in the top cell on metal1 (avss, avdd), metal2 (inp, inn, sensep, sensen) and metal3 (outp, outn, ibias), on the pin purpose and again on the text purpose, because the kit's own LVS deck reads names from the text purpose only.
+
+XRsp and XRsn are drawn with 9 bends and XRdt and XRdb with 19, all with the PCell's own b parameter, and the nulling resistors are straight. Magic measures a bent rppd along its centre line, which adds 2 w plus the poly space (2.18 µm) for each bend, so the stripes are shortened until the length that LVS compares equals the schematic's (192.02 µm and 400.02 µm). Every rppd body is covered by EXTBlock (111/0). The rppd model counts each bend as 2 w over 1.85 plus the poly space, 0.91 µm less than Magic does, so the bent resistors of the extracted cell simulate about 4.3% below the schematic (a model length of about 184 µm for XRsp and XRsn and 383 µm for XRdt and XRdb). The divider ratio, and so VOCM, is unchanged, and the sense resistors stay light against the 9 kΩ load.
+
+### Layout results
+
+Every mirror of one family has fingers of the same width (10 µm), because the kit's narrow-width effects otherwise move the ratios (see the design notes). XMtopp and XMtopn have 17 fingers each, so they cannot be mirror images finger for finger. Sixteen of each are drawn as ABBA and the seventeenth fingers stand side by side at the axis, which leaves the two centroids 0.06 finger pitches apart.
+
+| Check | Command | Result |
+|---|---|---|
+| extraction | `signoff extract signoff/opamp.toml opamp` | match, 3.4 s |
+| own rules | `$PYTHON_EXE layout/rules.py build/gds/opamp.gds` | 0 in every figure (LU.b leftover 0.000 µm², wide-metal spacing 0) |
+| whole run | `signoff run signoff/opamp.toml -j 4` | SIGNOFF PASS, kit DRC no violation, LVS match, area 56238 µm², wiring capacitance 1864 fF |
+
+build/extracted/opamp.spice holds 126 MOS lines (65 sg13_hv_nmos and 61 sg13_hv_pmos, one line per gate finger, two of them the input-pair dummies), 8 rppd lines, 7 cap_cmim lines and 317 wiring capacitors.
+
+GBW of the open-loop copy in benches/blocks/opamp_loop.sp, from the extracted netlist in the whole run above (row opamp_gbw, at least 25 MHz):
+
+| Corner | GBW extracted (MHz) |
+|---|---|
+| tt | 42.81 |
+| ss_hot | 32.02 |
+| ss_cold | 42.08 |
+| ff_cold | 53.39 |
+
+signoff noted for the loop testbench that an operating point converged only through ngspice's transient fallback, as it does on the schematic.
+
+The kit's own KLayout LVS (libs.tech/klayout/tech/lvs/run_lvs.py) was run outside CI with `tools/kit_lvs.py opamp` on the first drawing and again on the cell as drawn now, and reports "Comparison mode: FAIL (netlists do not match)" both times. Two differences remain, and neither is a wiring fault. The deck gives each bent rppd its stripe length and bend count (19.195 µm with b=9 for XRsp and XRsn, 20.005 µm with b=19 for XRdt and XRdb), where the schematic has the whole length with no bend. It also keeps the two input-pair dummies, which signoff drops as shorted. A copy of the script's reference netlist with those four resistors written as the deck reads them and the two dummies added, run through the same deck, gave "Comparison mode: PASS (netlists match)".
+
+Not run: the loop phase margins, closed loop, noise and offset block benches on the extracted cell, and mismatch on the extracted cell.
+
 ## Known limitations
 
-- The output common mode sits 44 mV below AVDD/2 at ss_cold. The CMFB gain is low to keep the common-mode crossover below the differential one, so a current imbalance between the PMOS sources and the NMOS sinks at that corner leaves a visible error. A CMFB stage with more gain at low frequency only would remove it.
+- The output common mode sits between 29 mV below (ss_cold) and 15 mV above (ff_cold) AVDD/2. The CMFB gain is low to keep the common-mode crossover below the differential one, so a current imbalance between the PMOS sources and the NMOS sinks leaves a visible error. A CMFB stage with more gain at low frequency only would remove it.
 - Noise at 10 kHz is 46.8 nV/rtHz at ss_hot, above the specification's stretch limit of 40 nV/rtHz. Larger input devices would lower it at the cost of input capacitance at the taps.
 - The loop and closed-loop testbenches reach their operating point through ngspice's transient operating point, because gmin and source stepping fail in the network's r3_cmc resistors. The rppd model prints vmax warnings during the failed stepping. The transient operating point converges, and a .nodeset at AVDD/2 on the outputs and taps was needed at ff_cold.
 - The mismatch run covers tt only and MOS mismatch only.
@@ -80,3 +130,11 @@ The offset run uses the kit's mos_tt_mismatch library with a fixed seed and refe
 | Common-mode crossover 4.50 MHz against 4.75 MHz differential at ff_cold | CMFB transconductance too high after widening the CMFB pair to cut the CM error | Controlled sinks at half the CMFB diode, crossover 2.33 MHz |
 | Output CM 54 mV low at ss_cold | Sinks at 0.28 V drain voltage, close to triode | Weaker vbnc diode (w=1u), sinks at 0.35 V or more, error 44 mV |
 | Noise testbench reported a quarter of the density | The input source carries half the differential input, and the referred density was halved instead of doubled | Density multiplied by 2 |
+| Kit DRC NW.e1 at the top ntap row | The n-well ended 0.6 µm beyond the ntap, under the 0.62 µm that thick oxide needs | N-well drawn 1.0 µm beyond the last ntap row |
+| Kit DRC CntB and M1.c1 at the input-pair ring | The ring's ptap columns overlapped the tie rows, so their contacts merged into bars | Columns start and end at the tie rows instead of overlapping them |
+| Kit DRC M1.b notch at the ring corners | The columns' metal1 is inset from their ends and left a notch against the tie rows | One metal1 strip over each column's full height |
+| Nulling resistors with one bend would simulate 18% low (leff 4.09 µm against 5 µm) | The rppd model shortens every bend against the length that LVS compares | Nulling resistors drawn straight |
+| Output CM error of +59 mV at ff_cold (startup_cm fails, limit 50 mV) and +50 mV at tt after the finger counts were cut for extraction | The mirrors of one family had fingers of different widths (the 10 µA reference 10 µm, the folded-cascode sources 17 µm, the sinks 15 µm, the tail 20 µm), and the kit's narrow-width effects moved every ratio. The sinks' 5 µA CMFB share cannot absorb the difference | Every mirror of a family has 10 µm fingers: XMtopp and XMtopn ng=17, XMtail ng=20, XMsinkp and XMsinkn ng=6, XMcft ng=4. The error returns to -42 mV at ss_cold and +4 mV at ff_cold |
+| Output CM error of -42 mV at ss_cold against an aim of half the 50 mV limit | The sinks sat at 0.34 V of drain voltage, near triode at ss_cold, and lost current against the sources | Weaker vbnc diode (XMnb2 l=2u to l=4u), the sinks at 0.56 V. The error is -21.6 mV at ss_cold and +21.8 mV at ff_cold, and startup_cm gives 20.7 mV at ss_cold |
+| DC gain 75.8 dB at the ff_hot_low crossing with XMnb2 at l=4u, against 80 dB | The NMOS cascode lost the headroom that the sinks gained, and its output resistance fell at 125 C and 3.0 V | XMnb2 at l=3u, the sinks at 0.46 V or more. DC gain 81.1 dB at ff_hot_low, output CM error -29.2 mV at ss_cold and +15.0 mV at ff_cold |
+| Attempt: CMFB pair XMcf1 and XMcf2 at w=24u ng=2 | More CMFB transconductance for the same crossover | The error at ss_cold only fell from -42.2 to -31.3 mV (opamp_op, schematic), so the pair stays at w=12u |

@@ -12,7 +12,9 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 **Many level shifters switching at once.** In that transient, the step from code -255 at gain 32 to code 0 at gain 8 switched ten up shifters in the same 20 ns, and at ss_cold ngspice stopped with "timestep too small, trouble with node avdd". After the stop every device current reads nan, so each retry starts from nan, and the node named is only the first in the list. The stop moved with unrelated changes (the driver or the op-amp removed, a load on iout) and did not follow any circuit quantity. With a 0.5 to 1 ns step limit the same edge runs through at ss_cold with AVDD dipping less than 4 mV and every latch flipping within 2 ns, so the circuit is sound there. At ff_cold the range bench still stopped at its first code edge with 1 ns edges, and it ran through with the trapezoidal method or with gear at reltol=1e-4. The range bench now runs gear at reltol=1e-4, with 1 ns edges on the code and gain inputs as the SAR's bridges give them, and returns the gain, the sign and the magnitude 0.5 µs apart. The model that returns nan was not found, so this stays on the pending list.
 
-**Level shift at power-up.** While AVDD is up and DVDD is still low, both pull-downs of every up shifter are off and its latch holds no defined state. b and bb are then both low, every idac leg drain floats down to about -0.4 V, and AVDD draws up to 4.2 mA at ff_cold (benches/blocks/level_shift_powerup.sp). When DVDD reaches about 0.6 V all eleven shifters flip together, and the stage start-up bench stops there at a 50 ns step, so it runs at 5 ns. A latch with a defined power-up state (doc/notes/level_shift.md) fixed the start-up bench at 50 ns but moved the nan stop into the range bench, so it was taken out. It stays on the pending list.
+**Level shift at power-up.** While AVDD is up and DVDD is still low, both pull-downs of every up shifter are off and the first-cut latch held no defined state. b and bb were then both low, every idac leg drain floated down to about -0.4 V, and AVDD drew up to 4.2 mA at ff_cold (benches/blocks/level_shift_powerup.sp). Fix: each up shifter carries an AVDD-side latch with a defined power-up state (doc/notes/level_shift.md), and the power-up rows of benches/powerup.sp hold it at every corner with DVDD 20 µs late and absent.
+
+**The extracted op-amp in the stage decks.** With the drawn op-amp in the stage, the operating points of the trim and THD benches and of the stability bench's loop-gain runs failed. Plain Newton and gmin stepping failed as before in the rppd strings, and the transient operating point then ran into nan at tt and in three of eight mismatch samples, or finished and left the first transient step to fail at 20 ps. First guesses on the op-amp's internal nodes (benches/harness/stage_nodeset.sp) cleared the nominal trim at tt but not the samples. ngspice's transient operating point with a supply ramp of its own (`optran`) cleared some samples and not others. Fix: the trim and THD benches ramp AVDD, DVDD and VREF from zero over 1 µs in the transient itself, with the input common mode and the code levels following the supplies, so the operating point is the trivial one at zero supply. All eleven trim runs at tt then finish, with the same residual (0.171 mV), gains and code as on the schematic. The stability bench already starts from a ramp. Its loop-gain runs now take their operating point from ngspice's transient operating point with a 10 µs supply ramp, after the sources are set flat at the ramp's final levels, and op_shift_mv holds that point against the ramp (0.004 mV at tt).
 
 ## Measurement slips in the decks
 

@@ -1,0 +1,52 @@
+# Block mismatch
+
+Four block benches are run under mismatch at tt to check the block targets in Agatrim architecture, section "Blocks", that depend on matching. Each run is one sample with the kit's mismatch libraries (mos_tt_mismatch, res_typ_mismatch and cap_typ_mismatch), and a sample keeps its draw for the whole deck. The targets stand as rows of the block benches' configuration (benches/blocks/blocks.toml), which CI does not run.
+
+| Row | Bench | Figure | Statistic | Limit |
+|---|---|---|---|---|
+| idac_dnl_mismatch | idac_dnl | dnl_lsb | every sample | ≤ 0.5 LSB |
+| idac_inl_mismatch | idac_dnl | inl_lsb | every sample | ≤ 1 LSB |
+| comparator_offset_3sigma | comparator_offset | offset_mv | mean ± 3σ | within ±9 mV |
+| network_unit_sigma | network_match | unit_match_pct | σ | ≤ 0.3% |
+| opamp_offset_sigma | opamp_offset | offset_mv | σ | ≤ 1.5 mV |
+
+## Run
+
+`make block-mismatch` calls
+
+    signoff sim benches/blocks/blocks.toml idac_dnl comparator_offset network_match opamp_offset --corner tt --samples 16 --seed 0 --schematic -j 2 --out build/block_mismatch
+
+`--seed 0` is signoff's fixed draw, in which sample N runs with ngspice's seed N, so the 16 samples are seeds 1 to 16 and repeat exactly from run to run. All 64 runs completed and none stopped. The figures below come from this run, on the schematics of commit da284b5 with estimated wire loads, and the per-sample values were read from each run's log (build/block_mismatch/spec/BENCH/tt_sample_N/run.log). The corner and the number of samples can be changed with `make block-mismatch MISMATCH_CORNER=NAME SAMPLES=N`. The whole run takes about 5 minutes on two cores.
+
+## Results
+
+| Figure | Mean | σ | Worst sample | Judged value | Limit | Status |
+|---|---|---|---|---|---|---|
+| DNL (LSB) | 0.590 | 0.249 | 1.124 (sample 1) | 1.124 | ≤ 0.5 in every sample | missed, 10 of 16 over |
+| INL (LSB) | 0.464 | 0.143 | 0.723 (sample 6) | 0.723 | ≤ 1 in every sample | met |
+| Comparator offset (mV) | -0.31 | 2.90 | -7.5 (sample 4) | -9.02 and +8.40 | within ±9 at mean ± 3σ | missed by 0.02 mV |
+| Network unit match (%) | -0.125 | 0.273 | -0.562 (sample 16) | 0.273 | σ ≤ 0.3 | met |
+| R1A against R_VI/17 (%) | -0.086 | 0.224 | -0.395 (sample 16) | | reported | |
+| Op-amp offset (mV) | -0.320 | 1.006 | -2.589 (sample 3) | 1.006 | σ ≤ 1.5 | met |
+
+The op-amp offset is referred to its input by the noise gain of 9 at the gain-8 tap. The unit match is the difference of R1A and the first unit of R1B divided by √2. The comparator's staircase resolves 1 mV, which adds about 0.29 mV rms to its spread.
+
+The unit match repeats the σ of 0.273% from the network's own record, which was run on the same bench and seeds. The op-amp σ is higher than the 0.81 mV over 20 samples in the op-amp's own record. The difference was not traced.
+
+## Misses
+
+**DAC DNL.** The worst step is the MSB step, from code 127 to 128, in the two worst samples (1.124 LSB in sample 1 and 0.954 LSB in sample 6, read from a copy of their run decks that writes the DNL of every step). At tt without mismatch the same step gives 0.31 LSB, so the mismatch of the MSB leg against the rest of the ladder adds up to 0.8 LSB with units of w=20u l=4u. Every sample would stay under 0.5 LSB only if the spread of that step were cut several times over, which takes an order of magnitude more gate area in the ladder units, or a segmented or calibrated MSB. That is a redesign of the ladder and was not made. At the stage output 1 LSB is about 1.8 mV, so the worst sample's 1.12 LSB is about 2.0 mV against the 0.9 mV that the residual budget gives the DAC, and the budget total rises from 15.0 mV to about 16.1 mV against 20 mV.
+
+**Comparator offset.** The lower end of mean - 3σ is -9.02 mV against -9 mV. The spread rests largely on sample 4 (-7.5 mV), and σ from 16 samples is uncertain by about 18%, so the row is at its limit rather than clearly over it. The preamplifier's pair (w=16u l=1u) and loads set most of the offset, because its gain of about 20 divides the latch's own. If the pair sets all of it, 25% more gate area would bring the lower end to about -8.1 mV. The comparator met every target at the crossings, so its cell was not changed here, and the miss is listed.
+
+## Not run
+
+Mismatch was run at tt only. The range mirror's ratio, the driver's source against sink and the trim path's range under mismatch were not run here.
+
+## Design notes
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The comparator row was reported as not measured, a lone maximum met only by a negative value | the 3σ statistic judges mean - 3σ and mean + 3σ, and the row had only `max = 9`, so the lower end (-9.02 mV) passed by its sign alone | `min = -9` added, so both ends are held to the ±9 mV target |
+| DAC DNL 1.12 LSB at the MSB step in the worst sample | mismatch of the MSB leg against the rest of the ladder, units of 80 µm² | not changed, listed |
+| Comparator offset at mean - 3σ of -9.02 mV | mismatch of the preamplifier pair | not changed, listed |

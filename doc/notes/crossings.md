@@ -1,0 +1,133 @@
+# Block benches at the crossings of the ranges
+
+The stage's corners pair the slow process with 3.0 V and the fast process with cold and 3.6 V, and the passives follow the process. The crossings below break those pairings, so that each block is also seen with the supply, the temperature or the passives on the side the stage's corners leave out. They are defined in the block benches' configuration (benches/blocks/blocks.toml), which includes the stage configuration and is not run in CI.
+
+| Corner | Process | Temperature (C) | AVDD (V) | dvdd (V) | rppd, cap_cmim |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | -40 | 3.6 | 1.08 | wcs |
+| ff_hot_low | ff | 125 | 3.0 | 1.32 | bcs |
+| ss_hot_fast_passives | ss | 125 | 3.0 | 1.08 | bcs |
+| ff_cold_slow_passives | ff | -40 | 3.6 | 1.32 | wcs |
+
+## Run
+
+Each block's shortest bench was run once at every crossing with `make crossings`, which calls
+
+    signoff sim benches/blocks/blocks.toml opamp_loop network_beta converter_dc idac_dnl trimpath_range comparator_decide level_shift_delay --corner ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 0 --schematic -j 2 --out build/crossings
+
+`--samples 0` leaves out the mismatch rows of the configuration, so idac_dnl runs once without mismatch. All 28 runs completed, none stopped and no figure was lost. Every figure in the tables comes from this run, on the schematics of commit da284b5 with estimated wire loads and without mismatch. The target column gives the block target in Agatrim architecture, section "Blocks", or the stage row a figure is judged against.
+
+## Op-amp (opamp_loop)
+
+| Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
+|---|---|---|---|---|---|---|
+| dc_gain_db | 97.8 | 83.0 | 90.9 | 99.0 | ≥ 80 dB (block) | met |
+| gbw_mhz | 44.6 | 41.7 | 39.2 | 47.5 | ≥ 25 MHz at ss_hot (block) | met |
+| fc_dm_mhz | 5.26 | 4.40 | 4.20 | 5.53 | reported | |
+| fc_cm_mhz | 1.79 | 1.63 | 1.57 | 1.85 | ≤ fc_dm_mhz (block) | met |
+| pm_dm_deg | 89.1 | 77.6 | 77.2 | 89.0 | ≥ 55° (row pm_dm) | met |
+| pm_cm_deg | 82.0 | 80.9 | 81.4 | 81.5 | ≥ 55° (row pm_cm) | met |
+| gm_dm_db | 26.8 | 27.1 | 26.8 | 27.6 | reported | |
+| gm_cm_db | 29.0 | 27.3 | 27.6 | 28.7 | reported | |
+
+The lowest DC gain is at ff_hot_low, where the loop gain at 10 Hz is 63.8 dB. At the two wcs corners the feedback factor at 5 MHz rises above its DC value (see the network below), which moves the differential crossover up to 5.5 MHz and raises its phase margin.
+
+## Network (network_beta)
+
+| Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
+|---|---|---|---|---|---|---|
+| phase_5m_deg | +11.45 | +1.41 | +0.57 | +11.69 | within ±10° at gain 8 (block) | missed at ss_cold_high and ff_cold_slow_passives |
+| phase_3m_deg | +6.81 | -1.58 | -2.13 | +6.96 | reported | |
+| beta_dc | 0.11116 | 0.11117 | 0.11117 | 0.11116 | reported | |
+| gain8_ideal | 7.9957 | 7.9948 | 7.9948 | 7.9957 | reported | |
+
+The phase follows the passives and hardly the MOS corner. The miss is a property of the schematic, not of the crossings. The same schematic bench gives +10.99° at ss_cold, +9.97° at ss_hot, +6.87° at tt and +2.35° at ff_cold (`signoff sim benches/blocks/blocks.toml network_beta idac_dnl --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --schematic -j 2 --out build/h_cross_ref`). The capacitors across the halves of Rb were set on the extracted array, whose drawn units add about 20% of capacitance along Rb that the schematic lacks, so the schematic is overcompensated at the wcs corners.
+
+The drawn array was also run at the crossings, outside the record, by network_lead on the extracted network through a scratch configuration that includes the network's own configuration and adds the four crossing corners (`signoff sim CONFIG network_lead --corner ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives,ss_cold -j 2 --out build/h_cross_net`). It gives +5.56° (ss_cold_high), -6.46° (ff_hot_low), -7.32° (ss_hot_fast_passives) and +5.80° (ff_cold_slow_passives) at 5 MHz, and +5.08° at ss_cold, which agrees with the network's own record. The network row is judged on the drawn array, so it holds at the crossings, and the schematic figures stay in the table above as a listed miss.
+
+## Converter (converter_dc)
+
+| Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
+|---|---|---|---|---|---|---|
+| iref_ua | 21.63 | 25.63 | 25.61 | 21.64 | reported | |
+| iref_err_pct | +0.083 | +0.013 | -0.058 | +0.151 | within ±0.5% (block) | met |
+| iref_copy_err_pct | -0.497 | +0.004 | -0.313 | -0.124 | reported | |
+| i_total_ua | 68.1 | 80.2 | 79.9 | 68.5 | ≤ 90 µA with copies (block) | met |
+| avdd_minus_vb (V) | 1.470 | 1.487 | 1.628 | 1.338 | reported | |
+
+Iref follows the rppd corner (wcs gives 21.6 µA, bcs 25.6 µA). The ladder copy runs at a fixed 0.7 V drain in this bench and is not the regulated current, so its error carries no block target. It is smaller at ss_cold_high than the -0.68% recorded at ss_cold.
+
+## Current DAC (idac_dnl)
+
+| Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
+|---|---|---|---|---|---|---|
+| dnl_lsb | 0.387 | 0.189 | 0.160 | 0.502 | ≤ 0.5 LSB under mismatch (block) | missed at ff_cold_slow_passives |
+| inl_lsb | 0.318 | 0.208 | 0.187 | 0.376 | ≤ 1 LSB under mismatch (block) | met |
+| i_full_ua | 23.413 | 23.410 | 23.409 | 23.413 | reported | |
+| full_err_pct | 0.020 | 0.006 | 0.005 | 0.022 | reported | |
+| v_iref (V) | 0.886 | 0.501 | 0.555 | 0.821 | reported | |
+
+The bench takes Iref from an ideal sink and has no resistor, so only the MOS corner and the supply bear on it. The DNL at ff_cold_slow_passives is exactly the figure at ff_cold (0.502 LSB in the h_cross_ref run above, where ss_cold gives 0.422 and tt 0.312), a corner at which this bench had not been run before. The worst steps there are into codes 192 and 64 (0.502 and 0.499 LSB), so bit 6 carries about half an LSB too little, while at ss_cold the MSB step into code 128 is the worst. The ladder's division error thus changes sign across the MOS corners. The figure is systematic and misses the target by 0.002 LSB before any mismatch, and the mismatch run (Block mismatch, section "Results") misses the same target at tt by far more. A change of the unit size aimed at ff_cold was not tried, because it trades against the MSB step at ss_cold and cannot meet the target under mismatch, so the cell was not changed and the miss is listed.
+
+## Trim path (trimpath_range, mirror and driver)
+
+| Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
+|---|---|---|---|---|---|---|
+| range_pos_mv | 14.175 | 14.068 | 14.052 | 14.204 | 13.3 to 14.7 mV (row range_pos) | met |
+| range_neg_mv | 14.175 | 14.070 | 14.053 | 14.204 | 13.3 to 14.7 mV (row range_neg) | met |
+| mirror_ratio_err_pct | 0.0013 | 0.0036 | 0.0016 | 0.0019 | within 1% (mirror) | met |
+| v_mirror_in (V) | 2.588 | 2.186 | 2.073 | 2.702 | keeps the legs saturated at 3.0 V (mirror) | met |
+| v_leg7_drain (V) | 2.401 | 2.045 | 1.922 | 2.532 | above v_ladder_gate | met |
+| v_ladder_gate (V) | 2.096 | 1.450 | 1.636 | 1.895 | reported | |
+| src_sink_mismatch_pct | 0.043 | 0.035 | 0.017 | 0.058 | within 2% (driver) | met |
+| rout_src_mohm | 2062 | 437 | 481 | 1256 | ≥ 10 MΩ (driver) | met |
+| rout_snk_mohm | 8173 | 11336 | 12752 | 8316 | ≥ 10 MΩ (driver) | met |
+| i_zero_na | 0.0058 | 0.161 | 0.104 | 0.0062 | ≤ 0.25 LSB, about 2.3 nA (driver) | met |
+| i_supply_ua | 75.5 | 88.0 | 87.7 | 75.9 | reported | |
+
+The lowest leg margin is at ss_hot_fast_passives, where the large Iref of bcs rppd meets the slow process at 3.0 V and the MSB leg drain sits 0.29 V above the ladder gate.
+
+## Comparator (comparator_decide)
+
+| Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
+|---|---|---|---|---|---|---|
+| decide_ns | 3.50 | 3.76 | 4.02 | 3.33 | 1 LSB decided in 200 ns (block) | met |
+| decide_neg_ns | 3.27 | 3.44 | 3.58 | 3.17 | 1 LSB decided in 200 ns (block) | met |
+| q_pos (V) | 3.6 | 3.0 | 3.0 | 3.6 | AVDD, the right decision | met |
+| q_neg (V) | 0.0 | 0.0 | 0.0 | 0.0 | 0 V, the right decision | met |
+| kick_mv | 0.81 | 0.59 | 0.54 | 0.94 | ≤ 1 mV (block) | met |
+| i_ua | 54.9 | 55.0 | 54.6 | 55.3 | reported | |
+
+Kickback is highest with the fast process and cold, as at ff_cold (1.01 mV in the comparator's own record). The supply current is the whole cell at idle and stands against the 40 µA that the current budget gives the preamp, as it does at tt.
+
+## Level shift (level_shift_delay)
+
+| Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
+|---|---|---|---|---|---|---|
+| up_delay_ns | 4.17 | 4.70 | 6.28 | 2.90 | ≤ 50 ns (block) | met |
+| down_delay_ns | 0.89 | 0.70 | 0.91 | 0.73 | ≤ 50 ns (block) | met |
+| static_avdd_na | 0.89 | 21.6 | 2.47 | 0.98 | no static current (block) | met, leakage only |
+| static_dvdd_na | 0.06 | 68.9 | 1.70 | 0.76 | no static current (block) | met, leakage only |
+
+The static currents are leakage of the whole cell and are highest with the fast process at 125 C, close to the 21 nA and 54 nA recorded at ff_hot.
+
+## Misses
+
+| Bench | Figure | Corner | Value | Target | Cause | Action |
+|---|---|---|---|---|---|---|
+| network_beta | phase_5m_deg | ss_cold_high | +11.45° | ±10° | schematic lacks the drawn array's capacitance along Rb, and the compensation was set on the extracted array | listed, the drawn array gives +5.56° |
+| network_beta | phase_5m_deg | ff_cold_slow_passives | +11.69° | ±10° | as above | listed, the drawn array gives +5.80° |
+| idac_dnl | dnl_lsb | ff_cold_slow_passives | 0.502 LSB | 0.5 LSB | ladder division error at the ff MOS corner, bit 6 short by half an LSB, the same at ff_cold | listed with the DAC's mismatch miss |
+
+## Not run
+
+Only each block's shortest bench was run. The op-amp's operating point and output pole (opamp_op), the converter's loop and start-up, the trim path's settling (trimpath_step), the comparator's offset and the level shift's power-up and burst benches were not run at the crossings, and no stage bench was run there. No cell was changed, so no stage bench had to be rerun.
+
+## Design notes
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first cut of the crossings target ran idac_dnl as 16 mismatch samples at each crossing (38 of 64 DNL values over 0.5 LSB) and never without mismatch, and took 12 minutes | `--corner` replaces the corners of every row, so the DAC's mismatch rows, meant for tt, were run at the crossings | `--samples 0` in the target leaves the rows with samples out and runs idac_dnl once a corner |
+| The first cut exited 1 for a missed row just as for a run that stopped | `signoff sim` returns 1 in both cases | the target reads the printed log and fails only when a bench line carries no figures, a figure is lost or signoff itself stops |
+| network_beta phase at 5 MHz over 10° at the two wcs crossings | schematic against the extracted array, see above | none in the cell, since the drawn array meets |
+| idac DNL 0.502 LSB at ff_cold_slow_passives and ff_cold | bit-6 weight at the ff MOS corner | not changed, listed |
