@@ -28,40 +28,51 @@ Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/d
 
 ## Results
 
-The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit 8a7ed48 (2026-12-25, verdict SIGNOFF OPEN); the same run on a clean clone of commit 01e71be gave the same table. Every analog figure comes from the schematic: the SPICE netlists of the cells, with no layout drawn or extracted. The SAR rows come from the Verilator bench and the Icarus reset test. The two noise rows are stretch rows and are missed. The model and SAR flow rows are not built yet and stand in signoff/pending, with the open items listed there.
+The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit 29df282 (2026-12-25, empty HOME, 8 cores, 1441 s for the whole of `.ci/run`, verdict SIGNOFF OPEN). In that run signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS (zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught). In the Netlist column, "stage, drawn core extracted" means that the stage benches simulated the extracted netlists of the op-amp, the network and the driver (capacitance only) and the schematics of the converter, idac, mirror, comparator, level shift and the kit buffers. The SAR rows come from the Verilator bench and the Icarus reset test, and the rule rows from layout/rules.py on the drawn GDS. The two noise rows are stretch rows and are missed. The model and SAR flow rows are not built yet and stand in signoff/pending, with the open items listed there.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Residual output offset after trim, gain 32, typical | at most 20 | 0.14708 | mV | tt | 0.14708 | 0.14708 | met on the schematic |
-| Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.4921 | mV | ff_cold up_mv=-4 | 0.14708 | 1.4921 | met on the schematic |
-| Residual output offset after trim, gain 32, under mismatch | at most 20 | 6.9605 | mV | ss_hot sample 2 | 0.08192 | 6.9605 | met on the schematic |
-| Output offset before trim, gain 32 (reported) | no limit | 127.65 | mV | tt | 127.63 | 127.68 | measured on the schematic (stretch) |
-| Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | tt | 10.988 | 10.988 | met on the schematic |
-| Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.907 | V/V | ff_cold | 31.907 | 31.92 | met on the schematic |
-| Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9937 | V/V | ff_cold | 7.9937 | 7.9947 | met on the schematic |
-| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8809 | mW | tt | 1.8809 | 1.8809 | met on the schematic |
-| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 58.391 | dB | tt sample 2 | 58.391 | 59.248 | met on the schematic |
-| Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.198 | mV | ff_cold | 14.063 | 14.198 | met on the schematic |
-| Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.198 | mV | ff_cold | 14.064 | 14.198 | met on the schematic |
-| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 70.799 | deg | ff_cold | 70.799 | 79.581 | met on the schematic |
-| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 80.801 | deg | ff_cold | 80.801 | 83.026 | met on the schematic |
-| Phase margin of the voltage-to-current converter loop, bias from a ramped supply | at least 55 | 85.319 | deg | ff_cold | 85.319 | 86.935 | met on the schematic |
-| Converter regulation error after a supply ramp | at most 5 | 1.699 | mV | ff_cold | 0.466 | 1.699 | met on the schematic |
-| Output common-mode error after a supply ramp | at most 50 | 42.45 | mV | ss_cold | 2.8715 | 42.45 | met on the schematic |
-| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -93.221 | dBc | ss_hot vdd=3.0 | -98.378 | -93.221 | met on the schematic |
-| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1058.1 | kHz | ss_hot | 1058.1 | 2378.7 | met on the schematic |
-| Input-referred noise at 10 kHz, gain 32 (.noise) | at most 40 | 46.794 | nV/rtHz | ss_hot | 30.114 | 46.794 | missed on the schematic (stretch) |
-| Noise rise at full code over code zero, 10 kHz, gain 32 (.noise) | at most 0.5 | 0.97705 | dB | ff_cold | 0.54261 | 0.97705 | missed on the schematic (stretch) |
-| Model against transistors, cancellation range at full code | at most 3 |  | % |  |  |  | not measured |
-| SAR self-checking bench around the stage model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| SAR reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| SAR routed in sg13g2_stdcell, worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| SAR routed in sg13g2_stdcell, worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| SAR routed in sg13g2_stdcell, router violations | at most 0 |  |  |  |  |  | not measured |
-| Input-referred cancellation range at full positive code, gain 8 | at least 13.3, at most 14.7 | 14.194 | mV | ff_cold | 14.052 | 14.194 | met on the schematic |
-| Input-referred cancellation range at full negative code, gain 8 (magnitude) | at least 13.3, at most 14.7 | 14.215 | mV | ff_cold | 14.113 | 14.215 | met on the schematic |
-| Operating point of the loop-gain runs against the state reached by the supply ramp, largest node difference | at most 10 | 0.31002 | mV | ff_cold | 0.11241 | 0.31002 | met on the schematic |
-| SAR bench, second calibration: done low from the strobe to the new code, and the new code right | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Residual output offset after trim, gain 32, typical | at most 20 | 0.17058 | mV | tt | 0.17058 | 0.17058 | met | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5409 | mV | ff_cold up_mv=-4 | 0.17058 | 1.5409 | met | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, under mismatch | at most 20 | 9.907 | mV | ff_cold sample 3 | 0.19203 | 9.907 | met | stage, drawn core extracted |
+| Output offset before trim, gain 32 (reported) | no limit | 127.66 | mV | tt | 127.63 | 127.7 | measured (stretch) | stage, drawn core extracted |
+| Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | tt | 10.988 | 10.988 | met | stage, drawn core extracted |
+| Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.909 | V/V | ff_cold | 31.909 | 31.923 | met | stage, drawn core extracted |
+| Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9938 | V/V | ff_cold | 7.9938 | 7.9948 | met | stage, drawn core extracted |
+| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8581 | mW | tt | 1.8581 | 1.8581 | met | stage, drawn core extracted |
+| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 61.66 | dB | tt sample 8 | 61.66 | 62.838 | met | stage, drawn core extracted |
+| Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.198 | mV | ff_cold | 14.063 | 14.198 | met | stage, drawn core extracted |
+| Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.198 | mV | ff_cold | 14.064 | 14.198 | met | stage, drawn core extracted |
+| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.29 | deg | ff_cold | 71.29 | 79.977 | met | stage, drawn core extracted |
+| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 76.491 | deg | ff_cold | 76.491 | 79.735 | met | stage, drawn core extracted |
+| Phase margin of the voltage-to-current converter loop, bias from a ramped supply | at least 55 | 85.26 | deg | ff_cold | 85.26 | 86.895 | met | stage, drawn core extracted |
+| Converter regulation error after a supply ramp | at most 5 | 1.699 | mV | ff_cold | 0.466 | 1.699 | met | stage, drawn core extracted |
+| Output common-mode error after a supply ramp | at most 50 | 28.01 | mV | ss_cold | 6.7105 | 28.01 | met | stage, drawn core extracted |
+| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -92.129 | dBc | ss_hot vdd=3.0 | -96.388 | -92.129 | met | stage, drawn core extracted |
+| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1076.2 | kHz | ss_hot | 1076.2 | 2401.8 | met | stage, drawn core extracted |
+| Input-referred noise at 10 kHz, gain 32 (.noise) | at most 40 | 46.528 | nV/rtHz | ss_hot | 29.986 | 46.528 | missed (stretch) | stage, drawn core extracted |
+| Noise rise at full code over code zero, 10 kHz, gain 32 (.noise) | at most 0.5 | 0.50015 | dB | ff_cold | 0.29289 | 0.50015 | missed (stretch) | stage, drawn core extracted |
+| Model against transistors, cancellation range at full code | at most 3 |  | % |  |  |  | not measured | not built |
+| SAR self-checking bench around the stage model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
+| SAR reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
+| SAR routed in sg13g2_stdcell, worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| SAR routed in sg13g2_stdcell, worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| SAR routed in sg13g2_stdcell, router violations | at most 0 |  |  |  |  |  | not measured | not built |
+| Input-referred cancellation range at full positive code, gain 8 | at least 13.3, at most 14.7 | 14.189 | mV | ff_cold | 14.038 | 14.189 | met | stage, drawn core extracted |
+| Input-referred cancellation range at full negative code, gain 8 (magnitude) | at least 13.3, at most 14.7 | 14.245 | mV | ff_cold | 14.156 | 14.245 | met | stage, drawn core extracted |
+| Operating point of the loop-gain runs against the state reached by the supply ramp, largest node difference | at most 10 | 0.079537 | mV | ss_hot | 0.00014257 | 0.079537 | met | stage, drawn core extracted |
+| Power-up, dvdd absent, smallest \|out - outb\| of the eleven up shifters over AVDD | at least 0.8 | 1 |  | tt dvdd_at_us=30 | 1 | 1 | met | stage, drawn core extracted |
+| Power-up, dvdd absent, up shifters off the parked state (code and gain low, clock high) | at most 0 | 0 |  | tt dvdd_at_us=30 | 0 | 0 | met | stage, drawn core extracted |
+| Power-up, up shifters that flip when dvdd arrives with the sar at code 0 and gain 8 | at most 0 | 0 |  | tt dvdd_at_us=30 | 0 | 0 | met | stage, drawn core extracted |
+| Power-up, lowest idac leg drain once AVDD has settled | at least -0.1 | 1.8978 | V | ss_cold dvdd_at_us=30 | 1.8978 | 2.548 | met | stage, drawn core extracted |
+| Power-up, AVDD current averaged over 1 us above the settled stage current | at most 50 | 19.657 | uA | ss_hot dvdd_at_us=30 | 0.14827 | 19.657 | met | stage, drawn core extracted |
+| Power-up, output common-mode error at the end of the run | at most 50 | 28.01 | mV | ss_cold dvdd_at_us=30 | 6.711 | 28.01 | met | stage, drawn core extracted |
+| SAR bench, second calibration: done low from the strobe to the new code, and the new code right | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
+| Drawn cells, N+ outside an n-well farther than 20 um from a substrate tie (LU.b, strict) | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
+| Drawn cells, Metal1 wide-metal spacing violations | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
+| Drawn cells, Metal2 to Metal5 wide-metal spacing violations | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
+| Drawn cells, spacing violations of metal wider than 10 um | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
+| Drawn cells, TopMetal2 wide-metal spacing violations | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
 
 ## Using the stage
 
@@ -78,7 +89,7 @@ The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run 
 | done | 1.2 V logic | low from the strobe until the new code is ready |
 | avdd, dvdd, avss | supplies | 3.0 to 3.6 V, 1.2 V, ground |
 
-A trim runs at gain 32 whatever the gain pin says. With the upstream stage connected at zero signal, cal is strobed, and done rises at the eleventh rising clock edge after the strobe. The code is then held until the next strobe or reset. Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. One LSB is about 55 µV at the input: at full code the range bench measured ±14.06 to ±14.20 mV input-referred at gain 32 over the corners (schematic, the CI run named under Results).
+A trim runs at gain 32 whatever the gain pin says. With the upstream stage connected at zero signal, cal is strobed, and done rises at the eleventh rising clock edge after the strobe. The code is then held until the next strobe or reset. Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. One LSB is about 55 µV at the input: at full code the range bench measured ±14.06 to ±14.20 mV input-referred at gain 32 over the corners (drawn core extracted, the CI run named under Results).
 
 ## Repository
 
@@ -87,20 +98,24 @@ A trim runs at gain 32 whatever the gain pin says. With the upstream stage conne
 | cells/ | one hand-written SPICE subcircuit a cell, and the stage top agatrim.sp. cells/network.sp is typed out by cells/network_gen.py |
 | rtl/ | the SAR (sar.sv) and its d_cosim wrapper (sar_cosim.sv) |
 | benches/ | the stage benches (trim, range, ac, stability, startup, thd, noise), block benches in benches/blocks/, the THD script in benches/post/ |
-| tests/ | pytest cases of the measurement scripts, the SAR's Verilator bench and Icarus reset test, planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | one klayout.db drawing script a drawn cell (opamp, network, driver) with its picture, picture.py that renders them, and rules.py, the project's own LU.b and wide-metal check |
+| tools/ | kit_lvs.py, which runs the kit's own KLayout LVS on a drawn cell outside sign-off |
+| tests/ | pytest cases of the measurement scripts and of layout/rules.py, the SAR's Verilator bench and Icarus reset test, planted faults |
+| signoff/ | the stage configuration (agatrim.toml), one configuration for each drawn cell, the locked limits and the pending list |
 | doc/ | the design review table and each block's notes with its design failures |
 
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the specification on the benches here, at the corners of signoff/corners.limits.toml and with fixed-seed mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending with its reason.
 
-It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 PDK under $PDK_ROOT.
+It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, KLayout, Python 3 with numpy, pytest and the klayout module, and the IHP SG13G2 PDK under $PDK_ROOT.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the SAR library and runs one trim at tt through `signoff sim signoff/agatrim.toml trim --corner tt`, printing offset before and after, the code, the cycles and the other trim figures |
-| `make test` | builds everything, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | builds the SAR library, draws every cell into build/gds, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout`, `make pictures` | draws every cell of layout/ into build/gds, and renders layout/CELL.png from it |
+| `make kit-lvs` | runs the kit's own KLayout LVS on every drawn cell, outside CI |
 | `signoff sim signoff/agatrim.toml BENCH --corner tt` | runs one bench under sign-off's own set-up while designing (`--at vdd=3.0` another supply, `--samples 16` mismatch) |
 | `make crossings`, `make block-mismatch` | block benches at the crossing corners and under 16 mismatch samples at tt, outside CI (benches/blocks/blocks.toml) |
 

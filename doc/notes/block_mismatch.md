@@ -16,7 +16,7 @@ Four block benches are run under mismatch at tt to check the block targets in Ag
 
     signoff sim benches/blocks/blocks.toml idac_dnl comparator_offset network_match opamp_offset --corner tt --samples 16 --seed 0 --schematic -j 2 --out build/block_mismatch
 
-`--seed 0` is signoff's fixed draw, in which sample N runs with ngspice's seed N, so the 16 samples are seeds 1 to 16 and repeat exactly from run to run. All 64 runs completed and none stopped. The figures below come from this run, on the schematics of commit da284b5 with estimated wire loads, and the per-sample values were read from each run's log (build/block_mismatch/spec/BENCH/tt_sample_N/run.log). The corner and the number of samples can be changed with `make block-mismatch MISMATCH_CORNER=NAME SAMPLES=N`. The whole run takes about 5 minutes on two cores.
+`--seed 0` is signoff's fixed draw, in which sample N runs with ngspice's seed N, so the 16 samples are seeds 1 to 16 and repeat exactly from run to run. All 64 runs completed and none stopped. The figures below come from this run, on the schematics of commit da284b5, and the per-sample values were read from each run's log (build/block_mismatch/spec/BENCH/tt_sample_N/run.log). The corner and the number of samples can be changed with `make block-mismatch MISMATCH_CORNER=NAME SAMPLES=N`. The whole run takes about 5 minutes on two cores.
 
 ## Results
 
@@ -28,10 +28,11 @@ Four block benches are run under mismatch at tt to check the block targets in Ag
 | Network unit match (%) | -0.125 | 0.273 | -0.562 (sample 16) | 0.273 | σ ≤ 0.3 | met |
 | R1A against R_VI/17 (%) | -0.086 | 0.224 | -0.395 (sample 16) | | reported | |
 | Op-amp offset (mV) | -0.320 | 1.006 | -2.589 (sample 3) | 1.006 | σ ≤ 1.5 | met |
+| Op-amp offset, op-amp as drawn now (mV) | | 0.996 | -2.527 | 0.996 | σ ≤ 1.5 | met |
 
 The op-amp offset is referred to its input by the noise gain of 9 at the gain-8 tap. The unit match is the difference of R1A and the first unit of R1B divided by √2. The comparator's staircase resolves 1 mV, which adds about 0.29 mV rms to its spread.
 
-The unit match repeats the σ of 0.273% from the network's own record, which was run on the same bench and seeds. The op-amp σ is higher than the 0.81 mV over 20 samples in the op-amp's own record. The difference was not traced.
+The second op-amp line is a rerun of opamp_offset alone on the op-amp as drawn now (every mirror family at 10 µm fingers, XMnb2 at l=3u), with the same seeds (`signoff sim benches/blocks/blocks.toml opamp_offset --corner tt --samples 16 --seed 0 --schematic -j 2 --out build/om16b`). The unit match repeats the σ of 0.273% from the network's own record, which was run on the same bench and seeds. The op-amp σ is higher than the 0.81 mV over 20 samples in the op-amp's own record. The difference was not traced.
 
 ## Misses
 

@@ -15,22 +15,24 @@ Each block's shortest bench was run once at every crossing with `make crossings`
 
     signoff sim benches/blocks/blocks.toml opamp_loop network_beta converter_dc idac_dnl trimpath_range comparator_decide level_shift_delay --corner ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 0 --schematic -j 2 --out build/crossings
 
-`--samples 0` leaves out the mismatch rows of the configuration, so idac_dnl runs once without mismatch. All 28 runs completed, none stopped and no figure was lost. Every figure in the tables comes from this run, on the schematics of commit da284b5 with estimated wire loads and without mismatch. The target column gives the block target in Agatrim architecture, section "Blocks", or the stage row a figure is judged against.
+`--samples 0` leaves out the mismatch rows of the configuration, so idac_dnl runs once without mismatch. All 28 runs completed, none stopped and no figure was lost. Every figure in the tables comes from this run, on the schematics of commit da284b5 without mismatch (the op-amp table excepted, see below). The target column gives the block target in Agatrim architecture, section "Blocks", or the stage row a figure is judged against.
 
 ## Op-amp (opamp_loop)
 
+The op-amp figures below are from a rerun of the same bench on the op-amp as drawn now (every mirror family at 10 µm fingers, XMnb2 at l=3u), `signoff sim benches/blocks/blocks.toml opamp_loop --corner ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 0 --schematic -j 2 --out build/ol_cross2`, on its schematic.
+
 | Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
 |---|---|---|---|---|---|---|
-| dc_gain_db | 97.8 | 83.0 | 90.9 | 99.0 | ≥ 80 dB (block) | met |
-| gbw_mhz | 44.6 | 41.7 | 39.2 | 47.5 | ≥ 25 MHz at ss_hot (block) | met |
-| fc_dm_mhz | 5.26 | 4.40 | 4.20 | 5.53 | reported | |
-| fc_cm_mhz | 1.79 | 1.63 | 1.57 | 1.85 | ≤ fc_dm_mhz (block) | met |
+| dc_gain_db | 99.2 | 81.1 | 90.4 | 99.9 | ≥ 80 dB (block) | met |
+| gbw_mhz | 44.3 | 41.3 | 39.0 | 47.1 | ≥ 25 MHz at ss_hot (block) | met |
+| fc_dm_mhz | 5.23 | 4.38 | 4.18 | 5.49 | reported | |
+| fc_cm_mhz | 1.83 | 1.68 | 1.60 | 1.92 | ≤ fc_dm_mhz (block) | met |
 | pm_dm_deg | 89.1 | 77.6 | 77.2 | 89.0 | ≥ 55° (row pm_dm) | met |
-| pm_cm_deg | 82.0 | 80.9 | 81.4 | 81.5 | ≥ 55° (row pm_cm) | met |
-| gm_dm_db | 26.8 | 27.1 | 26.8 | 27.6 | reported | |
-| gm_cm_db | 29.0 | 27.3 | 27.6 | 28.7 | reported | |
+| pm_cm_deg | 82.4 | 81.3 | 81.7 | 81.9 | ≥ 55° (row pm_cm) | met |
+| gm_dm_db | 26.7 | 27.1 | 26.8 | 27.5 | reported | |
+| gm_cm_db | 29.5 | 27.7 | 28.0 | 29.3 | reported | |
 
-The lowest DC gain is at ff_hot_low, where the loop gain at 10 Hz is 63.8 dB. At the two wcs corners the feedback factor at 5 MHz rises above its DC value (see the network below), which moves the differential crossover up to 5.5 MHz and raises its phase margin.
+The lowest DC gain is at ff_hot_low, where the NMOS cascode has the least headroom. With the vbnc diode at l=4u it fell to 75.8 dB there, which is why l=3u was kept (doc/notes/opamp.md). At the two wcs corners the schematic feedback factor at 5 MHz rises above its DC value (see the network below), which moves the differential crossover up to 5.5 MHz and raises its phase margin.
 
 ## Network (network_beta)
 

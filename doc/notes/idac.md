@@ -34,7 +34,7 @@ Figures from benches/blocks/idac_dnl.sp (all 256 codes by a DC sweep, Iref from 
 | ss_cold | 0.42 | 0.38 | 23.411 | 0.013 | 0.78 |
 | ff_hot | 0.19 | 0.21 | 23.410 | 0.006 | 0.50 |
 
-The specification's limits are 0.5 LSB DNL and 1 LSB INL under mismatch. The figures above are systematic only, and little room is left at ss_cold for mismatch. Under 16 fixed-seed mismatch samples at tt the DNL misses that limit and the INL meets it (doc/notes/block_mismatch.md). ss_hot was not run on this bench, and ff_cold gave 0.502 LSB without mismatch (doc/notes/crossings.md).
+The architecture's block targets are 0.5 LSB DNL and 1 LSB INL under mismatch. The figures above are systematic only, and little room is left at ss_cold for mismatch. Under 16 fixed-seed mismatch samples at tt the DNL misses that limit and the INL meets it (doc/notes/block_mismatch.md). ss_hot was not run on this bench, and ff_cold gave 0.502 LSB without mismatch (doc/notes/crossings.md).
 
 ## Design notes
 

@@ -66,4 +66,4 @@ The edge case is a numerical trap, not a circuit fault. Run with a 0.5 ns step l
 - KLU and Sparse stop at the same time, and itl4=200 or pivrel=0.1 changes nothing.
 - It moves or disappears with changes that have no physical bearing on the edge. Examples are removing the driver or the op-amp, a 200 fF load on iout, or the comparator clock's resting level. With reltol=1e-4 it moves to the rising edge at 10 µs.
 
-A tighter step limit avoids it in some decks but not in all. The start-up bench runs at 5 ns, and the burst deck ran at tt and ss_cold with a 2 ns limit but still stopped at ff_cold. The source of the NaN has not been found, so no change to the cell is claimed as a fix. The trim bench met the same stop under mismatch (sample 8 at ff_cold, 3.5 ns after a code edge); it now runs at reltol=5e-4, and doc/notes/stage.md lists the attempts, one of which (reltol=3e-4) moved the nan into the operating point of another sample. The failing run printed OSDI warnings (rppd voltages beyond the model's vmax) beside the stop message, and the runs that finished printed none; they show that the iterate had left the rails, and do not show where the NaN starts.
+A tighter step limit avoids it in some decks but not in all. The start-up bench runs at 5 ns, and the burst deck ran at tt and ss_cold with a 2 ns limit but still stopped at ff_cold. The NaN was traced to the kit's PSP103 junction current at megavolt Newton iterates (Stage benches, section "The nan stop"), an effect of the model and the simulator, so no change to the cell is claimed as a fix. The trim bench met the same stop under mismatch (sample 8 at ff_cold, 3.5 ns after a code edge); it now runs at reltol=5e-4, and doc/notes/stage.md lists the attempts, one of which (reltol=3e-4) moved the nan into the operating point of another sample. The failing run printed OSDI warnings (rppd voltages beyond the model's vmax) beside the stop message, and the runs that finished printed none; they show that the iterate had left the rails, and do not show where the NaN starts.

@@ -10,7 +10,7 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 **Range bench at gain 8 at ss_cold.** The first range bench took eight separate operating points with `alterparam` and `reset`. At ss_cold the two at gain 8 failed, with the level shifter's latch nodes at nan, because a new operating point has to find the state of every latch again. Fix: the range bench is a transient that steps the input, the code and the gain select, so each state grows out of the one before it.
 
-**Many level shifters switching at once.** In that transient, the step from code -255 at gain 32 to code 0 at gain 8 switched ten up shifters in the same 20 ns, and at ss_cold ngspice stopped with "timestep too small, trouble with node avdd". After the stop every device current reads nan, so each retry starts from nan, and the node named is only the first in the list. The stop moved with unrelated changes (the driver or the op-amp removed, a load on iout) and did not follow any circuit quantity. With a 0.5 to 1 ns step limit the same edge runs through at ss_cold with AVDD dipping less than 4 mV and every latch flipping within 2 ns, so the circuit is sound there. At ff_cold the range bench still stopped at its first code edge with 1 ns edges, and it ran through with the trapezoidal method or with gear at reltol=1e-4. The range bench now runs gear at reltol=1e-4, with 1 ns edges on the code and gain inputs as the SAR's bridges give them, and returns the gain, the sign and the magnitude 0.5 µs apart. The model that returns nan was not found, so this stays on the pending list.
+**Many level shifters switching at once.** In that transient, the step from code -255 at gain 32 to code 0 at gain 8 switched ten up shifters in the same 20 ns, and at ss_cold ngspice stopped with "timestep too small, trouble with node avdd". After the stop every device current reads nan, so each retry starts from nan, and the node named is only the first in the list. The stop moved with unrelated changes (the driver or the op-amp removed, a load on iout) and did not follow any circuit quantity. With a 0.5 to 1 ns step limit the same edge runs through at ss_cold with AVDD dipping less than 4 mV and every latch flipping within 2 ns, so the circuit is sound there. At ff_cold the range bench still stopped at its first code edge with 1 ns edges, and it ran through with the trapezoidal method or with gear at reltol=1e-4. The range bench now runs gear at reltol=1e-4, with 1 ns edges on the code and gain inputs as the SAR's bridges give them, and returns the gain, the sign and the magnitude 0.5 µs apart. The nan was later traced to the kit's MOS model (section "The nan stop" below), and it stays on the pending list.
 
 **Level shift at power-up.** While AVDD is up and DVDD is still low, both pull-downs of every up shifter are off and the first-cut latch held no defined state. b and bb were then both low, every idac leg drain floated down to about -0.4 V, and AVDD drew up to 4.2 mA at ff_cold (benches/blocks/level_shift_powerup.sp). Fix: each up shifter carries an AVDD-side latch with a defined power-up state (doc/notes/level_shift.md), and the power-up rows of benches/powerup.sp hold it at every corner with DVDD 20 µs late and absent.
 
@@ -28,6 +28,8 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101 s of CPU time at tt (benches/trim.sp through tools/spice.py, a runner since removed, user time), over the budget. ngspice takes the step limit from the print step when none is given, so the 10 ns print step forced 7,400 steps over 74 µs on its own. With a 20 ns print step it took 64 s, and every printed figure stayed the same to five digits but the 1 MHz gain (27.285 against 27.273). A 40 ns step saved only 7 s more and moved the 1 MHz gain by 0.8%, so 20 ns was kept. Most of the remaining time is spent evaluating devices (61 of 77 s in one profiled run), and the kit buffers and the level shift take a large share of it.
 
+**On the drawn core.** With the op-amp, network and driver extracted, one trim run at tt (`signoff sim signoff/agatrim.toml trim --corner tt --samples 0 --at up_mv=4 -j 1`, alone on the machine, on the benches and cells of commit 29df282) took 136 s of wall time, over the 90 s budget. Its netlist holds 371 MOS (323 in the cells and 48 in the twelve kit buffers), 235 rppd, 16 cap_cmim and 2458 wiring capacitors from the three extractions, against about 376 devices and no wiring capacitors on the schematic. The op-amp went from 54 devices to 126 extracted fingers, and the network's 2062 capacitors are most of the wiring. The whole CI run still finishes in 24 minutes on 8 cores, so the budget that CI rests on holds, and the single-run figure is recorded here as missed.
+
 **The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop of the pending list (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py (since removed), then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
 
 | Attempt | sample 8 at ff_cold | sample 7 at ss_cold | trim at tt | all 44 runs |
@@ -41,9 +43,24 @@ The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101
 | gear, reltol=3e-4, itl1=400 | runs, 103 s | operating point fails (nan) | not run | not run |
 | gear, reltol=5e-4 | runs, 82 s | runs, residual 0.406 mV | 76.9 s, alone on the machine | 44 of 44 |
 
-Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes: its cause is still not found, the failing operating point at ss_cold sample 7 shows the same nan in every node, and the nan stop stays on the pending list.
+Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes. The failing operating point at ss_cold sample 7 showed the same nan in every node. The cause was found later in the kit's MOS model (section "The nan stop"), and the nan stop stays on the pending list.
 
-**Whole CI.** `.ci/run` on a clean clone of commit 8a7ed48 with an empty HOME took 523 s of wall time on 8 cores (2026-12-25): the SAR library build, pytest, and `signoff run signoff/agatrim.toml` with 471 s of spec runs and 44 s of faults. Its verdict was SIGNOFF OPEN with 23 of 27 spec items met and both faults caught. The four that failed are the model and SAR flow rows, which are not built yet. The same run on a clean clone of commit 01e71be, started just after a reboot of the machine, took 735 s (650 s of spec runs, 73 s of faults) with the same verdict and the same spec table.
+**Whole CI with the drawn core.** `.ci/run` on a clean clone of commit 29df282 with an empty HOME took 1441 s of wall time on 8 cores (2026-12-25). `signoff run signoff/agatrim.toml` spent 1278 s on its spec runs, with the op-amp, network and driver extracted, and 56 s on its two faults. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the four others being the model and SAR flow rows that are not built. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS.
+
+**Whole CI on the schematic.** `.ci/run` on a clean clone of commit 8a7ed48 with an empty HOME took 523 s of wall time on 8 cores (2026-12-25): the SAR library build, pytest, and `signoff run signoff/agatrim.toml` with 471 s of spec runs and 44 s of faults. Its verdict was SIGNOFF OPEN with 23 of 27 spec items met and both faults caught. The four that failed are the model and SAR flow rows, which are not built yet. The same run on a clean clone of commit 01e71be, started just after a reboot of the machine, took 735 s (650 s of spec runs, 73 s of faults) with the same verdict and the same spec table.
+
+## Margins taken before drawing
+
+Each margin below had one recorded attempt before the op-amp and the driver were drawn. Figures are from the schematic unless a CI run is named. The last column is from the clean-clone CI run of commit 29df282, with the op-amp, network and driver extracted.
+
+| Figure, limit | Before | Attempt | Result | Kept | CI run of 29df282 |
+|---|---|---|---|---|---|
+| Output CM error after the supply ramp, at most 50 mV (aim 25) | 42.5 mV at ss_cold | CMFB pair XMcf1 and XMcf2 at w=24u ng=2 | -31.3 mV at ss_cold (opamp_op) | no | |
+| same | +59 mV at ff_cold once the op-amp's fingers were cut | every mirror family at 10 µm fingers and the vbnc diode weaker (XMnb2 l=3u), doc/notes/opamp.md | -29.2 mV at ss_cold, +15.0 mV at ff_cold (opamp_op) | yes | 28.0 mV at ss_cold |
+| Input noise at 10 kHz, stretch limit 40 nV/rtHz | 46.8 nV/rtHz at ss_hot | input pair at w=160u ng=8 | pm_dm at ff_cold fell from 70.8 to 58.1 degrees, because the larger pair's gate capacitance loads the gain-8 tap | no | 46.5 nV/rtHz at ss_hot |
+| Noise rise at full code, stretch limit 0.5 dB | 0.98 dB at ff_cold | driver diode and copies at l=6u (from l=2u) | 0.50 dB at ff_cold, and 46.45 nV/rtHz at ss_hot | yes | 0.50015 dB at ff_cold, over by 0.00015 dB |
+
+The finger counts of the op-amp were chosen at the same time: fingers of 10 to 20 µm, 124 in all, one width across each mirror family.
 
 ## Stability bench
 
