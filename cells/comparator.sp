@@ -7,10 +7,10 @@ XMB3 nbias nbias avss avss sg13_hv_nmos w=4u l=2u
 XMT tail nbias avss avss sg13_hv_nmos w=16u l=2u ng=4 $ 40 uA tail
 
 * preamp, resistor loads keep the output near avdd - 1 V for the latch pair
-XMP1 pa inp tail avss sg13_hv_nmos w=16u l=1u ng=4 $ large area, offset sigma near 1 mV
+XMP1 pa inp tail avss sg13_hv_nmos w=16u l=1u ng=4 $ large area for offset
 XMP2 pb inn tail avss sg13_hv_nmos w=16u l=1u ng=4
-XRL1 avdd pa avss rppd w=0.5u l=96u $ 50 kohm, gain near 20
-XRL2 avdd pb avss rppd w=0.5u l=96u
+XRL1 avdd pa avss rppd w=1u l=192u $ 50 kohm, gain near 20, wide because the loads set much of the offset
+XRL2 avdd pb avss rppd w=1u l=192u
 Cw1 pa avss 5f $ wire load estimate
 Cw2 pb avss 5f $ wire load estimate
 

@@ -25,6 +25,7 @@ Four block benches are run under mismatch at tt to check the block targets in Ag
 | DNL (LSB) | 0.590 | 0.249 | 1.124 (sample 1) | 1.124 | ≤ 0.5 in every sample | missed, 10 of 16 over |
 | INL (LSB) | 0.464 | 0.143 | 0.723 (sample 6) | 0.723 | ≤ 1 in every sample | met |
 | Comparator offset (mV) | -0.31 | 2.90 | -7.5 (sample 4) | -9.02 and +8.40 | within ±9 at mean ± 3σ | missed by 0.02 mV |
+| Comparator offset, loads at w=1u l=192u (mV) | | 2.76 | -7.5 | -8.60 and +7.97 | within ±9 at mean ± 3σ | met |
 | Network unit match (%) | -0.125 | 0.273 | -0.562 (sample 16) | 0.273 | σ ≤ 0.3 | met |
 | R1A against R_VI/17 (%) | -0.086 | 0.224 | -0.395 (sample 16) | | reported | |
 | Op-amp offset (mV) | -0.320 | 1.006 | -2.589 (sample 3) | 1.006 | σ ≤ 1.5 | met |
@@ -38,7 +39,7 @@ The second op-amp line is a rerun of opamp_offset alone on the op-amp as drawn n
 
 **DAC DNL.** The worst step is the MSB step, from code 127 to 128, in the two worst samples (1.124 LSB in sample 1 and 0.954 LSB in sample 6, read from a copy of their run decks that writes the DNL of every step). At tt without mismatch the same step gives 0.31 LSB, so the mismatch of the MSB leg against the rest of the ladder adds up to 0.8 LSB with units of w=20u l=4u. Every sample would stay under 0.5 LSB only if the spread of that step were cut several times over, which takes an order of magnitude more gate area in the ladder units, or a segmented or calibrated MSB. That is a redesign of the ladder and was not made. At the stage output 1 LSB is about 1.8 mV, so the worst sample's 1.12 LSB is about 2.0 mV against the 0.9 mV that the residual budget gives the DAC, and the budget total rises from 15.0 mV to about 16.1 mV against 20 mV.
 
-**Comparator offset.** The lower end of mean - 3σ is -9.02 mV against -9 mV. The spread rests largely on sample 4 (-7.5 mV), and σ from 16 samples is uncertain by about 18%, so the row is at its limit rather than clearly over it. The preamplifier's pair (w=16u l=1u) and loads set most of the offset, because its gain of about 20 divides the latch's own. If the pair sets all of it, 25% more gate area would bring the lower end to about -8.1 mV. The comparator met every target at the crossings, so its cell was not changed here, and the miss is listed.
+**Comparator offset (mended).** The second comparator line is a rerun of comparator_offset alone with the same seeds after the preamp loads were widened (doc/notes/comparator.md, `--out build/co16b`), and it meets the target. Before that mend, the lower end of mean - 3σ was -9.02 mV against -9 mV. The spread rests largely on sample 4 (-7.5 mV), and σ from 16 samples is uncertain by about 18%. The preamplifier's pair (w=16u l=1u) and its narrow rppd loads set most of the offset, because its gain of about 20 divides the latch's own.
 
 ## Not run
 
@@ -50,4 +51,4 @@ Mismatch was run at tt only. The range mirror's ratio, the driver's source again
 |---|---|---|
 | The comparator row was reported as not measured, a lone maximum met only by a negative value | the 3σ statistic judges mean - 3σ and mean + 3σ, and the row had only `max = 9`, so the lower end (-9.02 mV) passed by its sign alone | `min = -9` added, so both ends are held to the ±9 mV target |
 | DAC DNL 1.12 LSB at the MSB step in the worst sample | mismatch of the MSB leg against the rest of the ladder, units of 80 µm² | not changed, listed |
-| Comparator offset at mean - 3σ of -9.02 mV | mismatch of the preamplifier pair | not changed, listed |
+| Comparator offset at mean - 3σ of -9.02 mV | mismatch of the preamplifier pair and of its narrow rppd loads (w=0.5u) | loads at w=1u l=192u, -8.60 mV |

@@ -18,13 +18,15 @@ Figures from benches/blocks/comparator_decide.sp (schematic, no mismatch): ±1 L
 
 | Corner | decide_ns (rise) | decide_ns (fall) | kick_mv | Supply current (µA) |
 |---|---|---|---|---|
-| tt | 3.6 | 3.3 | 0.72 | 55 |
-| ss_hot | 4.0 | 3.6 | 0.47 | 55 |
-| ss_cold | 3.7 | 3.3 | 0.61 | 54 |
-| ff_cold | 3.3 | 3.2 | 1.01 | 55 |
+| tt | 3.6 | 3.3 | 0.56 | 55 |
+| ss_hot | 4.0 | 3.6 | 0.37 | 55 |
+| ss_cold | 3.7 | 3.3 | 0.46 | 54 |
+| ff_cold | 3.3 | 3.2 | 0.79 | 55 |
 
-Under 16 fixed-seed mismatch samples at tt (benches/blocks/comparator_offset.sp, doc/notes/block_mismatch.md) the offset has a mean of -0.31 mV and σ of 2.90 mV, so mean - 3σ is -9.02 mV against the 9 mV target. The kickback at ff_cold is at the 1 mV target through the bench's 200 Ω, and the stage's real output impedance at gain 32 is lower.
+The table is from `signoff sim benches/blocks/blocks.toml comparator_decide --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --schematic`, with the preamp loads at w=1u l=192u. Under 16 fixed-seed mismatch samples at tt (benches/blocks/comparator_offset.sp, `signoff sim benches/blocks/blocks.toml comparator_offset --corner tt --samples 16 --seed 0 --schematic`) the offset has σ of 2.76 mV, and mean ± 3σ spans -8.60 to +7.97 mV against the 9 mV target.
 
 ## Design failures
 
 **Hysteresis from the SR latch load.** The first cut drove a NAND SR latch straight from the StrongARM outputs. With q = 1 the NMOS on the xb side had its channel formed and loaded xb with more gate capacitance than xa saw, so the latch kept deciding for xa. With +1 LSB and then -1 LSB at the input, q stayed at 1 for both. Cause: the SR latch's state changed the latch's load on one side. Fix: an inverter on each latch output gives both sides the same load whatever the stored bit, followed by a NOR SR latch.
+
+**Offset at its limit under mismatch.** With the preamp loads at w=0.5u l=96u, 16 samples at tt gave σ of 2.90 mV and mean - 3σ of -9.02 mV against 9 mV. Cause: the narrow rppd loads mismatch by about 1% and set much of the offset beside the pair, because the pair's overdrive turns a load mismatch into an input offset. Fix: the loads at w=1u l=192u, the same resistance with four times the area. The offset spans -8.60 to +7.97 mV at 3σ, and the larger load capacitance filters the latch's kick, which fell from 1.01 to 0.79 mV at ff_cold. A pair at w=24u ng=6 as well brought 3σ to -7.91 mV but raised the kick to 1.06 mV at ff_cold, so the pair stays at w=16u.

@@ -28,7 +28,7 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101 s of CPU time at tt (benches/trim.sp through tools/spice.py, a runner since removed, user time), over the budget. ngspice takes the step limit from the print step when none is given, so the 10 ns print step forced 7,400 steps over 74 µs on its own. With a 20 ns print step it took 64 s, and every printed figure stayed the same to five digits but the 1 MHz gain (27.285 against 27.273). A 40 ns step saved only 7 s more and moved the 1 MHz gain by 0.8%, so 20 ns was kept. Most of the remaining time is spent evaluating devices (61 of 77 s in one profiled run), and the kit buffers and the level shift take a large share of it.
 
-**On the drawn core.** With the op-amp, network and driver extracted, one trim run at tt (`signoff sim signoff/agatrim.toml trim --corner tt --samples 0 --at up_mv=4 -j 1`, alone on the machine, on the benches and cells of commit 29df282) took 136 s of wall time, over the 90 s budget. Its netlist holds 371 MOS (323 in the cells and 48 in the twelve kit buffers), 235 rppd, 16 cap_cmim and 2458 wiring capacitors from the three extractions, against about 376 devices and no wiring capacitors on the schematic. The op-amp went from 54 devices to 126 extracted fingers, and the network's 2062 capacitors are most of the wiring. The whole CI run still finishes in 24 minutes on 8 cores, so the budget that CI rests on holds, and the single-run figure is recorded here as missed.
+**On the drawn core.** With the op-amp, network and driver extracted, one trim run at tt (`signoff sim signoff/agatrim.toml trim --corner tt --samples 0 --at up_mv=4 -j 1`, alone on the machine, on the benches and cells of commit 29df282) took 136 s of wall time, over the 90 s budget. Its netlist holds 371 MOS (323 in the cells and 48 in the twelve kit buffers), 235 rppd, 16 cap_cmim and 2458 wiring capacitors from the three extractions, against about 376 devices and no wiring capacitors on the schematic. The op-amp went from 54 devices to 126 extracted fingers, and the network's 2062 capacitors are most of the wiring. The same run took 79 s with every cell on its schematic and 108 s with only the network and the driver extracted, so the network's wiring and the op-amp's fingers cost about 29 s and 28 s. The whole CI run still finishes in 24 minutes on 8 cores, so the budget that CI rests on holds, and the single-run figure is recorded here as missed.
 
 **The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop of the pending list (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py (since removed), then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
 
