@@ -37,17 +37,19 @@ vsn sn cm dc 0 sin(0 {-amp/2} 10k)
 rsp sp inp 20
 rsn sn inn 20
 
-* codes from dc levels through kit buffers, the comparator clock resting high as the sar leaves it
-ea8 a8 0 dvdd_s 0 {sign}
-ea7 a7 0 dvdd_s 0 {mag}
-ea6 a6 0 dvdd_s 0 {mag}
-ea5 a5 0 dvdd_s 0 {mag}
-ea4 a4 0 dvdd_s 0 {mag}
-ea3 a3 0 dvdd_s 0 {mag}
-ea2 a2 0 dvdd_s 0 {mag}
-ea1 a1 0 dvdd_s 0 {mag}
-ea0 a0 0 dvdd_s 0 {mag}
-eag ag 0 dvdd_s 0 {gain32}
+* codes through kit buffers, the comparator clock resting high as the sar leaves it
+* the code stays at 0 while the supplies ramp and then steps one bit every 100 ns, because up
+* shifters that flip during the ramp or all at once can stop the run (the kit mos models' nan)
+va8 a8 0 pwl(0 0 5u 0 5.001u {sign*dvdd})
+va7 a7 0 pwl(0 0 5.1u 0 5.101u {mag*dvdd})
+va6 a6 0 pwl(0 0 5.2u 0 5.201u {mag*dvdd})
+va5 a5 0 pwl(0 0 5.3u 0 5.301u {mag*dvdd})
+va4 a4 0 pwl(0 0 5.4u 0 5.401u {mag*dvdd})
+va3 a3 0 pwl(0 0 5.5u 0 5.501u {mag*dvdd})
+va2 a2 0 pwl(0 0 5.6u 0 5.601u {mag*dvdd})
+va1 a1 0 pwl(0 0 5.7u 0 5.701u {mag*dvdd})
+va0 a0 0 pwl(0 0 5.8u 0 5.801u {mag*dvdd})
+vag ag 0 pwl(0 0 5.9u 0 5.901u {gain32*dvdd})
 eak ak 0 dvdd_s 0 1
 xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
