@@ -45,15 +45,15 @@ The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101
 
 Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes. The failing operating point at ss_cold sample 7 showed the same nan in every node. The cause was found later in the kit's MOS model (section "The nan stop"), and the nan stop stays on the pending list.
 
-**Whole CI with the drawn core.** `.ci/run` on a clean clone of commit 29df282 with an empty HOME took 1441 s of wall time on 8 cores (2026-12-25). `signoff run signoff/agatrim.toml` spent 1278 s on its spec runs, with the op-amp, network and driver extracted, and 56 s on its two faults. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the four others being the model and SAR flow rows that are not built. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS.
+**Whole CI with the drawn core.** `.ci/run` on a clean clone of commit 22a1302 with an empty HOME took 1503 s of wall time on 8 cores (2026-12-25), with 1343 s of spec runs and 60 s of faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the other four being the model and SAR flow rows that are not built, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. README.md carries its table. The run of commit b5f0e85 between the two failed on the THD row (section "Operating point of the whole stage"). The earlier run: `.ci/run` on a clean clone of commit 29df282 with an empty HOME took 1441 s of wall time on 8 cores (2026-12-25). `signoff run signoff/agatrim.toml` spent 1278 s on its spec runs, with the op-amp, network and driver extracted, and 56 s on its two faults. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the four others being the model and SAR flow rows that are not built. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS.
 
 **Whole CI on the schematic.** `.ci/run` on a clean clone of commit 8a7ed48 with an empty HOME took 523 s of wall time on 8 cores (2026-12-25): the SAR library build, pytest, and `signoff run signoff/agatrim.toml` with 471 s of spec runs and 44 s of faults. Its verdict was SIGNOFF OPEN with 23 of 27 spec items met and both faults caught. The four that failed are the model and SAR flow rows, which are not built yet. The same run on a clean clone of commit 01e71be, started just after a reboot of the machine, took 735 s (650 s of spec runs, 73 s of faults) with the same verdict and the same spec table.
 
 ## Margins taken before drawing
 
-Each margin below had one recorded attempt before the op-amp and the driver were drawn. Figures are from the schematic unless a CI run is named. The last column is from the clean-clone CI run of commit 29df282, with the op-amp, network and driver extracted.
+Each margin below had one recorded attempt before the op-amp and the driver were drawn. Figures are from the schematic unless a CI run is named. The last column is from the clean-clone CI runs of commits 29df282 and 22a1302, which gave the same figures, with the op-amp, network and driver extracted.
 
-| Figure, limit | Before | Attempt | Result | Kept | CI run of 29df282 |
+| Figure, limit | Before | Attempt | Result | Kept | CI runs |
 |---|---|---|---|---|---|
 | Output CM error after the supply ramp, at most 50 mV (aim 25) | 42.5 mV at ss_cold | CMFB pair XMcf1 and XMcf2 at w=24u ng=2 | -31.3 mV at ss_cold (opamp_op) | no | |
 | same | +59 mV at ff_cold once the op-amp's fingers were cut | every mirror family at 10 µm fingers and the vbnc diode weaker (XMnb2 l=3u), doc/notes/opamp.md | -29.2 mV at ss_cold, +15.0 mV at ff_cold (opamp_op) | yes | 28.0 mV at ss_cold |
