@@ -147,7 +147,7 @@ say so.
      - Lead capacitors set on the schematic pass the schematic and fail on the drawn array,
        whose units carry about 20% more capacitance along Rb.
      - serious
-     - The lead capacitors are parameters of the drawing script, set on the extracted array at
+     - The capacitors across Rb and Ra are parameters of the drawing script, set on the extracted array at
        four corners. One capacitor across Rb left a 25 degree spread, so each Rb is split in two
        halves with a capacitor across each (doc/notes/network.md).
      - Row beta_phase_5m of signoff/network.toml on the extracted array, and the layout fault

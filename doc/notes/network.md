@@ -25,7 +25,7 @@ The strings cross, so the inp string ends on outn and the inn string on outp, wh
 
 ## Layout
 
-layout/network.py draws the array from the kit's rppd PCell (w=2u l=22.94u) in 5 rows of 43 units with a dummy at each row end, 45 columns in all. Units of the two strings alternate as p n n p along each row, so both strings share one centroid, and the 17 R_VI units take the middle of the third row. Neighbouring units of a string are joined on Metal1 at their heads and the others on Metal2 along the head row. The strings pass from row to row at the array's ends. The tap switches, the lead capacitors and the buses that join them sit above the array. Every pin is labelled on metal in the top cell, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck. The cell is 30565 µm² (signoff's network.area_um2).
+layout/network.py draws the array from the kit's rppd PCell (w=2u l=22.94u) in 5 rows of 43 units with a dummy at each row end, 45 columns in all. Units of the two strings alternate as p n n p along each row, so both strings share one centroid, and the 17 R_VI units take the middle of the third row. Neighbouring units of a string are joined on Metal1 at their heads and the others on Metal2 along the head row. The strings pass from row to row at the array's ends. The tap switches, the compensation capacitors across Rb and Ra and the buses that join them sit above the array. Every pin is labelled on metal in the top cell, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck. The cell is 30565 µm² (signoff's network.area_um2).
 
 ![network layout](../../layout/network.png)
 

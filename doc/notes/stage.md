@@ -14,7 +14,7 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 **Level shift at power-up.** While AVDD is up and DVDD is still low, both pull-downs of every up shifter are off and the first-cut latch held no defined state. b and bb were then both low, every idac leg drain floated down to about -0.4 V, and AVDD drew up to 4.2 mA at ff_cold (benches/blocks/level_shift_powerup.sp). Fix: each up shifter carries an AVDD-side latch with a defined power-up state (doc/notes/level_shift.md), and the power-up rows of benches/powerup.sp hold it at every corner with DVDD 20 µs late and absent.
 
-**The extracted op-amp in the stage decks.** With the drawn op-amp in the stage, the operating points of the trim and THD benches and of the stability bench's loop-gain runs failed. Plain Newton and gmin stepping failed as before in the rppd strings, and the transient operating point then ran into nan at tt and in three of eight mismatch samples, or finished and left the first transient step to fail at 20 ps. First guesses on the op-amp's internal nodes (benches/harness/stage_nodeset.sp) cleared the nominal trim at tt but not the samples. ngspice's transient operating point with a supply ramp of its own (`optran`) cleared some samples and not others. Fix: the trim and THD benches ramp AVDD, DVDD and VREF from zero over 1 µs in the transient itself, with the input common mode and the code levels following the supplies, so the operating point is the trivial one at zero supply. All eleven trim runs at tt then finish, with the same residual (0.171 mV), gains and code as on the schematic. In the THD bench the full code first followed DVDD up, so every code shifter flipped during the ramp, and the clean-clone CI run of commit b5f0e85 stopped there at ss_cold and ff_cold ("timestep too small, trouble with node avdd" 0.5 to 0.8 µs into the run), although the run of 29df282 before it had passed. The code now stays at 0 through the ramp and steps one bit every 100 ns from 5 µs, as the range bench steps its codes. The stability bench already starts from a ramp. Its loop-gain runs now take their operating point from ngspice's transient operating point with a 10 µs supply ramp, after the sources are set flat at the ramp's final levels, and op_shift_mv holds that point against the ramp (0.004 mV at tt).
+**The extracted op-amp in the stage decks.** With the drawn op-amp in the stage, the operating points of the trim and THD benches and of the stability bench's loop-gain runs failed. Plain Newton and gmin stepping failed as before in the rppd strings, and the transient operating point then ran into nan at tt and in three of eight mismatch samples, or finished and left the first transient step to fail at 20 ps. First guesses on the op-amp's internal nodes (benches/harness/stage_nodeset.sp) cleared the nominal trim at tt but not the samples. ngspice's transient operating point with a supply ramp of its own (`optran`) cleared some samples and not others, and a run from all-zero node voltages (`uic`) stopped at 20 ps with "timestep too small" on avdd. Fix: the trim and THD benches ramp AVDD, DVDD and VREF from zero over 1 µs in the transient itself, with the input common mode and the code levels following the supplies, so the operating point is the trivial one at zero supply. All eleven trim runs at tt then finish, with the same residual (0.171 mV), gains and code as on the schematic. In the THD bench the full code first followed DVDD up, so every code shifter flipped during the ramp, and the clean-clone CI run of commit b5f0e85 stopped there at ss_cold and ff_cold ("timestep too small, trouble with node avdd" 0.5 to 0.8 µs into the run), although the run of 29df282 before it had passed. The code now stays at 0 through the ramp and steps one bit every 100 ns from 5 µs, as the range bench steps its codes. The stability bench already starts from a ramp. Its loop-gain runs now take their operating point from ngspice's transient operating point with a 10 µs supply ramp, after the sources are set flat at the ramp's final levels, and op_shift_mv holds that point against the ramp (0.004 mV at tt).
 
 ## Measurement slips in the decks
 
