@@ -13,6 +13,8 @@ all: trim
 
 include mk/logic.mk
 include mk/blocks.mk
+include mk/model.mk
+include mk/flow.mk
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout
