@@ -66,7 +66,8 @@ say so.
      - minor
      - residual_mv, offset_before_mv, ref_err_mv, cm_err_mv and range_err_pct are printed as
        magnitudes, and so is rise_db.
-     - Row residual at up_mv of -4 and +4. The model's range_err_pct is later work.
+     - Row residual at up_mv of -4 and +4. Row model_range, whose range_err_pct compares the
+       signed shifts, so a swapped sign gives 200% (tests/python/test_model.py).
    * - R7
      - With a separate clear cycle after the synchroniser, done came at edge 12 and a strobe
        just after an edge counted 12.0x periods.

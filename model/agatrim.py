@@ -182,14 +182,22 @@ def trim_current_noise(magnitude, blocks):
     return math.sqrt(max(c + a * magnitude + b * magnitude ** 2, 0.0))
 
 
-def input_noise(magnitude, blocks, gain=32, temp_c=27.0):
-    """Input-referred noise density at a magnitude code (V/rtHz)."""
+def switch_noise(blocks, temp_c):
+    """The tap switches' share of the measured network noise at gain 32."""
+    resistors = resistor_noise(blocks, 32, temp_c)
+    return math.sqrt(max(blocks["network_noise"] ** 2 - resistors ** 2, 0.0))
+
+
+def input_noise(magnitude, blocks):
+    """Input-referred noise density at gain 32 and a magnitude code (V/rtHz).
+
+    The network's own noise (strings, source and tap switches) is measured at the op-amp inputs
+    with the outputs held, and adds to the op-amp's and to the trim current's.
+    """
     trim = trim_current_noise(magnitude, blocks) * (blocks["r1a"] + blocks["r_source"])
-    return math.sqrt(resistor_noise(blocks, gain, temp_c) ** 2 + opamp_noise(blocks, gain) ** 2
-                     + trim ** 2)
+    return math.sqrt(blocks["network_noise"] ** 2 + opamp_noise(blocks, 32) ** 2 + trim ** 2)
 
 
-def noise_rise_db(blocks, gain=32, temp_c=27.0):
-    """Noise at full code over noise at code zero."""
-    return 20 * math.log10(input_noise(CODES - 1, blocks, gain, temp_c)
-                           / input_noise(0, blocks, gain, temp_c))
+def noise_rise_db(blocks):
+    """Noise at full code over noise at code zero, gain 32."""
+    return 20 * math.log10(input_noise(CODES - 1, blocks) / input_noise(0, blocks))

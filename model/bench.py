@@ -136,6 +136,7 @@ def block_figures(folder):
                       dict(params, v_mirror_in=mirror["v_in"]))
     fractions = ladder_fractions(folder / "codes.txt")
     opamp = simulate(folder, "opamp_noise", DECKS / "opamp_noise.sp", ["noise_v"])
+    network_noise = simulate(folder, "network_noise", DECKS / "network_noise.sp", ["noise_v"])
     trim = simulate(folder, "trimpath_noise", DECKS / "trimpath_noise.sp",
                     ["i_noise_0", "i_noise_64", "i_noise_255"])
     offset = simulate(folder, "opamp_offset", ROOT / "benches" / "blocks" / "opamp_offset.sp",
@@ -160,6 +161,7 @@ def block_figures(folder):
         "rout_source": driver["rout_src_ohm"],
         "rout_sink": driver["rout_snk_ohm"],
         "opamp_noise": opamp["noise_v"],
+        "network_noise": network_noise["noise_v"],
         "trim_noise": {0: trim["i_noise_0"], 64: trim["i_noise_64"], 255: trim["i_noise_255"]},
         "opamp_offset": offset["offset_mv"] * 1e-3,
         "comparator_offset": comparator["offset_mv"] * 1e-3,
@@ -194,8 +196,8 @@ def main():
     offset = agatrim.offset_before(UPSTREAM_OFFSET, blocks["opamp_offset"], TRIM_GAIN)
     code = agatrim.sar_search(offset, blocks, TRIM_GAIN, blocks["comparator_offset"])
     left = agatrim.residual(offset, code, blocks)
-    noise_zero = agatrim.input_noise(0, blocks, TRIM_GAIN, temp)
-    noise_full = agatrim.input_noise(agatrim.CODES - 1, blocks, TRIM_GAIN, temp)
+    noise_zero = agatrim.input_noise(0, blocks)
+    noise_full = agatrim.input_noise(agatrim.CODES - 1, blocks)
 
     (folder / "blocks.json").write_text(json.dumps(dict(blocks, temp_c=temp, corner=environment("SIGNOFF_CORNER")), indent=1) + "\n")
     printed = {
@@ -212,13 +214,15 @@ def main():
         "residual_mv": abs(left) * agatrim.closed_loop_gain(blocks, TRIM_GAIN) * 1e3,
         "noise_nv": noise_zero * 1e9,
         "noise_full_nv": noise_full * 1e9,
-        "rise_db": agatrim.noise_rise_db(blocks, TRIM_GAIN, temp),
+        "rise_db": agatrim.noise_rise_db(blocks),
         "converter_gain": blocks["converter_gain"],
         "ladder_full_gain": blocks["ladder_full_gain"],
         "mirror_gain": blocks["mirror_gain"],
         "r1a_ohm": blocks["r1a"],
         "r_vi_ohm": blocks["r_vi"],
         "opamp_noise_nv": blocks["opamp_noise"] * 1e9,
+        "network_noise_nv": blocks["network_noise"] * 1e9,
+        "switch_noise_nv": agatrim.switch_noise(blocks, temp) * 1e9,
         "comparator_offset_mv": blocks["comparator_offset"] * 1e3,
     }
     for name, value in printed.items():

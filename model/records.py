@@ -42,7 +42,7 @@ def transfer_record(blocks):
         f"  shift at -255, 0, +255: {shifts[0] * 1e3:.4f} mV, {shifts[255] * 1e3:.4f} mV,"
         f" {shifts[-1] * 1e3:.4f} mV",
         f"  lsb: {(shifts[-1] - shifts[0]) / 510 * 1e6:.3f} uV",
-        f"  dnl: worst {np.max(np.abs(dnl)):.4f} LSB at step {int(codes[np.argmax(np.abs(dnl))])}",
+        f"  dnl: worst {np.max(np.abs(dnl)):.4f} LSB, step from code {int(codes[np.argmax(np.abs(dnl))])}",
         f"  inl: worst {np.max(np.abs(inl)):.4f} LSB at code {int(codes[np.argmax(np.abs(inl))])}",
     ]
     return lines, codes, shifts
@@ -50,7 +50,7 @@ def transfer_record(blocks):
 
 def comparator_noise(blocks, temp_c):
     """Stage output noise over the gain-32 bandwidth, as the comparator sees it (an estimate)."""
-    density = agatrim.input_noise(agatrim.CODES - 1, blocks, TRIM_GAIN, temp_c)
+    density = agatrim.input_noise(agatrim.CODES - 1, blocks)
     return density * agatrim.closed_loop_gain(blocks, TRIM_GAIN) * math.sqrt(math.pi / 2 * BANDWIDTH)
 
 
@@ -79,11 +79,15 @@ def residual_record(blocks, draws, seed, temp_c):
 
 
 def noise_record(blocks, temp_c):
-    lines = ["input-referred noise at 10 kHz against code, gain 32 (model)"]
+    lines = ["input-referred noise at 10 kHz against code, gain 32 (model)",
+             f"  network {blocks['network_noise'] * 1e9:.2f} nV/rtHz, of which resistors"
+             f" {agatrim.resistor_noise(blocks, 32, temp_c) * 1e9:.2f} and tap switches"
+             f" {agatrim.switch_noise(blocks, temp_c) * 1e9:.2f}, op-amp"
+             f" {agatrim.opamp_noise(blocks, 32) * 1e9:.2f} at the input"]
     for magnitude in (0, 16, 32, 64, 128, 192, 255):
-        density = agatrim.input_noise(magnitude, blocks, TRIM_GAIN, temp_c)
+        density = agatrim.input_noise(magnitude, blocks)
         lines.append(f"  code {magnitude:3d}: {density * 1e9:.2f} nV/rtHz")
-    lines.append(f"  rise at full code: {agatrim.noise_rise_db(blocks, TRIM_GAIN, temp_c):.3f} dB")
+    lines.append(f"  rise at full code: {agatrim.noise_rise_db(blocks):.3f} dB")
     return lines
 
 

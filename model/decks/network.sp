@@ -10,6 +10,7 @@ Voutp outp 0 {vdd/2}
 Vg32h g32h 0 0
 Vg32hb g32hb 0 {vdd}
 Ivi 0 rvi {1.2/51k}
+Ivg 0 vgp 0
 
 Xnet inp inn injp injn vgp vgn outp outn rvi g32h g32hb avdd 0 network
 
@@ -23,13 +24,23 @@ echo "r1a_ohm = $&r1a"
 echo "rb_ohm = $&rb"
 echo "rvi_ohm = $&rvi"
 set r1b_ra = "$&r1b_ra"
+set rb = "$&rb"
 let vh = v(avdd)
 alter vg32h dc = $&vh
 alter vg32hb dc = 0
 op
 let r1b = (v(injp) - v(vgp)) / 5u
 let ra = $r1b_ra - r1b
+let vg0 = v(vgp) - v(injp)
 echo "r1b_ohm = $&r1b"
 echo "ra_ohm = $&ra"
+set vg0 = "$&vg0"
+
+* 0.5 ua into the op-amp input runs through the gain-32 tap switch to t1, then down ra and rb.
+* the current in r1b stays that of the source at inp, so injp follows t1
+alter ivg dc = 0.5u
+op
+let rsw = (v(vgp) - v(injp) - $vg0) / 0.5u
+echo "r_switch_ohm = $&rsw"
 .endc
 .end

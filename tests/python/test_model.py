@@ -116,13 +116,26 @@ def test_closed_loop_gain_by_hand():
 
 def test_resistor_noise_by_hand():
     # both sides: 4kT (R1 + R1^2 / R2), R1 = 9 kohm, R2 = 288 kohm, 300 K
-    blocks = round_blocks(opamp_noise=0.0, trim_noise={0: 0.0, 64: 0.0, 255: 0.0})
     expected = math.sqrt(2 * 4 * 1.380649e-23 * 300 * (9e3 + 9e3 ** 2 / 288e3))
-    assert agatrim.input_noise(0, blocks, 32, 300 - 273.15) == pytest.approx(expected, rel=1e-6)
+    assert agatrim.resistor_noise(round_blocks(), 32, 300 - 273.15) == pytest.approx(expected,
+                                                                                    rel=1e-6)
+
+
+def test_noise_adds_in_power():
+    blocks = round_blocks(network_noise=20e-9, opamp_noise=30e-9 * 288 / 297,
+                          trim_noise={0: 0.0, 64: 0.0, 255: 0.0})
+    assert agatrim.input_noise(0, blocks) == pytest.approx(math.sqrt(20 ** 2 + 30 ** 2) * 1e-9)
+
+
+def test_switch_share_of_network_noise():
+    resistors = agatrim.resistor_noise(round_blocks(), 32, 27.0)
+    blocks = round_blocks(network_noise=math.hypot(resistors, 10e-9))
+    assert agatrim.switch_noise(blocks, 27.0) == pytest.approx(10e-9)
 
 
 def test_noise_rise_from_trim_current():
-    blocks = round_blocks(opamp_noise=30e-9, trim_noise={0: 0.0, 64: 1e-12, 255: 4e-12})
+    blocks = round_blocks(network_noise=20e-9, opamp_noise=30e-9,
+                          trim_noise={0: 0.0, 64: 1e-12, 255: 4e-12})
     assert agatrim.noise_rise_db(blocks) > 0
     assert agatrim.trim_current_noise(255, blocks) == pytest.approx(4e-12)
     assert agatrim.trim_current_noise(64, blocks) == pytest.approx(1e-12)
