@@ -15,6 +15,7 @@ include mk/logic.mk
 include mk/blocks.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/plots.mk
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout

@@ -7,33 +7,33 @@ XB3 vm vm avss avss sg13_hv_nmos w=1.5u l=6u
 XC1 vg avss cap_cmim w=10u l=10u $ holds vg against the drain steps of the legs
 
 * series units
-XR7 iref vg n6 avss sg13_hv_nmos w=20u l=4u $ unit w/l where strong-inversion msb and weak-inversion lsb legs split evenly
-XR6 n6 vg n5 avss sg13_hv_nmos w=20u l=4u
-XR5 n5 vg n4 avss sg13_hv_nmos w=20u l=4u
-XR4 n4 vg n3 avss sg13_hv_nmos w=20u l=4u
-XR3 n3 vg n2 avss sg13_hv_nmos w=20u l=4u
-XR2 n2 vg n1 avss sg13_hv_nmos w=20u l=4u
-XR1 n1 vg n0 avss sg13_hv_nmos w=20u l=4u
+XR7 iref vg n6 avss sg13_hv_nmos w=19u l=4u $ w/l where the systematic dnl of ff_cold and ss_cold balance, near 0.47 lsb each
+XR6 n6 vg n5 avss sg13_hv_nmos w=19u l=4u
+XR5 n5 vg n4 avss sg13_hv_nmos w=19u l=4u
+XR4 n4 vg n3 avss sg13_hv_nmos w=19u l=4u
+XR3 n3 vg n2 avss sg13_hv_nmos w=19u l=4u
+XR2 n2 vg n1 avss sg13_hv_nmos w=19u l=4u
+XR1 n1 vg n0 avss sg13_hv_nmos w=19u l=4u
 
 * legs, two units each, drains saturated
-XL7A m7 vg iref avss sg13_hv_nmos w=20u l=4u
-XL7B d7 vg m7 avss sg13_hv_nmos w=20u l=4u
-XL6A m6 vg n6 avss sg13_hv_nmos w=20u l=4u
-XL6B d6 vg m6 avss sg13_hv_nmos w=20u l=4u
-XL5A m5 vg n5 avss sg13_hv_nmos w=20u l=4u
-XL5B d5 vg m5 avss sg13_hv_nmos w=20u l=4u
-XL4A m4 vg n4 avss sg13_hv_nmos w=20u l=4u
-XL4B d4 vg m4 avss sg13_hv_nmos w=20u l=4u
-XL3A m3 vg n3 avss sg13_hv_nmos w=20u l=4u
-XL3B d3 vg m3 avss sg13_hv_nmos w=20u l=4u
-XL2A m2 vg n2 avss sg13_hv_nmos w=20u l=4u
-XL2B d2 vg m2 avss sg13_hv_nmos w=20u l=4u
-XL1A m1 vg n1 avss sg13_hv_nmos w=20u l=4u
-XL1B d1 vg m1 avss sg13_hv_nmos w=20u l=4u
-XL0A m0 vg n0 avss sg13_hv_nmos w=20u l=4u
-XL0B d0 vg m0 avss sg13_hv_nmos w=20u l=4u
-XLTA mt vg n0 avss sg13_hv_nmos w=20u l=4u
-XLTB dt vg mt avss sg13_hv_nmos w=20u l=4u
+XL7A m7 vg iref avss sg13_hv_nmos w=19u l=4u
+XL7B d7 vg m7 avss sg13_hv_nmos w=19u l=4u
+XL6A m6 vg n6 avss sg13_hv_nmos w=19u l=4u
+XL6B d6 vg m6 avss sg13_hv_nmos w=19u l=4u
+XL5A m5 vg n5 avss sg13_hv_nmos w=19u l=4u
+XL5B d5 vg m5 avss sg13_hv_nmos w=19u l=4u
+XL4A m4 vg n4 avss sg13_hv_nmos w=19u l=4u
+XL4B d4 vg m4 avss sg13_hv_nmos w=19u l=4u
+XL3A m3 vg n3 avss sg13_hv_nmos w=19u l=4u
+XL3B d3 vg m3 avss sg13_hv_nmos w=19u l=4u
+XL2A m2 vg n2 avss sg13_hv_nmos w=19u l=4u
+XL2B d2 vg m2 avss sg13_hv_nmos w=19u l=4u
+XL1A m1 vg n1 avss sg13_hv_nmos w=19u l=4u
+XL1B d1 vg m1 avss sg13_hv_nmos w=19u l=4u
+XL0A m0 vg n0 avss sg13_hv_nmos w=19u l=4u
+XL0B d0 vg m0 avss sg13_hv_nmos w=19u l=4u
+XLTA mt vg n0 avss sg13_hv_nmos w=19u l=4u
+XLTB dt vg mt avss sg13_hv_nmos w=19u l=4u
 
 * steering
 XS7O iout b7 d7 avss sg13_hv_nmos w=16u l=0.5u $ wide for low vgs, keeps the leg drains high above pinch-off

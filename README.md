@@ -18,7 +18,7 @@ Agatrim is a fully differential resistive gain stage for the front end of a sens
                                     trim[8:0], done     (code, g32, cmpclk up; dec down)
 ```
 
-Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/driver.py) and every stage bench simulates their extracted netlists. The other cells are simulated as schematics.
+Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/driver.py) and every stage bench simulates their extracted netlists. The other cells are simulated as schematics. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, conditions, trim timing, power-up order, results and curves.
 
 | Drawn cell | Layout |
 |---|---|
@@ -99,24 +99,29 @@ A trim runs at gain 32 whatever the gain pin says. With the upstream stage conne
 | rtl/ | the SAR (sar.sv) and its d_cosim wrapper (sar_cosim.sv) |
 | benches/ | the stage benches (trim, range, ac, stability, startup, thd, noise), block benches in benches/blocks/, the THD script in benches/post/ |
 | layout/ | one klayout.db drawing script a drawn cell (opamp, network, driver) with its picture, picture.py that renders them, and rules.py, the project's own LU.b and wide-metal check |
-| tools/ | kit_lvs.py, which runs the kit's own KLayout LVS on a drawn cell outside sign-off |
+| model/ | the stage model (agatrim.py), its command bench (bench.py) with the block decks in model/decks/, and the records too long for CI (records.py) |
+| flow/ | the SAR's OpenROAD flow: run.sh, the flow configuration and the SDC |
+| tools/ | kit_lvs.py, which runs the kit's own KLayout LVS on a drawn cell outside sign-off, plots.py, which generates the datasheet's curves in doc/plots/, and results_table.py, which types out a run's spec table with its Netlist column |
 | tests/ | pytest cases of the measurement scripts and of layout/rules.py, the SAR's Verilator bench and Icarus reset test, planted faults |
 | signoff/ | the stage configuration (agatrim.toml), one configuration for each drawn cell, the locked limits and the pending list |
-| doc/ | the design review table and each block's notes with its design failures |
+| doc/ | the datasheet and its plots, the design review table, and each block's notes with its design failures (the model in doc/notes/model.md) |
 
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the specification on the benches here, at the corners of signoff/corners.limits.toml and with fixed-seed mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending with its reason.
 
-It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, KLayout, Python 3 with numpy, pytest and the klayout module, and the IHP SG13G2 PDK under $PDK_ROOT.
+It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy, pytest and the klayout module, and the IHP SG13G2 PDK under $PDK_ROOT. The model needs numpy alone. The plots of `make plots` and `make model-records` also need matplotlib.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the SAR library and runs one trim at tt through `signoff sim signoff/agatrim.toml trim --corner tt`, printing offset before and after, the code, the cycles and the other trim figures |
-| `make test` | builds the SAR library, draws every cell into build/gds, runs pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | builds the SAR library, draws every cell into build/gds, runs pytest, runs `signoff run` on every configuration in signoff/ (the model bench and the SAR flow included), and prints signoff/pending |
 | `make layout`, `make pictures` | draws every cell of layout/ into build/gds, and renders layout/CELL.png from it |
 | `make kit-lvs` | runs the kit's own KLayout LVS on every drawn cell, outside CI |
 | `signoff sim signoff/agatrim.toml BENCH --corner tt` | runs one bench under sign-off's own set-up while designing (`--at vdd=3.0` another supply, `--samples 16` mismatch) |
 | `make crossings`, `make block-mismatch` | block benches at the crossing corners and under 16 mismatch samples at tt, outside CI (benches/blocks/blocks.toml) |
+| `make model-records` | the model bench at tt (MODEL_CORNER), then the model's transfer over 511 codes, the residual over 1,000 mismatch draws and the noise against code, outside CI (doc/notes/model.md) |
+| `make flow` | the SAR through the OpenROAD flow into build/flow, with its slack and router figures |
+| `make plots` | the datasheet's curves in doc/plots/ from the trim, stability and THD benches |
 
 CI (`.ci/run`) installs what is missing and calls `make test`.

@@ -39,6 +39,16 @@ The second op-amp line is a rerun of opamp_offset alone on the op-amp as drawn n
 
 **DAC DNL.** The worst step is the MSB step, from code 127 to 128, in the two worst samples (1.124 LSB in sample 1 and 0.954 LSB in sample 6, read from a copy of their run decks that writes the DNL of every step). At tt without mismatch the same step gives 0.31 LSB, so the mismatch of the MSB leg against the rest of the ladder adds up to 0.8 LSB with units of w=20u l=4u. Every sample would stay under 0.5 LSB only if the spread of that step were cut several times over, which takes an order of magnitude more gate area in the ladder units, or a segmented or calibrated MSB. That is a redesign of the ladder and was not made. At the stage output 1 LSB is about 1.8 mV, so the worst sample's 1.12 LSB is about 2.0 mV against the 0.9 mV that the residual budget gives the DAC, and the budget total rises from 15.0 mV to about 16.1 mV against 20 mV.
 
+Three ladders were run under the same 16 samples (`signoff sim benches/blocks/blocks.toml idac_dnl --corner tt --samples 16 --seed 0 --schematic -j 2`, on copies of the tree with only the units changed):
+
+| Attempt | Units | DNL worst (LSB) | Samples over 0.5 LSB | σ (LSB) | INL worst (LSB) | Systematic DNL at tt |
+|---|---|---|---|---|---|---|
+| 1 | w=20u l=4u, the first ladder | 1.124 | 10 | 0.249 | 0.723 | 0.312 |
+| 2 | w=40u l=8u, four times the area at the same W/L | 1.223 | 11 | 0.281 | 0.650 | 0.750 |
+| 3 | w=19u l=4u, the ladder now, sized for the systematic DNL at ff_cold and ss_cold | 1.084 | 9 | 0.257 | 0.737 | 0.290 |
+
+A larger unit halves the kit's threshold mismatch but moves the ladder off the geometry where its MSB and LSB legs divide alike, so its systematic DNL grows faster than the mismatch falls (doc/notes/idac.md, section Unit geometry). The target is out of reach with this MOS R-2R ladder. It needs a segmented or calibrated MSB, which changes the ladder's topology, the SAR's decoding and the level shift, and was not made. The best figure is 1.084 LSB, attempt 3.
+
 **Comparator offset (mended).** The second comparator line is a rerun of comparator_offset alone with the same seeds after the preamp loads were widened (doc/notes/comparator.md, `--out build/co16b`), and it meets the target. Before that mend, the lower end of mean - 3σ was -9.02 mV against -9 mV. The spread rests largely on sample 4 (-7.5 mV), and σ from 16 samples is uncertain by about 18%. The preamplifier's pair (w=16u l=1u) and its narrow rppd loads set most of the offset, because its gain of about 20 divides the latch's own.
 
 ## Not run
@@ -50,5 +60,5 @@ Mismatch was run at tt only. The range mirror's ratio, the driver's source again
 | Failure | Cause | Fix |
 |---|---|---|
 | The comparator row was reported as not measured, a lone maximum met only by a negative value | the 3σ statistic judges mean - 3σ and mean + 3σ, and the row had only `max = 9`, so the lower end (-9.02 mV) passed by its sign alone | `min = -9` added, so both ends are held to the ±9 mV target |
-| DAC DNL 1.12 LSB at the MSB step in the worst sample | mismatch of the MSB leg against the rest of the ladder, units of 80 µm² | not changed, listed |
+| DAC DNL 1.12 LSB at the MSB step in the worst sample | mismatch of the MSB leg against the rest of the ladder, units of 80 µm² | two other ladders tried (above), 1.08 LSB at best, listed |
 | Comparator offset at mean - 3σ of -9.02 mV | mismatch of the preamplifier pair and of its narrow rppd loads (w=0.5u) | loads at w=1u l=192u, -8.60 mV |

@@ -61,24 +61,29 @@ Iref follows the rppd corner (wcs gives 21.6 µA, bcs 25.6 µA). The ladder copy
 
 ## Current DAC (idac_dnl)
 
+The ladder units were resized from w=20u l=4u to w=19u l=4u after this run (doc/notes/idac.md, section Unit geometry). The table gives both, the new ladder from `signoff sim benches/blocks/blocks.toml idac_dnl trimpath_range --corner ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 0 --schematic -j 2 --out build/cross_idac` on the cells of this change.
+
 | Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
 |---|---|---|---|---|---|---|
-| dnl_lsb | 0.387 | 0.189 | 0.160 | 0.502 | ≤ 0.5 LSB under mismatch (block) | missed at ff_cold_slow_passives |
-| inl_lsb | 0.318 | 0.208 | 0.187 | 0.376 | ≤ 1 LSB under mismatch (block) | met |
-| i_full_ua | 23.413 | 23.410 | 23.409 | 23.413 | reported | |
-| full_err_pct | 0.020 | 0.006 | 0.005 | 0.022 | reported | |
-| v_iref (V) | 0.886 | 0.501 | 0.555 | 0.821 | reported | |
+| dnl_lsb, w=20u l=4u | 0.387 | 0.189 | 0.160 | 0.502 | ≤ 0.5 LSB under mismatch (block) | missed at ff_cold_slow_passives |
+| dnl_lsb, w=19u l=4u | 0.369 | 0.179 | 0.186 | 0.470 | same | met without mismatch |
+| inl_lsb, w=19u l=4u | 0.326 | 0.212 | 0.195 | 0.353 | ≤ 1 LSB under mismatch (block) | met |
+| i_full_ua, w=19u l=4u | 23.413 | 23.410 | 23.409 | 23.413 | reported | |
+| full_err_pct, w=19u l=4u | 0.019 | 0.006 | 0.005 | 0.022 | reported | |
+| v_iref (V), w=19u l=4u | 0.879 | 0.493 | 0.547 | 0.815 | reported | |
 
-The bench takes Iref from an ideal sink and has no resistor, so only the MOS corner and the supply bear on it. The DNL at ff_cold_slow_passives is exactly the figure at ff_cold (0.502 LSB in the h_cross_ref run above, where ss_cold gives 0.422 and tt 0.312), a corner at which this bench had not been run before. The worst steps there are into codes 192 and 64 (0.502 and 0.499 LSB), so bit 6 carries about half an LSB too little, while at ss_cold the MSB step into code 128 is the worst. The ladder's division error thus changes sign across the MOS corners. The figure is systematic and misses the target by 0.002 LSB before any mismatch, and the mismatch run (Block mismatch, section "Results") misses the same target at tt by far more. A change of the unit size aimed at ff_cold was not tried, because it trades against the MSB step at ss_cold and cannot meet the target under mismatch, so the cell was not changed and the miss is listed.
+The bench takes Iref from an ideal sink and has no resistor, so only the MOS corner and the supply bear on it. With w=20u l=4u the DNL at ff_cold_slow_passives was exactly the figure at ff_cold (0.502 LSB), with the worst steps into codes 192 and 64, so bit 6 carried about half an LSB too little, while at ss_cold the MSB step into code 128 was the worst. The ladder's division error thus changes sign across the MOS corners, and w=19u l=4u balances the two ends at 0.470 LSB (ff_cold) and 0.474 LSB (ss_cold). These figures are systematic. Under mismatch the target is still missed at tt (Block mismatch).
 
 ## Trim path (trimpath_range, mirror and driver)
 
+The rows range_pos_mv, mirror_ratio_err_pct and v_mirror_in are from a rerun with the ladder at w=19u l=4u and the mirror's main devices at w=8u l=4u (`--out build/cross_tp`). The other rows are from the first run.
+
 | Figure | ss_cold_high | ff_hot_low | ss_hot_fast_passives | ff_cold_slow_passives | Target | Status |
 |---|---|---|---|---|---|---|
-| range_pos_mv | 14.175 | 14.068 | 14.052 | 14.204 | 13.3 to 14.7 mV (row range_pos) | met |
+| range_pos_mv | 14.173 | 14.063 | 14.048 | 14.202 | 13.3 to 14.7 mV (row range_pos) | met |
 | range_neg_mv | 14.175 | 14.070 | 14.053 | 14.204 | 13.3 to 14.7 mV (row range_neg) | met |
-| mirror_ratio_err_pct | 0.0013 | 0.0036 | 0.0016 | 0.0019 | within 1% (mirror) | met |
-| v_mirror_in (V) | 2.588 | 2.186 | 2.073 | 2.702 | keeps the legs saturated at 3.0 V (mirror) | met |
+| mirror_ratio_err_pct | 0.0007 | 0.0020 | 0.0009 | 0.0010 | within 1% (mirror) | met |
+| v_mirror_in (V) | 2.578 | 2.174 | 2.062 | 2.690 | keeps the legs saturated at 3.0 V (mirror) | met |
 | v_leg7_drain (V) | 2.401 | 2.045 | 1.922 | 2.532 | above v_ladder_gate | met |
 | v_ladder_gate (V) | 2.096 | 1.450 | 1.636 | 1.895 | reported | |
 | src_sink_mismatch_pct | 0.043 | 0.035 | 0.017 | 0.058 | within 2% (driver) | met |
@@ -120,11 +125,10 @@ The static currents are leakage of the whole cell and are highest with the fast 
 |---|---|---|---|---|---|---|
 | network_beta | phase_5m_deg | ss_cold_high | +11.45° | ±10° | schematic lacks the drawn array's capacitance along Rb, and the compensation was set on the extracted array | listed, the drawn array gives +5.56° |
 | network_beta | phase_5m_deg | ff_cold_slow_passives | +11.69° | ±10° | as above | listed, the drawn array gives +5.80° |
-| idac_dnl | dnl_lsb | ff_cold_slow_passives | 0.502 LSB | 0.5 LSB | ladder division error at the ff MOS corner, bit 6 short by half an LSB, the same at ff_cold | listed with the DAC's mismatch miss |
 
 ## Not run
 
-Only each block's shortest bench was run. The op-amp's operating point and output pole (opamp_op), the converter's loop and start-up, the trim path's settling (trimpath_step), the comparator's offset and the level shift's power-up and burst benches were not run at the crossings, and no stage bench was run there. No cell was changed, so no stage bench had to be rerun.
+Only each block's shortest bench was run. The op-amp's operating point and output pole (opamp_op), the converter's loop and start-up, the trim path's settling (trimpath_step), the comparator's offset and the level shift's power-up and burst benches were not run at the crossings, and no stage bench was run there. The ladder and the mirror were changed after this run, and the stage benches of CI ran on the changed cells.
 
 ## Design notes
 
@@ -133,4 +137,4 @@ Only each block's shortest bench was run. The op-amp's operating point and outpu
 | The first cut of the crossings target ran idac_dnl as 16 mismatch samples at each crossing (38 of 64 DNL values over 0.5 LSB) and never without mismatch, and took 12 minutes | `--corner` replaces the corners of every row, so the DAC's mismatch rows, meant for tt, were run at the crossings | `--samples 0` in the target leaves the rows with samples out and runs idac_dnl once a corner |
 | The first cut exited 1 for a missed row just as for a run that stopped | `signoff sim` returns 1 in both cases | the target reads the printed log and fails only when a bench line carries no figures, a figure is lost or signoff itself stops |
 | network_beta phase at 5 MHz over 10° at the two wcs crossings | schematic against the extracted array, see above | none in the cell, since the drawn array meets |
-| idac DNL 0.502 LSB at ff_cold_slow_passives and ff_cold | bit-6 weight at the ff MOS corner | not changed, listed |
+| idac DNL 0.502 LSB at ff_cold_slow_passives and ff_cold | bit-6 weight at the ff MOS corner | ladder units at w=19u l=4u, 0.470 LSB |

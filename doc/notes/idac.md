@@ -1,6 +1,6 @@
 # Current DAC
 
-The DAC is an 8-bit MOS R-2R ladder of identical NMOS units (w=20u l=4u) with one common gate. The converter's NMOS copy sinks Iref from the input node. Each leg is two units in series, and the series elements and the termination are one and two units. Every leg drain is an output and stays saturated, so a leg's share does not depend on where its current goes. A pair of NMOS switches (w=16u l=0.5u) steers each leg drain to iout (bit high) or to AVDD (bit low), and the termination leg dumps to AVDD through a matched switch held on.
+The DAC is an 8-bit MOS R-2R ladder of identical NMOS units (w=19u l=4u) with one common gate. The converter's NMOS copy sinks Iref from the input node. Each leg is two units in series, and the series elements and the termination are one and two units. Every leg drain is an output and stays saturated, so a leg's share does not depend on where its current goes. A pair of NMOS switches (w=16u l=0.5u) steers each leg drain to iout (bit high) or to AVDD (bit low), and the termination leg dumps to AVDD through a matched switch held on.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -34,7 +34,29 @@ Figures from benches/blocks/idac_dnl.sp (all 256 codes by a DC sweep, Iref from 
 | ss_cold | 0.42 | 0.38 | 23.411 | 0.013 | 0.78 |
 | ff_hot | 0.19 | 0.21 | 23.410 | 0.006 | 0.50 |
 
-The architecture's block targets are 0.5 LSB DNL and 1 LSB INL under mismatch. The figures above are systematic only, and little room is left at ss_cold for mismatch. Under 16 fixed-seed mismatch samples at tt the DNL misses that limit and the INL meets it (doc/notes/block_mismatch.md). ss_hot was not run on this bench, and ff_cold gave 0.502 LSB without mismatch (doc/notes/crossings.md).
+The table is for the first units of w=20u l=4u. The DNL and INL of the units now in use (w=19u l=4u) at every corner are in the section Unit geometry. The architecture's block targets are 0.5 LSB DNL and 1 LSB INL under mismatch. The figures above are systematic only, and little room is left at ss_cold and ff_cold for mismatch. Under 16 fixed-seed mismatch samples at tt the DNL misses that limit and the INL meets it (doc/notes/block_mismatch.md).
+
+## Unit geometry
+
+The systematic DNL depends strongly on the unit's size, because the MSB legs run nearer strong inversion and the LSB legs in weak inversion, and the kit's MOS model does not divide the two regions in the same proportion. One run of benches/blocks/idac_dnl.sp a corner without mismatch (`signoff sim benches/blocks/blocks.toml idac_dnl --corner NAME --schematic --samples 0`, on copies of the tree of commit b613e53 with only the units changed) gave:
+
+| Unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| w=20u l=4u (before) | 0.312 | | 0.42 | 0.502 |
+| w=40u l=8u | 0.750 | | | |
+| w=40u l=4u | 0.601 | | 0.490 | 0.999 |
+| w=10u l=4u | 0.555 | | 1.092 | 0.697 |
+| w=20u l=2u | 2.314 | | 1.820 | 3.271 |
+| w=20u l=8u | 1.165 | | 1.654 | 1.482 |
+| w=24u l=4u | 0.389 | | 0.286 | 0.616 |
+| w=16u l=4u | 0.253 | | 0.644 | 0.390 |
+| w=20u l=3.5u | 0.501 | | 0.347 | 0.761 |
+| w=20u l=4.5u | 0.262 | | 0.684 | 0.345 |
+| w=20u l=4.1u | 0.279 | 0.198 | 0.480 | 0.458 |
+| w=19.5u l=4u | 0.301 | 0.173 | 0.448 | 0.486 |
+| w=19u l=4u (now) | 0.290 | 0.186 | 0.474 | 0.470 |
+
+At w=19u l=4u the four crossings gave 0.369 (ss_cold_high), 0.179 (ff_hot_low), 0.186 (ss_hot_fast_passives) and 0.470 LSB (ff_cold_slow_passives). A larger unit at the same W/L (w=40u l=8u) halves the kit's threshold mismatch, but its systematic DNL rises to 0.75 LSB at tt and the worst of 16 mismatch samples to 1.22 LSB. The worst of the same 16 samples at w=19u l=4u is 1.08 LSB (doc/notes/block_mismatch.md).
 
 ## Design notes
 
@@ -43,4 +65,4 @@ The architecture's block targets are 0.5 LSB DNL and 1 LSB INL under mismatch. T
 | DNL 0.91 LSB at the 127 to 128 step at tt with units w=8u l=2u | the ladder did not divide exactly even with every leg drain at the same 2.2 V (MSB leg 128.56/256, LSB leg 0.924/256): the MSB legs run in strong inversion and the LSB legs in weak inversion, and the short channel breaks the pseudo-linearity between them | units w=20u l=4u, where the two errors balance (MSB 127.98/256 at tt) |
 | DNL 0.57 LSB at the MSB step at ss_cold | at 3.0 V with iout at 2.0 V the legs had less margin above pinch-off, and the MSB leg drain moved between its two states | lower vg (bias diodes from w=1u l=8u to w=1.5u l=6u) and wider switches (w=4u to w=16u), which gave 0.42 LSB at ss_cold |
 | cascodes on the legs with their gates at vg | the leg drains sat too close to pinch-off and the division got worse (MSB 122.6/256) | dropped |
-| DNL 0.502 LSB at ff_cold and at the ff_cold_slow_passives crossing, without mismatch | at the ff MOS corner and -40 C bit 6 carries about half an LSB too little (steps into codes 64 and 192), while at ss_cold the MSB step is the worst, so the division error changes sign across the corners | not changed and no resizing tried, because a unit size aimed at ff_cold trades against the MSB step at ss_cold and the target under mismatch is missed by more at tt (Block mismatch). Listed in Block benches at the crossings of the ranges |
+| DNL 0.502 LSB at ff_cold and at the ff_cold_slow_passives crossing, without mismatch | at the ff MOS corner and -40 C bit 6 carries about half an LSB too little (steps into codes 64 and 192), while at ss_cold the MSB step is the worst, so the division error changes sign across the corners | units w=19u l=4u, where the ff_cold and ss_cold errors balance at 0.470 and 0.474 LSB (section Unit geometry) |

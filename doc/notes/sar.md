@@ -81,6 +81,33 @@ d_cosim opens its library when the transient starts, with dlopen on the path as 
 
 The cost of the co-simulation is negligible. The deck's time goes into the 12 kit buffers and the level shift at a 10 ns step.
 
+## OpenROAD flow
+
+flow/run.sh takes rtl/sar.sv through the stock OpenROAD-flow-scripts of the kit's platform (sg13g2_stdcell, config flow/config.mk, constraints flow/sar.sdc) into $SIGNOFF_DIR or build/flow (`make flow`). Synthesis reads the SystemVerilog with read_slang. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, the tree is built with clusters of 8, and timing is repaired after the tree against the SDC read again with propagated clocks. The script then opens 6_final.odb with one Liberty at a time and the flow's 6_final.spef, applies a 5% derate (early 0.95, late 1.05), and prints the worst slacks and the detailed router's violation count from the route metrics. Bench `sar_flow` runs it for rows sar_setup, sar_hold and sar_route.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| clk | 4000 ns, 2 ns edges from sg13g2_buf_1 | the 250 kHz clock |
+| cal | own clock, 4000 ns | the capture flop's clock. Its D is tied high, so the period bounds no path |
+| cmpclk | generated, combinational from clk, on the output port | the comparator's clock, the reference of dec and of the code |
+| dec | input delay 5 to 55 ns after the fall of cmpclk | up shifter 50 ns, a 1 LSB decision 4 ns, down shifter 1 ns |
+| trim[8:0], g32 | output delay 1550 ns before the next fall of cmpclk | up shifters and the trim path's settling before the decision |
+| done | output delay 2000 ns on clk | read by the chip's logic on clk |
+| cal to clk and back | max delay 4000 ns, no hold check | a longer path adds a cycle to the strobe-to-done count |
+| uncertainty | 0.2 ns setup, 0.05 ns hold | |
+
+Paths left untimed, each with its reason in the SDC: rst_n (every register's D equals its reset value when it releases), gain (changes only while no trim runs), cal to done (done falls straight from the capture flop) and the enable into the cmpclk gate (only compare_enable rising while clk is low makes an edge, the intended first fall).
+
+| Figure | Slow | Fast | Run |
+|---|---|---|---|
+| setup slack (ns) | 449.33 | 449.61 | `make flow`, 2 cores, seed 1, 75 s |
+| hold slack (ns) | 0.403 | 0.140 | same run |
+| router violations | 0 | | same run |
+
+`signoff sim signoff/agatrim.toml sar_flow` on commit 92e30bf printed the same three figures (449.3329 ns, 0.1395 ns, 0) in 88 s. The setup slack is the margin of the code against the 1550 ns budget of the trim path. The hold slack is the flow's own repair against a margin of 0.1 ns.
+
+The capture flop's clear (~rst_n | busy) and done share a race at the edge that ends a search: done must see finished fall before capture clears. In this layout the clear loses by 0.23 ns at fast and 0.4 ns at slow, so done does not glitch. OpenSTA does not time clear arcs by default, so no row guards this margin.
+
 ## Design failures met
 
 | What failed | Cause | Fix |
@@ -90,3 +117,5 @@ The cost of the co-simulation is negligible. The deck's time goes into the 12 ki
 | figures in .control came out empty, and empty files appeared in the project root | `>` in a `let` line is output redirection, which wrote into $ROOT after the `cd`, and `round` and `4u` are not accepted there | `gt`, `floor(x + 0.5)` and `4e-6`, stray files removed |
 | `.meas ... param=` failed with `insertnumber: fails` | netlist param measures fail when the run is started from .control | figures computed with `meas` and `let` in .control |
 | one bench case reported a wrong code | offset -200.1 with comparator offset 5.1 is a tie at -195 LSB | comparator offset moved to 5.35 LSB |
+| the first core was far larger than the cells need | 10% utilization | CORE_UTILIZATION 40, a core of about 3745 µm² that the stock grid accepts |
+| Qt made a runtime folder under /tmp in the first flow run | the flow's openroad saves its final images | XDG_RUNTIME_DIR points into the work folder |

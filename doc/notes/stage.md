@@ -59,6 +59,11 @@ Each margin below had one recorded attempt before the op-amp and the driver were
 | same | +59 mV at ff_cold once the op-amp's fingers were cut | every mirror family at 10 µm fingers and the vbnc diode weaker (XMnb2 l=3u), doc/notes/opamp.md | -29.2 mV at ss_cold, +15.0 mV at ff_cold (opamp_op) | yes | 28.0 mV at ss_cold |
 | Input noise at 10 kHz, stretch limit 40 nV/rtHz | 46.8 nV/rtHz at ss_hot | input pair at w=160u ng=8 | pm_dm at ff_cold fell from 70.8 to 58.1 degrees, because the larger pair's gate capacitance loads the gain-8 tap | no | 46.5 nV/rtHz at ss_hot |
 | Noise rise at full code, stretch limit 0.5 dB | 0.98 dB at ff_cold | driver diode and copies at l=6u (from l=2u) | 0.50 dB at ff_cold, and 46.45 nV/rtHz at ss_hot | yes | 0.50015 dB at ff_cold, over by 0.00015 dB |
+| Input noise, second attempt | 46.5 nV/rtHz at ss_hot (CI) | op-amp bias at 15 and 20 µA (from 10 µA), model/decks/opamp_noise.sp at ss_hot | op-amp input noise 36.46, 36.50 and 36.69 nV/rtHz: no gain, because the input pair's flicker noise (46% of its share) does not fall with current and its thermal share did not either | no | |
+| Input noise, third attempt | same | tap switches at w=4u (from 1u) in the schematic network, model/decks/network_noise.sp at ss_hot | network noise 27.32 to 22.99 nV/rtHz, so the stage would give 44.1 nV/rtHz by the model. With noiseless switches it would still give 43.8, because the op-amp gives 37.6 and the strings 22.5 | no | |
+| Noise rise, second attempt | 0.50015 dB at ff_cold (CI) | range mirror units at w=8u l=4u (from 4u, 2u), the same W/L and four times the area | 0.406 dB at ff_cold (noise bench on a copy of the tree with this change and the ladder below) | yes | |
+
+The input noise row is out of reach with the op-amp as drawn. At ss_hot the model (doc/notes/model.md) splits the 46.5 nV/rtHz into 37.6 from the op-amp, referred to the input, and 27.3 from the network, of which 22.5 is the strings' and the source's thermal noise and 17.0 the tap switches'. The input pair gives 70% of the op-amp's noise, about half of it flicker. Even with noiseless switches, 40 nV/rtHz needs the op-amp below 32.6 nV/rtHz, which takes a pair of about twice the area and more current. The first attempt showed that twice the width costs 12.7 degrees of pm_dm at ff_cold on the schematic, because the pair's capacitance loads the gain-8 tap. That left 3.1 degrees over the 55-degree limit before extraction, and a larger pair is a new op-amp and a new drawing. The best figure stays 46.5 nV/rtHz at ss_hot.
 
 The finger counts of the op-amp were chosen at the same time: fingers of 10 to 20 µm, 124 in all, one width across each mirror family.
 

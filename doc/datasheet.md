@@ -1,0 +1,89 @@
+# Agatrim datasheet
+
+Agatrim is a fully differential resistive gain stage on IHP SG13G2 for the front end of a sensor chip. It amplifies by 8 or 32 and trims its own output offset with a 9-bit sign-and-magnitude SAR. The trim current is injected into the midpoints of the split input resistors, so the gain does not depend on the code. The input-referred trim range is set by VREF and by the ratio of matched resistors in one array, and process moves both together.
+
+## Block diagram
+
+```
+            vref 1.2 V
+                |
+          +-----------+ iref  +------+ iout  +--------+ iin  +=========+
+          | converter |<------| idac |------>| mirror |----->| driver* |
+          +-----------+       +------+       | 10 : 1 |      +=========+
+             | rvi               ^ b, bb     +--------+     injp |  | injn
+  inp --[R1A]-+-[R1B]-T1-[Ra]-T2-|---[Rb]-----------------------|--+-- outn
+  inn --[R1A]-+-[R1B]-T1-[Ra]-T2-|---[Rb]-----------------------+  |   outp
+              network*  T1/T2 tap select  +========+                 |
+                        to opamp inputs ->| opamp* |-> outp, outn ---+--> comparator
+                                          +========+                         | q
+  clk, cal, rst_n, gain (1.2 V) --> sar <--> level_shift <-------------------+
+                                    trim[8:0], done     (code, g32, cmpclk up; dec down)
+```
+
+Each side of the network is a string of one rppd unit Ru = 3 kΩ: R1A = 1 Ru, R1B = 2 Ru, Ra = 8 Ru and Rb = 88 Ru. The op-amp's inputs are switched to tap T1 for gain 32 and to tap T2 for gain 8. The converter makes Iref = VREF/R_VI with R_VI = 17 Ru in the same array. The 8-bit ladder passes n/256 of Iref to the 10 : 1 range mirror, and the driver sources that current into one injection node and sinks it from the other. The cells marked * are drawn and were simulated from their extracted layout.
+
+## Pins
+
+| Pin | Level | Function |
+|---|---|---|
+| inp, inn | AVDD/2 common mode | differential input, from a stage with up to ±4 mV of offset and 20 Ω per side |
+| outp, outn | AVDD/2 common mode | outp - outn = +G (inp - inn), G = 8 or 32, into 3 Ru per side and 2 pF |
+| vref | 1.2 V | reference of the trim range, a MOS gate input |
+| clk | 1.2 V logic | 250 kHz |
+| rst_n | 1.2 V logic | asynchronous reset, active low |
+| cal | 1.2 V logic | a rising edge starts a trim, any width |
+| gain | 1.2 V logic | 1 selects 32, 0 selects 8 |
+| trim[8:0] | 1.2 V logic | trim code, bit 8 is the sign |
+| done | 1.2 V logic | high while the code is valid |
+| avdd | 3.0 to 3.6 V | analog supply |
+| dvdd | 1.08 to 1.32 V | logic supply |
+| avss | 0 V | ground |
+
+## Conditions
+
+Every figure holds from -40 to 125 C, at AVDD from 3.0 to 3.6 V and DVDD from 1.08 to 1.32 V. The corners are typical (tt, 3.3 V, 27 C), slow hot (ss, 3.0 V, 125 C), slow cold (ss, 3.0 V, -40 C) and fast cold (ff, 3.6 V, -40 C), with the kit's worst-case resistors and capacitors at the slow corners and its best case at the fast one. The upstream stage is a differential source of 20 Ω per side at AVDD/2, the load is 3 Ru of rppd per side to AVDD/2 with 2 pF, and the clock comes from a kit buffer with 2 ns edges. Mismatch rows use the kit's mismatch models with fixed seeds at the four corners.
+
+## Trim operation
+
+A trim starts at the rising edge of cal and always runs at gain 32, whatever the gain pin says, because the comparator's offset is then divided by 32 at the input. The stage must see the upstream stage at zero signal while it runs.
+
+| Rising clock edge after cal | Action |
+|---|---|
+| 1 | strobe synchronised |
+| 2 | code cleared, done low, gain 32 forced, comparator clock started |
+| 3 | sign taken from the decision at code 0, bit 7 tried |
+| 4 to 10 | each tried bit kept while the decision still equals the sign, the next bit tried |
+| 11 | bit 0 decided, done high, the gain pin applies again |
+
+The code changes on a rising edge and the comparator decides on the falling edge 2 µs later, so the trim path and the stage settle within half a period. done falls as soon as a strobe is captured and rises at the eleventh rising edge, 40 to 44 µs after the strobe. A strobe during a trim is ignored. The code is held until the next strobe or reset.
+
+Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. The input-referred shift is 55.4 µV for each LSB, and full code moves the input by about ±14.1 mV. The comparator rests in reset while no trim runs, so it adds no kickback in normal operation.
+
+## Power-up and supply order
+
+AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end.
+
+## Results
+
+RESULTS
+
+## Curves
+
+| Curve | Plot | Source |
+|---|---|---|
+| Cancellation range against code, model and transistors | ![range](plots/range_code_tt.png) | `make model-records`, tt, model fed by the block decks, drawn core extracted |
+| Trim, output and code, code by code | ![trim](plots/trim_settling.png) | PLOTRUN |
+| Loop gain and phase at gain 8, worst corner | ![loop](plots/loop_gain8.png) | PLOTRUN |
+| Output spectrum at 10 kHz, gain 8 | ![thd](plots/thd_spectrum.png) | PLOTRUN |
+
+## Layout
+
+The op-amp, the network with R_VI, and the driver are drawn by the klayout.db scripts in layout/. Each has zero errors in the kit's KLayout DRC and an LVS match in sign-off, and the project's own rule script reports no latch-up or wide-metal spacing violation.
+
+| Cell | Size (µm) | Area (µm²) | Layout |
+|---|---|---|---|
+| opamp | 265.4 × 211.9 | 56 238 | ![opamp](../layout/opamp.png) |
+| network | 171.0 × 178.7 | 30 565 | ![network](../layout/network.png) |
+| driver | 31.1 × 53.4 | 1 660 | ![driver](../layout/driver.png) |
+
+The network is one common-centroid array of both strings and R_VI, with dummies, the lead capacitors across Rb and Ra, and the tap switches. The converter, ladder, mirror, comparator, level shift and SAR are not drawn yet. The SAR has been placed and routed in sg13g2_stdcell by the stock OpenROAD flow (flow/run.sh) with a core of about 3 745 µm².

@@ -1,0 +1,79 @@
+# Stage model
+
+The stage model (model/agatrim.py) computes the offset before trim, the SAR search, the residual, the cancellation range at every code and the input-referred noise from block figures. Each quantity is one function, named as in Agatrim architecture, section "Signal path".
+
+## Equations
+
+A current I injected into the node between R1A and R1B moves the input-referred offset by I (R1A + Rs), where Rs is the upstream source resistance of 20 Ω. The gain tap does not enter. The driver sources I_src into one side and sinks I_snk from the other, so the signed shift at code n is
+
+    shift(n) = ±(I_src + I_snk) (R1A + Rs)
+    I_src = g_src · k_mir · f(n) · Iref / 10,  I_snk = g_snk · k_mir · f(n) · Iref / 10
+    Iref = k_conv · VREF / R_VI
+
+with the sign + for sign bit 0. f(n) is the ladder's output fraction at magnitude n (n/256 when ideal), k_mir = 10 Iout/Iin of the range mirror, and g_src and g_snk are the driver's current gains for the sign in use. A share rout/(rout + Z) of each driver current reaches the node, where Z = (R1A + Rs) ∥ R1B. With VREF = 1.2 V, R1A = 3 kΩ, R_VI = 51 kΩ, Rs = 0 and ideal blocks, full code gives ±14.06 mV.
+
+The search takes the sign from the decision at code 0 and then tries bits 7 to 0, keeping a bit while the decision stays equal to the sign. The comparator sees G (offset + shift) against its own offset, where G = R2/(R1 + Rs) at the trim tap. The residual is offset + shift(code), and the bench prints it at the output, multiplied by G.
+
+The input-referred noise at gain 32 is the sum in power of the network's own noise (strings, source and tap switches, measured at the op-amp inputs with the outputs held), the op-amp's input noise times (R1 + Rs + R2)/R2, and the trim current's noise times (R1A + Rs). The trim current's noise power is fitted as c + a n + b n² through codes 0, 64 and 255.
+
+## Block figures
+
+The model bench (model/bench.py, bench `model` of signoff/agatrim.toml) runs these decks at the corner, each through signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the op-amp, network and driver are their extracted netlists. Decks that need another block's operating point take it from the deck run before them.
+
+| Deck | Figures for the model |
+|---|---|
+| model/decks/network.sp | R1A, R1B, Ra, Rb, R_VI, and the gain-32 tap switch's resistance |
+| model/decks/converter.sp | ladder sink current with the network's R_VI, so k_conv, and vb |
+| model/decks/driver.sp | g_src and g_snk for both signs, rout of source and sink |
+| model/decks/mirror.sp | k_mir with the driver's input potential at its output |
+| model/decks/idac.sp | f(n) at all 256 codes with the mirror's input potential at iout |
+| model/decks/opamp_noise.sp | op-amp input noise at 10 kHz, gain 32 around noiseless resistors |
+| model/decks/network_noise.sp | network noise at the op-amp inputs, referred to the stage input |
+| model/decks/trimpath_noise.sp | differential trim current noise at codes 0, 64 and 255 |
+| benches/blocks/opamp_offset.sp | op-amp offset |
+| benches/blocks/comparator_offset.sp | comparator offset, on a 1 mV staircase |
+| benches/range.sp | the whole stage's signed shifts at full code, both gains |
+
+The bench prints range_err_pct, the worst of |model - transistors| / |transistors| over the four signed shifts at ±255 and both gains. The signs are compared, so a swapped sign gives 200%. It also prints the model's own range (rows model_range_pos and model_range_neg, held to the limits of range_pos and range_neg), the offset, code and residual of one trim at an upstream offset of +4 mV, and the noise at code 0 and full code.
+
+## Results at tt
+
+From `make model-records` (MODEL_CORNER=tt) on the tree of commit b613e53, drawn core extracted. The bench takes 113 s on one core, of which the whole-stage range deck is about 47 s.
+
+| Figure | Model | Transistors | Source of the transistor figure |
+|---|---|---|---|
+| shift at +255, gain 32 (mV) | 14.125 | 14.133 | range deck in the model bench |
+| shift at -255, gain 8 (mV) | -14.125 | -14.206 | range deck in the model bench |
+| range_err_pct | 0.57 | | worst of four |
+| noise at code 0 (nV/rtHz) | 36.59 | 36.60 | `signoff sim signoff/agatrim.toml noise --corner tt` |
+| noise at full code (nV/rtHz) | 38.35 | 38.36 | same run |
+| noise rise (dB) | 0.409 | 0.409 | same run |
+
+The block figures at tt were k_conv 0.9973, k_mir 1.0001, f(255)·256/255 1.0001, R1A 2999.4 Ω, R_VI 50 990 Ω, op-amp noise 29.4 nV/rtHz and network noise 20.4 nV/rtHz. Of the network's noise, the strings and the source give 17.6 nV/rtHz and the tap switches 10.5 nV/rtHz. The other corners are judged in CI, and their figures are in the results table of the README.
+
+## Records
+
+These come from the model, fed by the block figures of the tt run above (records.py reads blocks.json of the model bench's run folder). `make model-records MODEL_CORNER=NAME` repeats them at another corner.
+
+**Transfer over all 511 codes.** The shift runs from -14.1249 to +14.1249 mV with an LSB of 55.39 µV. The worst DNL is 0.312 LSB, at the step between magnitudes 192 and 191, and the worst INL is 0.238 LSB at code 159. This is the ladder at tt without mismatch. Under mismatch the block record gives a worst DNL of 1.12 LSB (doc/notes/block_mismatch.md). The plot is doc/plots/range_code_tt.png.
+
+**Residual over 1,000 draws** (seed 1). The op-amp offset has σ = 0.996 mV and the comparator offset σ = 2.76 mV, both from the block mismatch record at tt. The upstream offset is +4 or -4 mV at random. The comparator's decision noise is estimated as the stage's output noise at full code over the smallest gain-32 bandwidth of the corners (1076 kHz), 1.59 mV rms. The residual at the output had a mean of 0.58 mV, σ 3.21 mV and a worst value of 11.26 mV, and none of the 1,000 draws exceeded 20 mV.
+
+**Noise against code**, gain 32, 10 kHz.
+
+| Code | 0 | 16 | 32 | 64 | 128 | 192 | 255 |
+|---|---|---|---|---|---|---|---|
+| nV/rtHz | 36.59 | 36.66 | 36.73 | 36.90 | 37.30 | 37.79 | 38.35 |
+
+## Fault
+
+tests/faults/converter_sink_unit_lost.patch drops one of the ten units of the converter's ladder sink. Run on a copy of the tree of commit 92e30bf with the patch applied (`signoff sim signoff/agatrim.toml model --corner tt`), the model bench gave k_conv 0.898 and a model range of 12.71 mV at tt, which fails model_range_pos, while range_err_pct stayed at 0.65% because the range deck saw the same 10% loss (12.73 mV). The entry in signoff/agatrim.toml names model_range_pos.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| model code -255 and an 18 mV residual at the first run | the residual was taken as offset - shift, but a shift of sign 0 adds to outp - outn | residual = offset + shift in the search and in the residual |
+| op-amp noise of 1.46 mV/rtHz | the first deck closed the loop with inductors, so the input common mode followed the output down to 28 mV | gain 32 around noiseless resistors to the common-mode source |
+| model noise 4% low against the stage at code 0 | the strings' thermal noise alone left out the tap switches (6.4 kΩ each). Taking 4kT·R_on for them gave 4% high | the network's noise is measured at the op-amp inputs with the outputs held, switches included |
+| `let` lines failed after a second `op` | vectors of the first plot are not in scope after another analysis | values carried in `set` variables |
