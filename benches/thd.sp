@@ -22,8 +22,9 @@ agatrim distortion at 10 kHz, 4 Vpp differential output, gain 8, full code
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and reference through 1 ohm
-* supplies ramp up over the first microsecond, so the operating point is the trivial one at zero supply
-vavdd avdd_s 0 pwl(0 0 1u {vdd})
+* supplies ramp up from zero, so the operating point is the trivial one at zero supply.
+* avdd takes 2 us: with 1 us the kit-model nan stop ended the ss_cold run at 0.39 us
+vavdd avdd_s 0 pwl(0 0 2u {vdd})
 ravdd avdd_s avdd 1
 vdvdd dvdd_s 0 pwl(0 0 1u {dvdd})
 rdvdd dvdd_s dvdd 1

@@ -72,9 +72,9 @@ RESULTS
 | Curve | Plot | Source |
 |---|---|---|
 | Cancellation range against code, model and transistors | ![range](plots/range_code_tt.png) | `make model-records`, tt, model fed by the block decks, drawn core extracted |
-| Trim, output and code, code by code | ![trim](plots/trim_settling.png) | PLOTRUN |
-| Loop gain and phase at gain 8, worst corner | ![loop](plots/loop_gain8.png) | PLOTRUN |
-| Output spectrum at 10 kHz, gain 8 | ![thd](plots/thd_spectrum.png) | PLOTRUN |
+| Trim, output and code, code by code | ![trim](plots/trim_settling.png) | `make plots` (tools/plots.py), trim bench at tt on the cells of commit 57d32da, residual 0.19 mV, code -72, drawn core extracted |
+| Loop gain and phase at gain 8, worst corner | ![loop](plots/loop_gain8.png) | same script, stability bench at ff_cold, the lowest pm_dm of the four corners (71.3 degrees at 4.98 MHz), drawn core extracted |
+| Output spectrum at 10 kHz, gain 8 | ![thd](plots/thd_spectrum.png) | same script, THD bench at tt and 3.0 V, -94.8 dBc, drawn core extracted |
 
 ## Layout
 

@@ -88,3 +88,5 @@ The stop was traced in the burst deck (benches/blocks/level_shift_burst.sp) at f
 The rppd warnings do not mark a resistor out of range. The kit sets no vmax, so the r3_cmc default of 9.9e9 V applies, and a warning means an iterate beyond 10 GV. Under `set ngdebug` the plain Newton of the same operating point also ends in nan (node avdd) before gmin stepping recovers it.
 
 The nan comes from the kit's PSP103 model. Its JUNCAP200 junction current is nan at megavolt bias, which benches/blocks/mos_junction_nan.sp shows on lone devices at ff_cold. The sg13_lv_nmos drain current collapses to 0 A at -3 MV, and at -10 MV (and at +10 MV) the operating point ends in "timestep too small" with every branch current nan. Such biases are reached because psp103.va has no `$limit`, so ngspice cannot limit the Newton step of any kit MOS, and one step that overshoots runs away. The stop follows because ngspice evaluates OSDI devices at the last iterate, so after one nan iterate every shorter retry starts from nan and the step runs down to 1e-20. This is an effect of the model and the simulator, not of the circuit. Attempt 1 does not clear the buffers, since unrelated changes move the stop as well.
+
+**THD at ss_cold after the ladder and mirror resizing.** The clean-clone CI run of commit 57d32da stopped the THD run at ss_cold with "Timestep too small" at 0.388 µs, during the supply ramp, with "trouble with node avdd". Every other run of that CI completed. Three changes were tried on copies of that run deck over the first 8 µs: a 10 ns step limit, reltol=5e-4 and an AVDD ramp of 2 µs (from 1 µs). Each ran through. The 2 µs ramp was kept, because it leaves the step and the tolerance of the measured part alone, and the copies with it ran the whole 300 µs at the four corners: -94.829 dBc at tt, -92.129 at ss_hot and -96.388 at ff_cold, the same as that CI run to three decimals, and -93.223 dBc at ss_cold.
