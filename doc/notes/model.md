@@ -49,7 +49,20 @@ From `make model-records` (MODEL_CORNER=tt) on the tree of commit b613e53, drawn
 | noise at full code (nV/rtHz) | 38.35 | 38.36 | same run |
 | noise rise (dB) | 0.409 | 0.409 | same run |
 
-The block figures at tt were k_conv 0.9973, k_mir 1.0001, f(255)·256/255 1.0001, R1A 2999.4 Ω, R_VI 50 990 Ω, op-amp noise 29.4 nV/rtHz and network noise 20.4 nV/rtHz. Of the network's noise, the strings and the source give 17.6 nV/rtHz and the tap switches 10.5 nV/rtHz. The other corners are judged in CI, and their figures are in the results table of the README.
+The block figures at tt were k_conv 0.9973, k_mir 1.0001, f(255)·256/255 1.0001, R1A 2999.4 Ω, R_VI 50 990 Ω, op-amp noise 29.4 nV/rtHz and network noise 20.4 nV/rtHz. Of the network's noise, the strings and the source give 17.6 nV/rtHz and the tap switches 10.5 nV/rtHz.
+
+## Results at the four corners in CI
+
+From the model bench in the clean-clone CI run of commit c7547a8 (2026-12-25), on the cells of commit 57d32da with the range mirror at w=8u l=4u and the ladder units at w=19u l=4u, drawn core extracted. The transistor noise is the noise bench of the same run (`.noise` on the whole stage, gain 32, 10 kHz). The model's noise is the quadrature sum of the op-amp, network and trim path figures of its block decks.
+
+| Corner | range_err_pct | Model range at +255 (mV) | Transistors at +255, gain 32 (mV) | Model noise at code 0 / full (nV/rtHz) | Transistors (nV/rtHz) | Model rise (dB) | Transistors (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.578 | 14.1246 | 14.1300 | 36.59 / 38.04 | 36.60 / 38.05 | 0.337 | 0.337 |
+| ss_hot | 0.600 | 14.1168 | 14.0593 | 46.48 / 47.81 | 46.53 / 47.85 | 0.245 | 0.244 |
+| ff_cold | 0.637 | 14.1542 | 14.1949 | 30.01 / 31.44 | 29.99 / 31.42 | 0.406 | 0.406 |
+| ss_cold | 0.709 | 14.0561 | 14.0970 | 33.17 / 34.76 | 33.22 / 34.80 | 0.406 | 0.405 |
+
+The worst range_err_pct is 0.709% at ss_cold, against the 3% limit of row model_range. The model's own range ran from 14.056 to 14.154 mV, inside 13.3 to 14.7 mV. The largest error is at -255 and gain 8 at every corner: the range deck gives 14.16 to 14.24 mV there, against the model's one figure for both gains; the cause of this 0.4 to 0.6% split between the gains was not looked into. The tt figures of the table above are from the tree before the mirror resizing, which moved the full-code noise from 38.35 to 38.04 nV/rtHz.
 
 ## Records
 

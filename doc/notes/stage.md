@@ -45,13 +45,15 @@ The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101
 
 Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes. The failing operating point at ss_cold sample 7 showed the same nan in every node. The cause was found later in the kit's MOS model (section "The nan stop"), and the nan stop stays on the pending list.
 
-**Whole CI with the drawn core.** `.ci/run` on a clean clone of commit 22a1302 with an empty HOME took 1503 s of wall time on 8 cores (2026-12-25), with 1343 s of spec runs and 60 s of faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the other four being the model and SAR flow rows that are not built, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. README.md carries its table. The run of commit b5f0e85 between the two failed on the THD row (section "Operating point of the whole stage"). The earlier run: `.ci/run` on a clean clone of commit 29df282 with an empty HOME took 1441 s of wall time on 8 cores (2026-12-25). `signoff run signoff/agatrim.toml` spent 1278 s on its spec runs, with the op-amp, network and driver extracted, and 56 s on its two faults. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the four others being the model and SAR flow rows that are not built. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS.
+**Whole CI with the drawn core.** `.ci/run` on a clean clone of commit c7547a8 with an empty HOME took 1961 s of wall time on 8 cores (2026-12-25), with 1660 s of spec runs and 196 s of the three faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF PASS agatrim with 40 of 40 spec items, the model and SAR flow rows included, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. README.md and the datasheet carry its table. The THD run at ss_cold gave -93.223 dBc, the figure of the copies above to three decimals. The run before it, on a clean clone of commit 57d32da, took 2973 s and ended in SIGNOFF FAIL agatrim, with 39 of 40 spec items and 3 of 3 faults: the THD run at ss_cold stopped (section "THD at ss_cold after the ladder and mirror resizing"). The machine was slower that afternoon: on the identical tree the range deck at tt took 47 s at 09:05 and 99 to 103 s at 12:05, so that wall time is not a measure of the benches. An earlier start of the c7547a8 run was cut off by a restart of the machine before it ended, and gave no figures.
+
+Earlier, `.ci/run` on a clean clone of commit 22a1302 with an empty HOME took 1503 s of wall time on 8 cores (2026-12-25), with 1343 s of spec runs and 60 s of faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the other four being the model and SAR flow rows that are not built, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. README.md carries its table. The run of commit b5f0e85 between the two failed on the THD row (section "Operating point of the whole stage"). The earlier run: `.ci/run` on a clean clone of commit 29df282 with an empty HOME took 1441 s of wall time on 8 cores (2026-12-25). `signoff run signoff/agatrim.toml` spent 1278 s on its spec runs, with the op-amp, network and driver extracted, and 56 s on its two faults. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the four others being the model and SAR flow rows that are not built. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS.
 
 **Whole CI on the schematic.** `.ci/run` on a clean clone of commit 8a7ed48 with an empty HOME took 523 s of wall time on 8 cores (2026-12-25): the SAR library build, pytest, and `signoff run signoff/agatrim.toml` with 471 s of spec runs and 44 s of faults. Its verdict was SIGNOFF OPEN with 23 of 27 spec items met and both faults caught. The four that failed are the model and SAR flow rows, which are not built yet. The same run on a clean clone of commit 01e71be, started just after a reboot of the machine, took 735 s (650 s of spec runs, 73 s of faults) with the same verdict and the same spec table.
 
 ## Margins taken before drawing
 
-Each margin below had one recorded attempt before the op-amp and the driver were drawn. Figures are from the schematic unless a CI run is named. The last column is from the clean-clone CI runs of commits 29df282 and 22a1302, which gave the same figures, with the op-amp, network and driver extracted.
+Each margin below had one recorded attempt before the op-amp and the driver were drawn. Figures are from the schematic unless a CI run is named. The last column is from the clean-clone CI runs of commits 29df282 and 22a1302, which gave the same figures, or from the run of c7547a8 where it is named, with the op-amp, network and driver extracted.
 
 | Figure, limit | Before | Attempt | Result | Kept | CI runs |
 |---|---|---|---|---|---|
@@ -61,7 +63,7 @@ Each margin below had one recorded attempt before the op-amp and the driver were
 | Noise rise at full code, stretch limit 0.5 dB | 0.98 dB at ff_cold | driver diode and copies at l=6u (from l=2u) | 0.50 dB at ff_cold, and 46.45 nV/rtHz at ss_hot | yes | 0.50015 dB at ff_cold, over by 0.00015 dB |
 | Input noise, second attempt | 46.5 nV/rtHz at ss_hot (CI) | op-amp bias at 15 and 20 µA (from 10 µA), model/decks/opamp_noise.sp at ss_hot | op-amp input noise 36.46, 36.50 and 36.69 nV/rtHz: no gain, because the input pair's flicker noise (46% of its share) does not fall with current and its thermal share did not either | no | |
 | Input noise, third attempt | same | tap switches at w=4u (from 1u) in the schematic network, model/decks/network_noise.sp at ss_hot | network noise 27.32 to 22.99 nV/rtHz, so the stage would give 44.1 nV/rtHz by the model. With noiseless switches it would still give 43.8, because the op-amp gives 37.6 and the strings 22.5 | no | |
-| Noise rise, second attempt | 0.50015 dB at ff_cold (CI) | range mirror units at w=8u l=4u (from 4u, 2u), the same W/L and four times the area | 0.406 dB at ff_cold (noise bench on a copy of the tree with this change and the ladder below) | yes | |
+| Noise rise, second attempt | 0.50015 dB at ff_cold (CI) | range mirror units at w=8u l=4u (from 4u, 2u), the same W/L and four times the area | 0.406 dB at ff_cold (noise bench on a copy of the tree with this change and the ladder below) | yes | 0.40628 dB at ff_cold (c7547a8) |
 
 The input noise row is out of reach with the op-amp as drawn. At ss_hot the model (doc/notes/model.md) splits the 46.5 nV/rtHz into 37.6 from the op-amp, referred to the input, and 27.3 from the network, of which 22.5 is the strings' and the source's thermal noise and 17.0 the tap switches'. The input pair gives 70% of the op-amp's noise, about half of it flicker. Even with noiseless switches, 40 nV/rtHz needs the op-amp below 32.6 nV/rtHz, which takes a pair of about twice the area and more current. The first attempt showed that twice the width costs 12.7 degrees of pm_dm at ff_cold on the schematic, because the pair's capacitance loads the gain-8 tap. That left 3.1 degrees over the 55-degree limit before extraction, and a larger pair is a new op-amp and a new drawing. The best figure stays 46.5 nV/rtHz at ss_hot.
 
