@@ -30,6 +30,18 @@ The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101
 
 **On the drawn core.** With the op-amp, network and driver extracted, one trim run at tt (`signoff sim signoff/agatrim.toml trim --corner tt --samples 0 --at up_mv=4 -j 1`, alone on the machine, on the benches and cells of commit 29df282) took 136 s of wall time, over the 90 s budget. Its netlist holds 371 MOS (323 in the cells and 48 in the twelve kit buffers), 235 rppd, 16 cap_cmim and 2458 wiring capacitors from the three extractions, against about 376 devices and no wiring capacitors on the schematic. The op-amp went from 54 devices to 126 extracted fingers, and the network's 2062 capacitors are most of the wiring. The same run took 79 s with every cell on its schematic and 108 s with only the network and the driver extracted, so the network's wiring and the op-amp's fingers cost about 29 s and 28 s. The whole CI run still finishes in 24 minutes on 8 cores, so the budget that CI rests on holds, and the single-run figure is recorded here as missed.
 
+**Three attempts on the drawn core.** The runs were copies of the trim decks of the clean-clone CI run of commit c7547a8, one ngspice thread each, with `rusage all` after the transient. At tt alone on the machine the deck took 131 s of wall time: 29,731 Newton iterations over 9,695 timepoints, of which 1,737 were rejected, with 85 s in loading the devices (the 371 PSP103 MOS above), 32 s in factoring and 6 s in solving. ngspice used Sparse 1.3, its default, although it is built with KLU.
+
+| Attempt | Change | Iterations at tt | Result |
+|---|---|---|---|
+| 1, solver | `.option klu` | 202,780 | stops at 14.0 µs with "timestep too small", so Sparse stays; `.option sparse` gives the same 29,731 iterations as the default |
+| 2, step and Newton tolerances | trtol=10, maxord=3, vntol=1e-5, abstol=1e-10 or 1e-11, reltol=1e-3 | 29,731, 29,731, 29,496, 29,196, 29,381 and 26,551 | at most 11% fewer; reltol=1e-3 also loosens the tolerance that the nan stop set, so none was kept |
+| 3, charge tolerance | chgtol=1e-13 (default 1e-14) | 20,178 | kept: at tt, ss_cold, ss_hot, ff_cold sample 3 and ff_cold at up_mv=-4 the offset before trim, code, residual, cycles, both gains and the power are those of the CI run to the printed digits, but for the last digit of one residual (1 nV), one cycle count and one power, gain_1mhz moves by at most 0.19% and psrr_db by at most 0.03 dB |
+| 3, further | chgtol=3e-13 | 16,863 | codes move by one LSB at ss_cold and at ff_cold sample 3 and the run at ff_cold up_mv=-4 stops at once, so the limit of the truncation error now reaches the comparator's decisions |
+| 3, further | chgtol=1e-12 | | stops at 18.0 µs at tt |
+
+chgtol is the floor of the charge error that the step control allows on each capacitor. Which capacitors limited the steps was not looked into. 1e-13 C keeps every figure that the trim bench prints on the five runs, and it takes a third of the iterations away. Run back to back alone on the machine, the deck took 172 s before and 108 s after the change at 13:39 and 13:41 (the machine ran slower than an hour before, when the same deck took 131 s before and 100 s after). The run time stays over the 90 s budget by about 10 to 20%. What is left is about 20,000 Newton iterations, each evaluating 371 PSP103 devices and factoring the matrix of the extracted wiring. Fewer devices would be another circuit, a coarser extraction is sign-off's to choose, and a looser tolerance changes the decisions. The budget is recorded as out of reach with this netlist and simulator.
+
 **The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop of the pending list (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py (since removed), then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
 
 | Attempt | sample 8 at ff_cold | sample 7 at ss_cold | trim at tt | all 44 runs |
