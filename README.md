@@ -28,7 +28,7 @@ Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/d
 
 ## Results
 
-The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit c7547a8 (2026-12-25, empty HOME, 8 cores, 1961 s for the whole of `.ci/run`, of which 1660 s were spec runs and 196 s the three faults). Its verdict was SIGNOFF PASS agatrim, with 40 of 40 spec items and 3 of 3 faults passed, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS (zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught). The items that stay open are in signoff/pending, which CI prints.
+The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores, 1870 s for the whole of `.ci/run`, of which 1486 s were spec runs and 244 s the three faults). Its verdict was SIGNOFF PASS agatrim, with 40 of 40 spec items and 3 of 3 faults passed, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS (zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught). The items that stay open are in signoff/pending, which CI prints. The run before it, of commit c7547a8 with the trim bench at the default chgtol, gave the same verdicts and the same table, except that the cycles row named tt as its worst corner (10.988 cycles at every corner in both runs) and the supply rejection read 61.59 dB against 61.596 dB.
 
 The Netlist column is added by tools/results_table.py and names what stands behind each row. "stage, drawn core extracted" means that the stage benches simulated the extracted netlists of the op-amp, the network and the driver (capacitance only) and the schematics of the converter, idac, mirror, comparator, level shift and the kit buffers. Because those five cells are not drawn, sign-off writes "on the schematic" in its Status column for every such row. "model fed by block decks, drawn core extracted" means the Python model of model/ with its block figures simulated at the same corner, against the whole-stage range deck on the drawn core. "routed SAR" means rtl/sar.sv through the kit's stock OpenROAD flow for sg13g2_stdcell (flow/run.sh), timed at its own slow and fast corners with a 5% derate. The SAR logic rows come from the Verilator bench and the Icarus reset test, and the rule rows from layout/rules.py on the drawn GDS. The input noise row is a stretch row and is missed at 46.5 nV/rtHz; the noise rise, the other stretch row, is met at 0.406 dB.
 
@@ -38,11 +38,11 @@ The Netlist column is added by tools/results_table.py and names what stands behi
 | Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5543 | mV | ff_cold up_mv=-4 | 0.18955 | 1.5543 | met on the schematic | stage, drawn core extracted |
 | Residual output offset after trim, gain 32, under mismatch | at most 20 | 9.8397 | mV | ff_cold sample 3 | 0.13514 | 9.8397 | met on the schematic | stage, drawn core extracted |
 | Output offset before trim, gain 32 (reported) | no limit | 127.66 | mV | tt | 127.63 | 127.7 | measured on the schematic (stretch) | stage, drawn core extracted |
-| Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | tt | 10.988 | 10.988 | met on the schematic | stage, drawn core extracted |
+| Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | ss_hot | 10.988 | 10.988 | met on the schematic | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.909 | V/V | ff_cold | 31.909 | 31.923 | met on the schematic | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9938 | V/V | ff_cold | 7.9938 | 7.9948 | met on the schematic | stage, drawn core extracted |
 | Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8581 | mW | tt | 1.8581 | 1.8581 | met on the schematic | stage, drawn core extracted |
-| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 61.59 | dB | tt sample 7 | 61.59 | 62.677 | met on the schematic | stage, drawn core extracted |
+| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 61.596 | dB | tt sample 7 | 61.596 | 62.679 | met on the schematic | stage, drawn core extracted |
 | Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.059 | 14.195 | met on the schematic | stage, drawn core extracted |
 | Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.06 | 14.195 | met on the schematic | stage, drawn core extracted |
 | Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.29 | deg | ff_cold | 71.29 | 79.977 | met on the schematic | stage, drawn core extracted |

@@ -65,7 +65,7 @@ AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is 
 
 ## Results
 
-Each row below is a row of the specification as `signoff run signoff/agatrim.toml` judged it in the CI run on a clean clone of commit c7547a8 (2026-12-25, empty HOME, 8 cores, verdict SIGNOFF PASS agatrim, 40 of 40 spec items, 3 of 3 faults). Where gives the corner of the worst figure; Least and Greatest span the corners, mismatch samples and sweeps of the row. The Netlist column says what was simulated: "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the converter, idac, mirror, comparator, level shift and kit buffers on their schematics, which is why sign-off's Status says "on the schematic"; "model fed by block decks" is the Python model with its block figures simulated at the same corner; "routed SAR" is the OpenROAD flow's routed database; "logic" is the SAR's Verilator bench or Icarus reset test; "drawn GDS" is a geometric check of the drawn cells. The input noise row is a stretch row and is missed. Items that stay open are listed in signoff/pending.
+Each row below is a row of the specification as `signoff run signoff/agatrim.toml` judged it in the CI run on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores, verdict SIGNOFF PASS agatrim, 40 of 40 spec items, 3 of 3 faults). Where gives the corner of the worst figure; Least and Greatest span the corners, mismatch samples and sweeps of the row. The Netlist column says what was simulated: "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the converter, idac, mirror, comparator, level shift and kit buffers on their schematics, which is why sign-off's Status says "on the schematic"; "model fed by block decks" is the Python model with its block figures simulated at the same corner; "routed SAR" is the OpenROAD flow's routed database; "logic" is the SAR's Verilator bench or Icarus reset test; "drawn GDS" is a geometric check of the drawn cells. The input noise row is a stretch row and is missed. Items that stay open are listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -73,11 +73,11 @@ Each row below is a row of the specification as `signoff run signoff/agatrim.tom
 | Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5543 | mV | ff_cold up_mv=-4 | 0.18955 | 1.5543 | met on the schematic | stage, drawn core extracted |
 | Residual output offset after trim, gain 32, under mismatch | at most 20 | 9.8397 | mV | ff_cold sample 3 | 0.13514 | 9.8397 | met on the schematic | stage, drawn core extracted |
 | Output offset before trim, gain 32 (reported) | no limit | 127.66 | mV | tt | 127.63 | 127.7 | measured on the schematic (stretch) | stage, drawn core extracted |
-| Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | tt | 10.988 | 10.988 | met on the schematic | stage, drawn core extracted |
+| Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | ss_hot | 10.988 | 10.988 | met on the schematic | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.909 | V/V | ff_cold | 31.909 | 31.923 | met on the schematic | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9938 | V/V | ff_cold | 7.9938 | 7.9948 | met on the schematic | stage, drawn core extracted |
 | Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8581 | mW | tt | 1.8581 | 1.8581 | met on the schematic | stage, drawn core extracted |
-| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 61.59 | dB | tt sample 7 | 61.59 | 62.677 | met on the schematic | stage, drawn core extracted |
+| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 61.596 | dB | tt sample 7 | 61.596 | 62.679 | met on the schematic | stage, drawn core extracted |
 | Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.059 | 14.195 | met on the schematic | stage, drawn core extracted |
 | Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.06 | 14.195 | met on the schematic | stage, drawn core extracted |
 | Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.29 | deg | ff_cold | 71.29 | 79.977 | met on the schematic | stage, drawn core extracted |

@@ -53,7 +53,7 @@ The block figures at tt were k_conv 0.9973, k_mir 1.0001, f(255)·256/255 1.0001
 
 ## Results at the four corners in CI
 
-From the model bench in the clean-clone CI run of commit c7547a8 (2026-12-25), on the cells of commit 57d32da with the range mirror at w=8u l=4u and the ladder units at w=19u l=4u, drawn core extracted. The transistor noise is the noise bench of the same run (`.noise` on the whole stage, gain 32, 10 kHz). The model's noise is the quadrature sum of the op-amp, network and trim path figures of its block decks.
+From the model bench in the clean-clone CI run of commit c7547a8 (2026-12-25); the run of 6ed5861 printed the same figures at every corner. Both are on the cells of commit 57d32da with the range mirror at w=8u l=4u and the ladder units at w=19u l=4u, drawn core extracted. The transistor noise is the noise bench of the same run (`.noise` on the whole stage, gain 32, 10 kHz). The model's noise is the quadrature sum of the op-amp, network and trim path figures of its block decks.
 
 | Corner | range_err_pct | Model range at +255 (mV) | Transistors at +255, gain 32 (mV) | Model noise at code 0 / full (nV/rtHz) | Transistors (nV/rtHz) | Model rise (dB) | Transistors (dB) |
 |---|---|---|---|---|---|---|---|

@@ -28,7 +28,7 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101 s of CPU time at tt (benches/trim.sp through tools/spice.py, a runner since removed, user time), over the budget. ngspice takes the step limit from the print step when none is given, so the 10 ns print step forced 7,400 steps over 74 µs on its own. With a 20 ns print step it took 64 s, and every printed figure stayed the same to five digits but the 1 MHz gain (27.285 against 27.273). A 40 ns step saved only 7 s more and moved the 1 MHz gain by 0.8%, so 20 ns was kept. Most of the remaining time is spent evaluating devices (61 of 77 s in one profiled run), and the kit buffers and the level shift take a large share of it.
 
-**On the drawn core.** With the op-amp, network and driver extracted, one trim run at tt (`signoff sim signoff/agatrim.toml trim --corner tt --samples 0 --at up_mv=4 -j 1`, alone on the machine, on the benches and cells of commit 29df282) took 136 s of wall time, over the 90 s budget. Its netlist holds 371 MOS (323 in the cells and 48 in the twelve kit buffers), 235 rppd, 16 cap_cmim and 2458 wiring capacitors from the three extractions, against about 376 devices and no wiring capacitors on the schematic. The op-amp went from 54 devices to 126 extracted fingers, and the network's 2062 capacitors are most of the wiring. The same run took 79 s with every cell on its schematic and 108 s with only the network and the driver extracted, so the network's wiring and the op-amp's fingers cost about 29 s and 28 s. The whole CI run still finishes in 24 minutes on 8 cores, so the budget that CI rests on holds, and the single-run figure is recorded here as missed.
+**On the drawn core.** With the op-amp, network and driver extracted, one trim run at tt (`signoff sim signoff/agatrim.toml trim --corner tt --samples 0 --at up_mv=4 -j 1`, alone on the machine, on the benches and cells of commit 29df282) took 136 s of wall time, over the 90 s budget. Its netlist holds 371 MOS (323 in the cells and 48 in the twelve kit buffers), 235 rppd, 16 cap_cmim and 2458 wiring capacitors from the three extractions, against about 376 devices and no wiring capacitors on the schematic. The op-amp went from 54 devices to 126 extracted fingers, and the network's 2062 capacitors are most of the wiring. The same run took 79 s with every cell on its schematic and 108 s with only the network and the driver extracted, so the network's wiring and the op-amp's fingers cost about 29 s and 28 s. The whole CI run then finished in 24 minutes on 8 cores, and the single-run figure was recorded as missed.
 
 **Three attempts on the drawn core.** The runs were copies of the trim decks of the clean-clone CI run of commit c7547a8, one ngspice thread each, with `rusage all` after the transient. At tt alone on the machine the deck took 131 s of wall time: 29,731 Newton iterations over 9,695 timepoints, of which 1,737 were rejected, with 85 s in loading the devices (the 371 PSP103 MOS above), 32 s in factoring and 6 s in solving. ngspice used Sparse 1.3, its default, although it is built with KLU.
 
@@ -57,7 +57,9 @@ chgtol is the floor of the charge error that the step control allows on each cap
 
 Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes. The failing operating point at ss_cold sample 7 showed the same nan in every node. The cause was found later in the kit's MOS model (section "The nan stop"), and the nan stop stays on the pending list.
 
-**Whole CI with the drawn core.** `.ci/run` on a clean clone of commit c7547a8 with an empty HOME took 1961 s of wall time on 8 cores (2026-12-25), with 1660 s of spec runs and 196 s of the three faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF PASS agatrim with 40 of 40 spec items, the model and SAR flow rows included, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. README.md and the datasheet carry its table. The THD run at ss_cold gave -93.223 dBc, the figure of the copies above to three decimals. The run before it, on a clean clone of commit 57d32da, took 2973 s and ended in SIGNOFF FAIL agatrim, with 39 of 40 spec items and 3 of 3 faults: the THD run at ss_cold stopped (section "THD at ss_cold after the ladder and mirror resizing"). The machine was slower that afternoon: on the identical tree the range deck at tt took 47 s at 09:05 and 99 to 103 s at 12:05, so that wall time is not a measure of the benches. An earlier start of the c7547a8 run was cut off by a restart of the machine before it ended, and gave no figures.
+**Whole CI with the drawn core.** `.ci/run` on a clean clone of commit 6ed5861, the trim bench at chgtol=1e-13, with an empty HOME took 1870 s of wall time on 8 cores (2026-12-25), with 1486 s of spec runs and 244 s of the three faults. Its verdicts were those of the c7547a8 run below, and its spec table the same but for the supply rejection (61.596 against 61.59 dB) and the corner that the cycles row names (10.988 cycles everywhere). That is 1870 s against 1961 s, over the 30 minutes that the architecture asks of CI by 70 s; the machine ran about a third slower than an hour earlier (paragraph "Three attempts on the drawn core" above), so the two wall times are not a clean comparison. README.md and the datasheet carry the table of this run.
+
+`.ci/run` on a clean clone of commit c7547a8 with an empty HOME took 1961 s of wall time on 8 cores (2026-12-25), with 1660 s of spec runs and 196 s of the three faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF PASS agatrim with 40 of 40 spec items, the model and SAR flow rows included, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. The THD run at ss_cold gave -93.223 dBc, the figure of the copies above to three decimals. The run before it, on a clean clone of commit 57d32da, took 2973 s and ended in SIGNOFF FAIL agatrim, with 39 of 40 spec items and 3 of 3 faults: the THD run at ss_cold stopped (section "THD at ss_cold after the ladder and mirror resizing"). The machine was slower that afternoon: on the identical tree the range deck at tt took 47 s at 09:05 and 99 to 103 s at 12:05, so that wall time is not a measure of the benches. An earlier start of the c7547a8 run was cut off by a restart of the machine before it ended, and gave no figures.
 
 Earlier, `.ci/run` on a clean clone of commit 22a1302 with an empty HOME took 1503 s of wall time on 8 cores (2026-12-25), with 1343 s of spec runs and 60 s of faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the other four being the model and SAR flow rows that are not built, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. README.md carries its table. The run of commit b5f0e85 between the two failed on the THD row (section "Operating point of the whole stage"). The earlier run: `.ci/run` on a clean clone of commit 29df282 with an empty HOME took 1441 s of wall time on 8 cores (2026-12-25). `signoff run signoff/agatrim.toml` spent 1278 s on its spec runs, with the op-amp, network and driver extracted, and 56 s on its two faults. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the four others being the model and SAR flow rows that are not built. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS.
 
