@@ -63,6 +63,17 @@ Sign bit 0 sources current into the inp string's injection node, which moves out
 
 AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end.
 
+## Simulating the stage
+
+The kit's PSP103 MOS model (psp103.va) has no limiting of the Newton step. When a step that spans a logic edge overshoots, the iterates can reach megavolts, the model's junction current turns nan there, and ngspice then stops with "timestep too small" because every retry starts from the nan iterate (doc/notes/stage.md, section "The nan stop"; benches/blocks/mos_junction_nan.sp shows it on lone devices). Such a stop is the simulator's and not the circuit's. The stage benches keep clear of it with these settings, and a deck that drives the stage should start from them:
+
+- gear integration, reltol=1e-4 for stepped codes (range bench) or reltol=5e-4 with chgtol=1e-13 for a whole trim (trim bench), and rshunt=1e12;
+- code, gain and clock edges of 1 ns or slower, as the SAR's bridges and the kit buffers give them;
+- AVDD, DVDD and VREF ramped from zero in the transient itself (2 µs for AVDD in the THD bench), so the operating point is the trivial one;
+- after the ramp, few code bits switched on one edge: the THD bench sets one bit every 100 ns, and the range bench changes the gain, the sign and the magnitude 0.5 µs apart.
+
+benches/blocks/level_shift_burst.sp keeps the deck that stopped in nan at ss_cold, as a case for a later kit or simulator.
+
 ## Results
 
 Each row below is a row of the specification as `signoff run signoff/agatrim.toml` judged it in the CI run on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores, verdict SIGNOFF PASS agatrim, 40 of 40 spec items, 3 of 3 faults). Where gives the corner of the worst figure; Least and Greatest span the corners, mismatch samples and sweeps of the row. The Netlist column says what was simulated: "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the converter, idac, mirror, comparator, level shift and kit buffers on their schematics, which is why sign-off's Status says "on the schematic"; "model fed by block decks" is the Python model with its block figures simulated at the same corner; "routed SAR" is the OpenROAD flow's routed database; "logic" is the SAR's Verilator bench or Icarus reset test; "drawn GDS" is a geometric check of the drawn cells. The input noise row is a stretch row and is missed. Items that stay open are listed in signoff/pending.

@@ -10,7 +10,7 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 **Range bench at gain 8 at ss_cold.** The first range bench took eight separate operating points with `alterparam` and `reset`. At ss_cold the two at gain 8 failed, with the level shifter's latch nodes at nan, because a new operating point has to find the state of every latch again. Fix: the range bench is a transient that steps the input, the code and the gain select, so each state grows out of the one before it.
 
-**Many level shifters switching at once.** In that transient, the step from code -255 at gain 32 to code 0 at gain 8 switched ten up shifters in the same 20 ns, and at ss_cold ngspice stopped with "timestep too small, trouble with node avdd". After the stop every device current reads nan, so each retry starts from nan, and the node named is only the first in the list. The stop moved with unrelated changes (the driver or the op-amp removed, a load on iout) and did not follow any circuit quantity. With a 0.5 to 1 ns step limit the same edge runs through at ss_cold with AVDD dipping less than 4 mV and every latch flipping within 2 ns, so the circuit is sound there. At ff_cold the range bench still stopped at its first code edge with 1 ns edges, and it ran through with the trapezoidal method or with gear at reltol=1e-4. The range bench now runs gear at reltol=1e-4, with 1 ns edges on the code and gain inputs as the SAR's bridges give them, and returns the gain, the sign and the magnitude 0.5 µs apart. The nan was later traced to the kit's MOS model (section "The nan stop" below), and it stays on the pending list.
+**Many level shifters switching at once.** In that transient, the step from code -255 at gain 32 to code 0 at gain 8 switched ten up shifters in the same 20 ns, and at ss_cold ngspice stopped with "timestep too small, trouble with node avdd". After the stop every device current reads nan, so each retry starts from nan, and the node named is only the first in the list. The stop moved with unrelated changes (the driver or the op-amp removed, a load on iout) and did not follow any circuit quantity. With a 0.5 to 1 ns step limit the same edge runs through at ss_cold with AVDD dipping less than 4 mV and every latch flipping within 2 ns, so the circuit is sound there. At ff_cold the range bench still stopped at its first code edge with 1 ns edges, and it ran through with the trapezoidal method or with gear at reltol=1e-4. The range bench now runs gear at reltol=1e-4, with 1 ns edges on the code and gain inputs as the SAR's bridges give them, and returns the gain, the sign and the magnitude 0.5 µs apart. The nan was later traced to the kit's MOS model (section "The nan stop" below).
 
 **Level shift at power-up.** While AVDD is up and DVDD is still low, both pull-downs of every up shifter are off and the first-cut latch held no defined state. b and bb were then both low, every idac leg drain floated down to about -0.4 V, and AVDD drew up to 4.2 mA at ff_cold (benches/blocks/level_shift_powerup.sp). Fix: each up shifter carries an AVDD-side latch with a defined power-up state (doc/notes/level_shift.md), and the power-up rows of benches/powerup.sp hold it at every corner with DVDD 20 µs late and absent.
 
@@ -42,7 +42,7 @@ The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101
 
 chgtol is the floor of the charge error that the step control allows on each capacitor. Which capacitors limited the steps was not looked into. 1e-13 C keeps every figure that the trim bench prints on the five runs, and it takes a third of the iterations away. Run back to back alone on the machine, the deck took 172 s before and 108 s after the change at 13:39 and 13:41 (the machine ran slower than an hour before, when the same deck took 131 s before and 100 s after). The run time stays over the 90 s budget by about 10 to 20%. What is left is about 20,000 Newton iterations, each evaluating 371 PSP103 devices and factoring the matrix of the extracted wiring. Fewer devices would be another circuit, a coarser extraction is sign-off's to choose, and a looser tolerance changes the decisions. The budget is recorded as out of reach with this netlist and simulator.
 
-**The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop of the pending list (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py (since removed), then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
+**The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py (since removed), then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
 
 | Attempt | sample 8 at ff_cold | sample 7 at ss_cold | trim at tt | all 44 runs |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ chgtol is the floor of the charge error that the step control allows on each cap
 | gear, reltol=3e-4, itl1=400 | runs, 103 s | operating point fails (nan) | not run | not run |
 | gear, reltol=5e-4 | runs, 82 s | runs, residual 0.406 mV | 76.9 s, alone on the machine | 44 of 44 |
 
-Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes. The failing operating point at ss_cold sample 7 showed the same nan in every node. The cause was found later in the kit's MOS model (section "The nan stop"), and the nan stop stays on the pending list.
+Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes. The failing operating point at ss_cold sample 7 showed the same nan in every node. The cause was found later in the kit's MOS model (section "The nan stop").
 
 **Whole CI with the drawn core.** `.ci/run` on a clean clone of commit 6ed5861, the trim bench at chgtol=1e-13, with an empty HOME took 1870 s of wall time on 8 cores (2026-12-25), with 1486 s of spec runs and 244 s of the three faults. Its verdicts were those of the c7547a8 run below, and its spec table the same but for the supply rejection (61.596 against 61.59 dB) and the corner that the cycles row names (10.988 cycles everywhere). That is 1870 s against 1961 s, over the 30 minutes that the architecture asks of CI by 70 s; the machine ran about a third slower than an hour earlier (paragraph "Three attempts on the drawn core" above), so the two wall times are not a clean comparison. README.md and the datasheet carry the table of this run.
 
@@ -104,5 +104,7 @@ The stop was traced in the burst deck (benches/blocks/level_shift_burst.sp) at f
 The rppd warnings do not mark a resistor out of range. The kit sets no vmax, so the r3_cmc default of 9.9e9 V applies, and a warning means an iterate beyond 10 GV. Under `set ngdebug` the plain Newton of the same operating point also ends in nan (node avdd) before gmin stepping recovers it.
 
 The nan comes from the kit's PSP103 model. Its JUNCAP200 junction current is nan at megavolt bias, which benches/blocks/mos_junction_nan.sp shows on lone devices at ff_cold. The sg13_lv_nmos drain current collapses to 0 A at -3 MV, and at -10 MV (and at +10 MV) the operating point ends in "timestep too small" with every branch current nan. Such biases are reached because psp103.va has no `$limit`, so ngspice cannot limit the Newton step of any kit MOS, and one step that overshoots runs away. The stop follows because ngspice evaluates OSDI devices at the last iterate, so after one nan iterate every shorter retry starts from nan and the step runs down to 1e-20. This is an effect of the model and the simulator, not of the circuit. Attempt 1 does not clear the buffers, since unrelated changes move the stop as well.
+
+**Off the pending list.** The nan stop stood on the pending list while runs of CI stopped on it. In the clean-clone CI runs of commits c7547a8 and 6ed5861 every run of every bench finished, so no row fails under it and it has left the list. The hazard stays: a change of a deck, a cell or a tolerance can bring the stop back, as the THD run at ss_cold showed below. The cause and the settings that keep the benches clear of it are in this section, and the datasheet's section "Simulating the stage" tells a user of the stage.
 
 **THD at ss_cold after the ladder and mirror resizing.** The clean-clone CI run of commit 57d32da stopped the THD run at ss_cold with "Timestep too small" at 0.388 µs, during the supply ramp, with "trouble with node avdd". Every other run of that CI completed. Three changes were tried on copies of that run deck over the first 8 µs: a 10 ns step limit, reltol=5e-4 and an AVDD ramp of 2 µs (from 1 µs). Each ran through. The 2 µs ramp was kept, because it leaves the step and the tolerance of the measured part alone, and the copies with it ran the whole 300 µs at the four corners: -94.829 dBc at tt, -92.129 at ss_hot and -96.388 at ff_cold, the same as that CI run to three decimals, and -93.223 dBc at ss_cold.
