@@ -28,7 +28,7 @@ Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/d
 
 ## Results
 
-The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores, 1870 s for the whole of `.ci/run`, of which 1486 s were spec runs and 244 s the three faults). Its verdict was SIGNOFF PASS agatrim, with 40 of 40 spec items and 3 of 3 faults passed, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS (zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught). The items that stay open are in signoff/pending, which CI prints. The run before it, of commit c7547a8 with the trim bench at the default chgtol, gave the same verdicts and the same table, except that the cycles row named tt as its worst corner (10.988 cycles at every corner in both runs) and the supply rejection read 61.59 dB against 61.596 dB.
+The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores, 1870 s for the whole of `.ci/run`, of which 1486 s were spec runs and 244 s the three faults). Its verdict was SIGNOFF PASS agatrim, with 40 of 40 spec items and 3 of 3 faults passed, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS (zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught). The items that stay open are in signoff/pending, which CI prints. The later run of commit 573ce76 printed the same table, figure for figure, and the same verdicts in 1479 s, on the same benches and cells. The run before it, of commit c7547a8 with the trim bench at the default chgtol, gave the same verdicts and the same table, except that the cycles row named tt as its worst corner (10.988 cycles at every corner in both runs) and the supply rejection read 61.59 dB against 61.596 dB.
 
 The Netlist column is added by tools/results_table.py and names what stands behind each row. "stage, drawn core extracted" means that the stage benches simulated the extracted netlists of the op-amp, the network and the driver (capacitance only) and the schematics of the converter, idac, mirror, comparator, level shift and the kit buffers. Because those five cells are not drawn, sign-off writes "on the schematic" in its Status column for every such row. "model fed by block decks, drawn core extracted" means the Python model of model/ with its block figures simulated at the same corner, against the whole-stage range deck on the drawn core. "routed SAR" means rtl/sar.sv through the kit's stock OpenROAD flow for sg13g2_stdcell (flow/run.sh), timed at its own slow and fast corners with a 5% derate. The SAR logic rows come from the Verilator bench and the Icarus reset test, and the rule rows from layout/rules.py on the drawn GDS. The input noise row is a stretch row and is missed at 46.5 nV/rtHz; the noise rise, the other stretch row, is met at 0.406 dB.
 

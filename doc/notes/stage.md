@@ -40,7 +40,7 @@ The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101
 | 3, further | chgtol=3e-13 | 16,863 | codes move by one LSB at ss_cold and at ff_cold sample 3 and the run at ff_cold up_mv=-4 stops at once, so the limit of the truncation error now reaches the comparator's decisions |
 | 3, further | chgtol=1e-12 | | stops at 18.0 µs at tt |
 
-chgtol is the floor of the charge error that the step control allows on each capacitor. Which capacitors limited the steps was not looked into. 1e-13 C keeps every figure that the trim bench prints on the five runs, and it takes a third of the iterations away. Run back to back alone on the machine, the deck took 172 s before and 108 s after the change at 13:39 and 13:41 (the machine ran slower than an hour before, when the same deck took 131 s before and 100 s after). The run time stays over the 90 s budget by about 10 to 20%. What is left is about 20,000 Newton iterations, each evaluating 371 PSP103 devices and factoring the matrix of the extracted wiring. Fewer devices would be another circuit, a coarser extraction is sign-off's to choose, and a looser tolerance changes the decisions. The budget is recorded as out of reach with this netlist and simulator.
+chgtol is the floor of the charge error that the step control allows on each capacitor. Which capacitors limited the steps was not looked into. 1e-13 C keeps every figure that the trim bench prints on the five runs, and it takes a third of the iterations away. Run back to back alone on the machine, the deck took 172 s before and 108 s after the change at 13:39 and 13:41 (the machine ran slower than an hour before, when the same deck took 131 s before and 100 s after). The run time stays over the 90 s budget by about 10 to 20%. What is left is about 20,000 Newton iterations, each evaluating 371 PSP103 devices and factoring the matrix of the extracted wiring. Fewer devices would be another circuit, a coarser extraction is sign-off's to choose, and a looser tolerance changes the decisions. The budget is recorded as out of reach with this netlist and simulator. After a restart of the machine, the deck of the clean-clone CI run of commit 573ce76 at tt, with the same options, took 87.6 s and then 93.9 s of wall time, run back to back alone on the machine at 14:59 and 15:01 (one ngspice thread, with sign-off's OSDI set-up in a .spiceinit), and it printed the code, residual and cycles of that CI run. So the same deck runs in 88 to 108 s as the machine's speed varies, and it meets the 90 s budget only on the faster runs, with no margin. The budget stays on the pending list.
 
 **The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py (since removed), then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
 
@@ -57,7 +57,9 @@ chgtol is the floor of the charge error that the step control allows on each cap
 
 Every run that finished gave the same code, residual and gains, and the 1 MHz figures agreed within 0.3 %. The trim bench now runs gear at reltol=5e-4. This only moves the stop away from the runs that sign-off makes. The failing operating point at ss_cold sample 7 showed the same nan in every node. The cause was found later in the kit's MOS model (section "The nan stop").
 
-**Whole CI with the drawn core.** `.ci/run` on a clean clone of commit 6ed5861, the trim bench at chgtol=1e-13, with an empty HOME took 1870 s of wall time on 8 cores (2026-12-25), with 1486 s of spec runs and 244 s of the three faults. Its verdicts were those of the c7547a8 run below, and its spec table the same but for the supply rejection (61.596 against 61.59 dB) and the corner that the cycles row names (10.988 cycles everywhere). That is 1870 s against 1961 s, over the 30 minutes that the architecture asks of CI by 70 s; the machine ran about a third slower than an hour earlier (paragraph "Three attempts on the drawn core" above), so the two wall times are not a clean comparison. README.md and the datasheet carry the table of this run.
+**Whole CI with the drawn core.** `.ci/run` on a clean clone of commit 573ce76, after a restart of the machine, with an empty HOME took 1479 s of wall time on 8 cores (2026-12-25), with 1156 s of spec runs and 208 s of the three faults. That is within the 30 minutes that the architecture asks of CI. Its verdicts were those of the 6ed5861 run below, and its spec table was the same figure for figure. The benches and cells are the same as in 6ed5861, so the 391 s between the two wall times is the machine's speed, not the design. An earlier start of this run was cut off by a restart and gave no figures.
+
+`.ci/run` on a clean clone of commit 6ed5861, the trim bench at chgtol=1e-13, with an empty HOME took 1870 s of wall time on 8 cores (2026-12-25), with 1486 s of spec runs and 244 s of the three faults. Its verdicts were those of the c7547a8 run below, and its spec table the same but for the supply rejection (61.596 against 61.59 dB) and the corner that the cycles row names (10.988 cycles everywhere). That is 1870 s against 1961 s, over the 30 minutes that the architecture asks of CI by 70 s; the machine ran about a third slower than an hour earlier (paragraph "Three attempts on the drawn core" above), so the two wall times are not a clean comparison. README.md and the datasheet carry the table of this run.
 
 `.ci/run` on a clean clone of commit c7547a8 with an empty HOME took 1961 s of wall time on 8 cores (2026-12-25), with 1660 s of spec runs and 196 s of the three faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF PASS agatrim with 40 of 40 spec items, the model and SAR flow rows included, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. The THD run at ss_cold gave -93.223 dBc, the figure of the copies above to three decimals. The run before it, on a clean clone of commit 57d32da, took 2973 s and ended in SIGNOFF FAIL agatrim, with 39 of 40 spec items and 3 of 3 faults: the THD run at ss_cold stopped (section "THD at ss_cold after the ladder and mirror resizing"). The machine was slower that afternoon: on the identical tree the range deck at tt took 47 s at 09:05 and 99 to 103 s at 12:05, so that wall time is not a measure of the benches. An earlier start of the c7547a8 run was cut off by a restart of the machine before it ended, and gave no figures.
 
