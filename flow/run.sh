@@ -62,7 +62,7 @@ metrics=$work/logs/ihp-sg13g2/sar/base/5_2_route.json
 violations=$(sed -n 's/.*"detailedroute__route__drc_errors": *\([0-9][0-9]*\).*/\1/p' "$metrics")
 [ -n "$violations" ] || fail "no violation count in $metrics"
 
-# timing, one corner a session
+# timing, one corner an openroad process
 cat > "$work/timing.tcl" <<'EOF'
 read_liberty $::env(CORNER_LIB)
 read_db $::env(RESULTS)/6_final.odb

@@ -28,55 +28,20 @@ Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/d
 
 ## Results
 
-The table is the spec table of `signoff run signoff/agatrim.toml` in the CI run on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores, 1870 s for the whole of `.ci/run`, of which 1486 s were spec runs and 244 s the three faults). Its verdict was SIGNOFF PASS agatrim, with 40 of 40 spec items and 3 of 3 faults passed, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS (zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught). The items that stay open are in signoff/pending, which CI prints. The later run of commit 573ce76 printed the same table, figure for figure, and the same verdicts in 1479 s, on the same benches and cells. The run before it, of commit c7547a8 with the trim bench at the default chgtol, gave the same verdicts and the same table, except that the cycles row named tt as its worst corner (10.988 cycles at every corner in both runs) and the supply rejection read 61.59 dB against 61.596 dB.
+`.ci/run` on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores) took 1870 s, of which 1486 s were spec runs and 244 s the three faults. Its verdict was SIGNOFF PASS agatrim, with 40 of 40 spec items and 3 of 3 faults passed. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS: zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught. The later clean-clone CI runs of commits 573ce76 (1479 s) and 6a8fa25 (1744 s), on the same benches and cells, printed the same spec table figure for figure and the same verdicts. The run before, of commit c7547a8 with the trim bench at the default chgtol, differed only in the corner that the cycles row names and in the supply rejection (61.59 dB against 61.596 dB).
 
-The Netlist column is added by tools/results_table.py and names what stands behind each row. "stage, drawn core extracted" means that the stage benches simulated the extracted netlists of the op-amp, the network and the driver (capacitance only) and the schematics of the converter, idac, mirror, comparator, level shift and the kit buffers. Because those five cells are not drawn, sign-off writes "on the schematic" in its Status column for every such row. "model fed by block decks, drawn core extracted" means the Python model of model/ with its block figures simulated at the same corner, against the whole-stage range deck on the drawn core. "routed SAR" means rtl/sar.sv through the kit's stock OpenROAD flow for sg13g2_stdcell (flow/run.sh), timed at its own slow and fast corners with a 5% derate. The SAR logic rows come from the Verilator bench and the Icarus reset test, and the rule rows from layout/rules.py on the drawn GDS. The input noise row is a stretch row and is missed at 46.5 nV/rtHz; the noise rise, the other stretch row, is met at 0.406 dB.
+The datasheet's section [Results](doc/datasheet.md#results) carries the spec table of the 6ed5861 run, each row with what stands behind it. The main figures of that run, all on the whole stage with the op-amp, network and driver extracted unless named, are:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| Residual output offset after trim, gain 32, typical | at most 20 | 0.18955 | mV | tt | 0.18955 | 0.18955 | met on the schematic | stage, drawn core extracted |
-| Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5543 | mV | ff_cold up_mv=-4 | 0.18955 | 1.5543 | met on the schematic | stage, drawn core extracted |
-| Residual output offset after trim, gain 32, under mismatch | at most 20 | 9.8397 | mV | ff_cold sample 3 | 0.13514 | 9.8397 | met on the schematic | stage, drawn core extracted |
-| Output offset before trim, gain 32 (reported) | no limit | 127.66 | mV | tt | 127.63 | 127.7 | measured on the schematic (stretch) | stage, drawn core extracted |
-| Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | ss_hot | 10.988 | 10.988 | met on the schematic | stage, drawn core extracted |
-| Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.909 | V/V | ff_cold | 31.909 | 31.923 | met on the schematic | stage, drawn core extracted |
-| Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9938 | V/V | ff_cold | 7.9938 | 7.9948 | met on the schematic | stage, drawn core extracted |
-| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8581 | mW | tt | 1.8581 | 1.8581 | met on the schematic | stage, drawn core extracted |
-| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 61.596 | dB | tt sample 7 | 61.596 | 62.679 | met on the schematic | stage, drawn core extracted |
-| Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.059 | 14.195 | met on the schematic | stage, drawn core extracted |
-| Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.06 | 14.195 | met on the schematic | stage, drawn core extracted |
-| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.29 | deg | ff_cold | 71.29 | 79.977 | met on the schematic | stage, drawn core extracted |
-| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 76.491 | deg | ff_cold | 76.491 | 79.735 | met on the schematic | stage, drawn core extracted |
-| Phase margin of the voltage-to-current converter loop, bias from a ramped supply | at least 55 | 85.26 | deg | ff_cold | 85.26 | 86.895 | met on the schematic | stage, drawn core extracted |
-| Converter regulation error after a supply ramp | at most 5 | 1.699 | mV | ff_cold | 0.466 | 1.699 | met on the schematic | stage, drawn core extracted |
-| Output common-mode error after a supply ramp | at most 50 | 28.01 | mV | ss_cold | 6.7105 | 28.01 | met on the schematic | stage, drawn core extracted |
-| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -92.129 | dBc | ss_hot vdd=3.0 | -96.388 | -92.129 | met on the schematic | stage, drawn core extracted |
-| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1076.2 | kHz | ss_hot | 1076.2 | 2401.8 | met on the schematic | stage, drawn core extracted |
-| Input-referred noise at 10 kHz, gain 32 (.noise) | at most 40 | 46.528 | nV/rtHz | ss_hot | 29.986 | 46.528 | missed on the schematic (stretch) | stage, drawn core extracted |
-| Noise rise at full code over code zero, 10 kHz, gain 32 (.noise) | at most 0.5 | 0.40628 | dB | ff_cold | 0.24409 | 0.40628 | met on the schematic (stretch) | stage, drawn core extracted |
-| Model against transistors, cancellation range at full code | at most 3 | 0.70911 | % | ss_cold | 0.57829 | 0.70911 | met on the schematic | model fed by block decks, drawn core extracted |
-| SAR self-checking bench around the stage model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
-| SAR reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
-| SAR routed in sg13g2_stdcell, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 449.33 | ns | tt | 449.33 | 449.33 | met | routed SAR |
-| SAR routed in sg13g2_stdcell, worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1395 | ns | tt | 0.1395 | 0.1395 | met | routed SAR |
-| SAR routed in sg13g2_stdcell, router violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed SAR |
-| Input-referred cancellation range at full positive code, gain 8 | at least 13.3, at most 14.7 | 14.185 | mV | ff_cold | 14.033 | 14.185 | met on the schematic | stage, drawn core extracted |
-| Input-referred cancellation range at full negative code, gain 8 (magnitude) | at least 13.3, at most 14.7 | 14.245 | mV | ff_cold | 14.156 | 14.245 | met on the schematic | stage, drawn core extracted |
-| Model, input-referred cancellation range at full positive code, from the block figures | at least 13.3, at most 14.7 | 14.154 | mV | ff_cold | 14.056 | 14.154 | met on the schematic | model fed by block decks, drawn core extracted |
-| Model, input-referred cancellation range at full negative code (magnitude), from the block figures | at least 13.3, at most 14.7 | 14.154 | mV | ff_cold | 14.056 | 14.154 | met on the schematic | model fed by block decks, drawn core extracted |
-| Operating point of the loop-gain runs against the state reached by the supply ramp, largest node difference | at most 10 | 0.078638 | mV | ss_hot | 0.00066832 | 0.078638 | met on the schematic | stage, drawn core extracted |
-| Power-up, dvdd absent, smallest \|out - outb\| of the eleven up shifters over AVDD | at least 0.8 | 1 |  | tt dvdd_at_us=30 | 1 | 1 | met on the schematic | stage, drawn core extracted |
-| Power-up, dvdd absent, up shifters off the parked state (code and gain low, clock high) | at most 0 | 0 |  | tt dvdd_at_us=30 | 0 | 0 | met on the schematic | stage, drawn core extracted |
-| Power-up, up shifters that flip when dvdd arrives with the sar at code 0 and gain 8 | at most 0 | 0 |  | tt dvdd_at_us=30 | 0 | 0 | met on the schematic | stage, drawn core extracted |
-| Power-up, lowest idac leg drain once AVDD has settled | at least -0.1 | 1.8978 | V | ss_cold dvdd_at_us=30 | 1.8978 | 2.548 | met on the schematic | stage, drawn core extracted |
-| Power-up, AVDD current averaged over 1 us above the settled stage current | at most 50 | 19.662 | uA | ss_hot dvdd_at_us=30 | 0.17555 | 19.662 | met on the schematic | stage, drawn core extracted |
-| Power-up, output common-mode error at the end of the run | at most 50 | 28.01 | mV | ss_cold dvdd_at_us=30 | 6.711 | 28.01 | met on the schematic | stage, drawn core extracted |
-| SAR bench, second calibration: done low from the strobe to the new code, and the new code right | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
-| Drawn cells, N+ outside an n-well farther than 20 um from a substrate tie (LU.b, strict) | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
-| Drawn cells, Metal1 wide-metal spacing violations | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
-| Drawn cells, Metal2 to Metal5 wide-metal spacing violations | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
-| Drawn cells, spacing violations of metal wider than 10 um | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
-| Drawn cells, TopMetal2 wide-metal spacing violations | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
+- residual output offset after trim, gain 32: 9.84 mV at worst under mismatch, against at most 20 mV;
+- cancellation range at full code: 14.033 to 14.245 mV over both gains, signs and corners, against 13.3 to 14.7 mV;
+- phase margins at gain 8 into the next-stage load: 71.3 degrees differential and 76.5 degrees common mode at worst, against at least 55;
+- THD at 10 kHz, 4 Vpp out, 3.0 V: -92.1 dBc at worst, against at most -60 dBc;
+- bandwidth at gain 32: 1076 kHz at worst, against at least 500 kHz;
+- power at 3.3 V and 27 C: 1.86 mW, against at most 5 mW;
+- the model against the transistors, range at full code: 0.71% at worst, against at most 3%;
+- the SAR routed by the OpenROAD flow: 449 ns setup slack, 0.14 ns hold slack, no router violations.
+
+The input noise, a stretch row, is missed at 46.5 nV/rtHz at ss_hot against 40. The noise rise, the other stretch row, is met at 0.406 dB. The items that stay open are in signoff/pending, which CI prints.
 
 ## Using the stage
 

@@ -76,7 +76,7 @@ benches/blocks/level_shift_burst.sp keeps the deck that stopped in nan at ss_col
 
 ## Results
 
-Each row below is a row of the specification as `signoff run signoff/agatrim.toml` judged it in the CI run on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores, verdict SIGNOFF PASS agatrim, 40 of 40 spec items, 3 of 3 faults). Where gives the corner of the worst figure; Least and Greatest span the corners, mismatch samples and sweeps of the row. The Netlist column says what was simulated: "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the converter, idac, mirror, comparator, level shift and kit buffers on their schematics, which is why sign-off's Status says "on the schematic"; "model fed by block decks" is the Python model with its block figures simulated at the same corner; "routed SAR" is the OpenROAD flow's routed database; "logic" is the SAR's Verilator bench or Icarus reset test; "drawn GDS" is a geometric check of the drawn cells. The input noise row is a stretch row and is missed. Items that stay open are listed in signoff/pending.
+Each row below is a row of the specification as `signoff run signoff/agatrim.toml` judged it in the CI run on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores, verdict SIGNOFF PASS agatrim, 40 of 40 spec items, 3 of 3 faults). The later clean-clone CI runs of commits 573ce76 and 6a8fa25, on the same benches and cells, printed the same table figure for figure. Where gives the corner of the worst figure; Least and Greatest span the corners, mismatch samples and sweeps of the row. The Netlist column, added by tools/results_table.py, says what was simulated: "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the converter, idac, mirror, comparator, level shift and kit buffers on their schematics, which is why sign-off's Status says "on the schematic"; "model fed by block decks" is the Python model with its block figures simulated at the same corner; "routed SAR" is the OpenROAD flow's routed database; "logic" is the SAR's Verilator bench or Icarus reset test; "drawn GDS" is a geometric check of the drawn cells. The input noise row is a stretch row and is missed. Items that stay open are listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -143,4 +143,4 @@ The op-amp, the network with R_VI, and the driver are drawn by the klayout.db sc
 | network | 171.0 × 178.7 | 30 565 | ![network](../layout/network.png) |
 | driver | 31.1 × 53.4 | 1 660 | ![driver](../layout/driver.png) |
 
-The network is one common-centroid array of both strings and R_VI, with dummies, the lead capacitors across Rb and Ra, and the tap switches. The converter, ladder, mirror, comparator, level shift and SAR are not drawn yet. The SAR has been placed and routed in sg13g2_stdcell by the stock OpenROAD flow (flow/run.sh) with a core of about 3 745 µm².
+The network is one common-centroid array of both strings and R_VI, with dummies, the phase-lead capacitors across Rb and Ra, and the tap switches. The converter, ladder, mirror, comparator and level shift are not drawn: the drawn core is the op-amp, the network and the driver, and the other cells are simulated as schematics. The SAR has been placed and routed in sg13g2_stdcell by the stock OpenROAD flow (flow/run.sh) with a core of about 3 745 µm².

@@ -62,7 +62,7 @@ From the model bench in the clean-clone CI run of commit c7547a8 (2026-12-25); t
 | ff_cold | 0.637 | 14.1542 | 14.1949 | 30.01 / 31.44 | 29.99 / 31.42 | 0.406 | 0.406 |
 | ss_cold | 0.709 | 14.0561 | 14.0970 | 33.17 / 34.76 | 33.22 / 34.80 | 0.406 | 0.405 |
 
-The worst range_err_pct is 0.709% at ss_cold, against the 3% limit of row model_range. The model's own range ran from 14.056 to 14.154 mV, inside 13.3 to 14.7 mV. The largest error is at -255 and gain 8 at every corner: the range deck gives 14.16 to 14.24 mV there, against the model's one figure for both gains; the cause of this 0.4 to 0.6% split between the gains was not looked into. The tt figures of the table above are from the tree before the mirror resizing, which moved the full-code noise from 38.35 to 38.04 nV/rtHz.
+The worst range_err_pct is 0.709% at ss_cold, against the 3% limit of row model_range. The model's own range ran from 14.056 to 14.154 mV, inside 13.3 to 14.7 mV. The largest error is at -255 and gain 8 at every corner: the range deck gives 14.16 to 14.24 mV there, against the model's one figure for both gains; the cause of this 0.4 to 0.6% split between the gains was not looked into. The figures of section "Results at tt" are from the tree of b613e53, before the mirror resizing, which moved the full-code noise at tt from 38.35 to 38.04 nV/rtHz.
 
 ## Records
 

@@ -59,11 +59,11 @@ Every run that finished gave the same code, residual and gains, and the 1 MHz fi
 
 **Whole CI with the drawn core.** `.ci/run` on a clean clone of commit 573ce76, after a restart of the machine, with an empty HOME took 1479 s of wall time on 8 cores (2026-12-25), with 1156 s of spec runs and 208 s of the three faults. That is within the 30 minutes that the architecture asks of CI. Its verdicts were those of the 6ed5861 run below, and its spec table was the same figure for figure. The benches and cells are the same as in 6ed5861, so the 391 s between the two wall times is the machine's speed, not the design. An earlier start of this run was cut off by a restart and gave no figures.
 
-`.ci/run` on a clean clone of commit 6ed5861, the trim bench at chgtol=1e-13, with an empty HOME took 1870 s of wall time on 8 cores (2026-12-25), with 1486 s of spec runs and 244 s of the three faults. Its verdicts were those of the c7547a8 run below, and its spec table the same but for the supply rejection (61.596 against 61.59 dB) and the corner that the cycles row names (10.988 cycles everywhere). That is 1870 s against 1961 s, over the 30 minutes that the architecture asks of CI by 70 s; the machine ran about a third slower than an hour earlier (paragraph "Three attempts on the drawn core" above), so the two wall times are not a clean comparison. README.md and the datasheet carry the table of this run.
+`.ci/run` on a clean clone of commit 6ed5861, the trim bench at chgtol=1e-13, with an empty HOME took 1870 s of wall time on 8 cores (2026-12-25), with 1486 s of spec runs and 244 s of the three faults. Its verdicts were those of the c7547a8 run below, and its spec table the same but for the supply rejection (61.596 against 61.59 dB) and the corner that the cycles row names (10.988 cycles everywhere). That is 1870 s against 1961 s, over the 30 minutes that the architecture asks of CI by 70 s; the machine ran about a third slower than an hour earlier (paragraph "Three attempts on the drawn core" above), so the two wall times are not a clean comparison. The datasheet's section "Results" carries the table of this run.
 
 `.ci/run` on a clean clone of commit c7547a8 with an empty HOME took 1961 s of wall time on 8 cores (2026-12-25), with 1660 s of spec runs and 196 s of the three faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF PASS agatrim with 40 of 40 spec items, the model and SAR flow rows included, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. The THD run at ss_cold gave -93.223 dBc, the figure of the copies above to three decimals. The run before it, on a clean clone of commit 57d32da, took 2973 s and ended in SIGNOFF FAIL agatrim, with 39 of 40 spec items and 3 of 3 faults: the THD run at ss_cold stopped (section "THD at ss_cold after the ladder and mirror resizing"). The machine was slower that afternoon: on the identical tree the range deck at tt took 47 s at 09:05 and 99 to 103 s at 12:05, so that wall time is not a measure of the benches. An earlier start of the c7547a8 run was cut off by a restart of the machine before it ended, and gave no figures.
 
-Earlier, `.ci/run` on a clean clone of commit 22a1302 with an empty HOME took 1503 s of wall time on 8 cores (2026-12-25), with 1343 s of spec runs and 60 s of faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the other four being the model and SAR flow rows that are not built, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. README.md carries its table. The run of commit b5f0e85 between the two failed on the THD row (section "Operating point of the whole stage"). The earlier run: `.ci/run` on a clean clone of commit 29df282 with an empty HOME took 1441 s of wall time on 8 cores (2026-12-25). `signoff run signoff/agatrim.toml` spent 1278 s on its spec runs, with the op-amp, network and driver extracted, and 56 s on its two faults. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the four others being the model and SAR flow rows that are not built. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS.
+Earlier, `.ci/run` on a clean clone of commit 22a1302 with an empty HOME took 1503 s of wall time on 8 cores (2026-12-25), with 1343 s of spec runs and 60 s of faults in `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the other four being the model and SAR flow rows that are not built, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS. The run of commit b5f0e85 between the two failed on the THD row (section "Operating point of the whole stage"). The earlier run: `.ci/run` on a clean clone of commit 29df282 with an empty HOME took 1441 s of wall time on 8 cores (2026-12-25). `signoff run signoff/agatrim.toml` spent 1278 s on its spec runs, with the op-amp, network and driver extracted, and 56 s on its two faults. Its verdict was SIGNOFF OPEN with 34 of 38 spec items met, the four others being the model and SAR flow rows that are not built. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS.
 
 **Whole CI on the schematic.** `.ci/run` on a clean clone of commit 8a7ed48 with an empty HOME took 523 s of wall time on 8 cores (2026-12-25): the SAR library build, pytest, and `signoff run signoff/agatrim.toml` with 471 s of spec runs and 44 s of faults. Its verdict was SIGNOFF OPEN with 23 of 27 spec items met and both faults caught. The four that failed are the model and SAR flow rows, which are not built yet. The same run on a clean clone of commit 01e71be, started just after a reboot of the machine, took 735 s (650 s of spec runs, 73 s of faults) with the same verdict and the same spec table.
 
