@@ -16,13 +16,14 @@ include mk/blocks.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/plots.mk
+include mk/robustness.mk
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout
 
-# main job: one trim at the typical corner, under sign-off's own set-up
-trim: sar-lib
-	signoff sim signoff/agatrim.toml trim --corner tt --out build/trim
+# main job: one trim at tt with the upstream stage at +4 mV, on the drawn cells, under sign-off's own set-up
+trim: sar-lib layout
+	signoff sim signoff/agatrim.toml trim --corner tt --samples 0 --at up_mv=4 -j 1 --out build/trim
 
 test: setup sar-lib layout pytest signoff pending
 

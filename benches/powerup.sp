@@ -42,7 +42,10 @@ xbuf 0 0 0 0 0 0 0 0 0 0 dvdd code8 code7 code6 code5 code4 code3 code2 code1 co
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
 
-.tran 10n 70u
+* tstep stays 10 ns for the 10 ns grid of linearize below. The largest step is 20 ns, since the
+* 1 us averages of the avdd current need it: at ss_hot the excess read 19.66 uA with 10 and 20 ns,
+* 17.3 with 50 ns and 12.4 with 500 ns (doc/notes/stage.md, "CI cost")
+.tran 10n 70u 0 20n
 
 .control
 save avdd outp outn vavdd#branch
@@ -56,7 +59,7 @@ save avdd outp outn vavdd#branch
 * settled stage current, with dvdd ramping beside avdd
 alterparam reference = 1
 reset
-tran 10n 40u
+tran 10n 40u 0 20n
 meas tran settled_a avg i(vavdd) from=38u to=40u
 let settled_ua = -settled_a * 1e6
 set settled = "$&settled_ua"
@@ -64,7 +67,7 @@ set settled = "$&settled_ua"
 * the case itself
 alterparam reference = 0
 reset
-tran 10n 70u
+tran 10n 70u 0 20n
 
 * each up shifter while avdd is settled and dvdd still absent, and after the end
 meas tran o7 find v(xdut.xstage.b7) at=28u

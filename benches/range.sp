@@ -51,7 +51,9 @@ xload outp outn 0 cm next_stage
 
 .include harness/stage_nodeset.sp
 
-.tran 10n 36u
+* the figures are levels settled 3.9 us after each step, so 250 ns is the largest step; the
+* 1 ns edges and the pwl corners place the points where the codes switch
+.tran 250n 36u
 
 .control
 save outp outn step

@@ -52,7 +52,9 @@ xload outp outn 0 cm next_stage
 .nodeset v(xdut.rvi)=1.2 v(xdut.vb)={vdd-1.47} v(xdut.ibias_amp)={vdd-1.05} v(xdut.ibias_cmp)={vdd-1.05}
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)={vdd} v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)=0
 
-.tran 10n 80u
+* the ramps' breakpoints and the step control place the points; 50 ns is the largest step kept,
+* since with 200 ns newton lost avdd at 9.5 us at ff_cold and with 1 us at 10 us at tt
+.tran 50n 80u
 
 .control
 save outp outn xdut.rvi xdut.vb xdut.iref xdut.ibias_amp xdut.vgp xdut.vgn vref avdd_s dvdd_s vref_s vprp#branch vprn#branch
@@ -83,7 +85,10 @@ alter @vvref[dc] = reference_end
 alter @vavdd[pwl] = [ 0 $&supply_end 1 $&supply_end ]
 alter @vdvdd[pwl] = [ 0 $&logic_end 1 $&logic_end ]
 alter @vvref[pwl] = [ 0 $&reference_end 1 $&reference_end ]
-optran 0 0 0 10n 40u 10u
+* ngspice repeats this operating point before each of the five ac runs below, so its length is
+* most of the run: a 5 us ramp and 20 us to settle hold op_shift_mv within 0.14 mV at ss_hot;
+* steps of 50 ns and more failed at tt, and 20 ns crawled at ff_cold (doc/notes/stage.md, "CI cost")
+optran 0 0 0 10n 25u 5u
 op
 let found = vector(8)
 let found[0] = v(outp)

@@ -19,9 +19,11 @@ agatrim trim at gain 32 with the gain pin at 8, then gain, hold, tones
 .param step8=50m step32=10m tone_in=0.5m tone_supply=0.1
 * 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
 * reltol=5e-4: at the default a mismatch sample stopped in nan at a code edge (doc/notes/stage.md)
-* chgtol=1e-13 (default 1e-14): a third fewer Newton iterations, codes and residuals unchanged
-* on five runs, 3e-13 flips codes and 1e-12 stops (doc/notes/stage.md, "Run time of the trim bench")
-.option method=gear reltol=5e-4 rshunt=1e12 chgtol=1e-13
+* chgtol stays at its default: 1e-13 saved a third of the run time but let fresh mismatch draws
+* stop in nan on a clock edge. trtol stays at the 1 that ngspice sets beside the bridges and
+* d_cosim: xtrtol=3 stopped 4 of 64 fresh draws and xtrtol=2 moved a code (doc/notes/stage.md,
+* "The nan stop")
+.option method=gear reltol=5e-4 rshunt=1e12
 
 * supplies and reference through 1 ohm, 1 MHz supply tone from 66 to 70 us
 * supplies ramp up over the first microsecond, so the operating point is the trivial one at zero supply

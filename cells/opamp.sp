@@ -20,6 +20,8 @@ XMpab1 pd1 pd1 avdd avdd sg13_hv_pmos w=6u l=0.5u $ output pmos over 5
 * input pair
 XMin1 foldp inp tail avss sg13_hv_nmos w=80u l=2u ng=4 $ area for offset and flicker noise
 XMin2 foldn inn tail avss sg13_hv_nmos w=80u l=2u ng=4 $ area for offset and flicker noise
+XMdummy1 avss avss avss avss sg13_hv_nmos w=20u l=2u $ one finger at each end of the row
+XMdummy2 avss avss avss avss sg13_hv_nmos w=20u l=2u
 XMtail tail nbn avss avss sg13_hv_nmos w=200u l=4u ng=20
 
 * folded cascode, side driving outp
@@ -57,14 +59,16 @@ XCcbn outn zbn cap_cmim w=22u l=22u
 XRzbn zbn bn avss rppd w=1u l=5u
 
 * common-mode sense
-XRsp sensep vcms avss rppd w=1u l=192u $ about 50k, light against the 9k load
-XRsn sensen vcms avss rppd w=1u l=192u
+* keep the pcell's l, which is one stripe as the model counts it. the kit's klayout lvs
+* reports a longer l that simulates about 10% high.
+XRsp sensep vcms avss rppd w=1u l=17.24u b=9 ps=0.18u $ about 47k, light against the 9k load
+XRsn sensen vcms avss rppd w=1u l=17.24u b=9 ps=0.18u
 XCsp sensep vcms cap_cmim w=12u l=12u $ bypass keeps the sense pole out of the cm loop
 XCsn sensen vcms cap_cmim w=12u l=12u
 
 * vocm divider
-XRdt avdd vocm avss rppd w=1u l=400u $ about 16 ua at 3.3 v
-XRdb vocm avss avss rppd w=1u l=400u
+XRdt avdd vocm avss rppd w=1u l=17.93u b=19 ps=0.18u $ about 17 ua at 3.3 v
+XRdb vocm avss avss rppd w=1u l=17.93u b=19 ps=0.18u
 XCdv vocm avss cap_cmim w=20u l=20u
 
 * cmfb amplifier

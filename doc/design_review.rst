@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was designed, by readings that worked c
 through it from the plan and the kit's model data. A second reading of the plan and the
 specification added case S1, and a reading of the power-up and layout plan added L1 to L4. No
 finding was simulated during the review. Cases P1 to P3 were found in simulation while the
-stage was brought up at its corners. Each serious finding
-is covered by a bench row or a test, named below. Rows whose covering run belongs to later work
+stage was brought up at its corners. A reading of the plan beyond the specification (residual
+within 5 mV, the modes, the rest drawn, CI cost) added B1 to B12, and most of them belong to
+later work. Each serious finding is covered by a bench row or a test, named below. Rows whose covering run belongs to later work
 say so.
 
 .. list-table::
@@ -106,12 +107,14 @@ say so.
        and in the trim bench under mismatch.
      - serious
      - Traced to the kit's PSP103 junction current at megavolt Newton iterates, which the model
-       cannot limit. The trim bench takes its operating point from a supply ramp inside the
-       transient operating point, the range bench runs at reltol=1e-4 and the start-up bench
-       at a 5 ns step.
-     - Pending row nan_stop with the evidence (doc/notes/stage.md, the lone-device deck
-       benches/blocks/mos_junction_nan.sp) and benches/blocks/level_shift_burst.sp, which keeps
-       a stopping case.
+       cannot limit. The stage benches ramp their supplies in the transient, the range bench
+       runs gear at reltol=1e-4, and the trim bench gear at reltol=5e-4 with chgtol and trtol
+       at ngspice's own values, since chgtol=1e-13, xtrtol=3 and xtrtol=2 each stopped fresh
+       draws or moved a code.
+     - `make robustness`, 64 trims under fresh mismatch draws at the locked and crossing corners
+       (doc/notes/crossings.md), the evidence in doc/notes/stage.md (section "The nan stop"),
+       the lone-device deck benches/blocks/mos_junction_nan.sp, and
+       benches/blocks/level_shift_burst.sp, which keeps a stopping case.
    * - P3
      - The stability bench wired the stage by hand around a private op-amp core, so a drawn
        op-amp would have left the stability rows on the schematic.
@@ -154,3 +157,92 @@ say so.
      - Row beta_phase_5m of signoff/network.toml on the extracted array, and the layout fault
        tests/faults/network_row_join.patch caught by LVS.
 
+   * - B1
+     - Offset storage that reconnects the preamp's inputs at the edge where the latch resolves
+       (3.2 to 4.0 ns after clk falls) leaves the preamp at about 1.3% of its output, so the
+       latch pair's 7.4 mV sigma reaches about 30 mV sigma at the stage output.
+     - serious
+     - The stage settles and the preamp auto-zeros in the high phase, the preamp amplifies from
+       the falling edge, and a strobe delayed inside the comparator fires the latch 1.2 to
+       1.5 us into the low phase.
+     - Later work, with offset storage: the comparator's offset bench under 16 samples and the
+       project's own residual row at 5 mV. Not built yet.
+   * - B2
+     - A higher ladder gate voltage lifts every ladder node by about 0.4 V while each unit keeps
+       its current and W/L, so DNL stays near 1.08 LSB and the leg drains are squeezed at
+       ss_cold, 3.0 V and full code.
+     - serious
+     - Current density is the lever (a lower W/L at the same or a larger area), balanced against
+       the systematic DNL at ff_cold and ss_cold.
+     - Later work, with the residual: `make block-mismatch` under 16 samples and the idac bench
+       at the four corners. DNL stays in signoff/pending (block_mismatch) until then.
+   * - B3
+     - The 5 mV residual budget summed to 4.6 mV before decision noise of 0.8 to 1.3 mV rms,
+       and the first step's settling error at 2 us is 0.45 LSB with the second pole at ss_hot.
+     - serious
+     - The 5 mV target is the transient's noiseless figure, the noise is carried by the model's
+       residual record, and the split cycle of B1 settles the stage and the preamp in separate
+       phases.
+     - Later work, with the residual: the residual rows and `make model-records`.
+   * - B4
+     - In power-down the converter's start-up lifts su when rvi falls, so the converter restarts
+       or fights pd's pull-ups, 8 to 40 uA against a 5 uA row.
+     - serious
+     - pd also holds su low and opens both trickles, and releases the start-up when it falls.
+     - Later work, with the modes: the power-down current and wake rows at every corner. Not
+       built yet.
+   * - B5
+     - CI took 1,479 to 1,870 s on 8 cores and 88 minutes pinned to two cores, near CI's 120,
+       and the start-up, stability, power-up, range and THD benches paid for a step limit of a
+       fiftieth of their run or less.
+     - serious
+     - Each of those benches takes the largest step its signals need, checked against the
+       figures of the earlier CI at tt and at each row's worst corner, and the trim bench keeps
+       tolerances that hold on fresh draws.
+     - The clean-clone CI runs on 8 cores and pinned to two cores, with their added-up run time
+       per bench, recorded in doc/notes/stage.md (section "CI cost").
+   * - B6
+     - The SAR does not see pd, so a cal while pd is high ends at +-255 with done high, about
+       450 mV at gain 32 on waking.
+     - minor
+     - pd is a SAR input, cal and load are ignored while it is high, and a pd during a trim ends
+       it with the code cleared and done low.
+     - Later work, with the modes: SAR bench cases.
+   * - B7
+     - After power-up a DVDD loss while pd is high leaves pd held high by the shifter's keepers.
+     - minor
+     - The datasheet claims the signal path free of a missing DVDD at power-up only, and says
+       that a DVDD loss holds the last state.
+     - Later work, with the modes: a power-down bench case with DVDD falling while pd is high.
+   * - B8
+     - Two ten-unit 4u/4u sinks of a shared converter differ by about 0.8% sigma, so the worst
+       of 16 samples is near 1.5% against a 0.5% copy limit.
+     - minor
+     - The limit is 2%, or the sink area grows tenfold for 0.5%.
+     - Later work, with the shared converter: the block record under 16 samples.
+   * - B9
+     - The power-down current is never run fast and hot, where the level shift alone leaks
+       21 nA against 1.7 nA at ss_hot.
+     - minor
+     - The power-down current row also runs at ff, 3.6 V and 125 C through its own temperature.
+     - Later work, with the modes: that row.
+   * - B10
+     - A code load sets nine code bits on one edge, so up to nine shifters flip together, the
+       stimulus that met the kit model's nan stop.
+     - minor
+     - The load bench keeps the range bench's edge and supply settings, and its cost is
+       counted.
+     - Later work, with the modes: the load bench at its corner. The trim bench's own stops on
+       fresh draws are tracked by `make robustness` (doc/notes/crossings.md).
+   * - B11
+     - code_in sampled 4 to 8 us after the load strobe loads a stale code from a host that
+       holds the data only around its strobe.
+     - minor
+     - code_in is captured on the rising edge of load, with its setup and hold in the datasheet.
+     - Later work, with the modes: a SAR bench case that changes code_in right after the strobe.
+   * - B12
+     - pd on the stage that owns a shared converter stops iref_out, so an awake follower loses
+       its trim.
+     - minor
+     - Stages that share a converter power down together.
+     - Later work, with the shared converter: the pin table of the datasheet.

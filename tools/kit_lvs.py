@@ -11,6 +11,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def kit_length(fields):
+    # the kit deck reports a bent rppd's l as its first stripe plus one w, and the pcell moves
+    # the contacts into the end stripes when ps is under 0.4 um and there are more than two
+    size = {k: float(v.rstrip("u")) for k, v in (f.split("=") for f in fields if "=" in f)}
+    w, l, bends, space = size["w"], size["l"], int(size.get("b", 0)), size.get("ps", 0.18)
+    if bends == 0:
+        return fields
+    stripes = bends + 1
+    if space < 0.4 - 1e-9 and stripes > 2:
+        push = w + 0.2
+        l += push - (int(2 * push / stripes / 0.005 + 1e-6) * 0.005 + 0.005)
+    return [f"l={l + w:.3f}u" if f.startswith("l=") else f for f in fields]
+
+
 def tap_sizes(extracted):
     # the schematics have no tap devices, so their area and perimeter come from the kit's extraction
     sizes = {}
@@ -36,6 +50,7 @@ def kit_netlist(cell, taps):
         elif fields[0].startswith("X") and "rppd" in fields:
             fields[0] = "R" + fields[0][1:]
             fields[3] = "sub"
+            fields = kit_length(fields)
         elif fields[0].startswith("X") and "cap_cmim" in fields:
             fields[0] = "C" + fields[0][1:]
         elif fields[0] == ".ends":

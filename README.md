@@ -70,7 +70,7 @@ A trim runs at gain 32 whatever the gain pin says. With the upstream stage conne
 | layout/ | one klayout.db drawing script a drawn cell (opamp, network, driver) with its picture, picture.py that renders them, and rules.py, the project's own LU.b and wide-metal check |
 | model/ | the stage model (agatrim.py), its command bench (bench.py) with the block decks in model/decks/, and the records too long for CI (records.py) |
 | flow/ | the SAR's OpenROAD flow: run.sh, the flow configuration and the SDC |
-| tools/ | kit_lvs.py, which runs the kit's own KLayout LVS on a drawn cell outside sign-off, plots.py, which generates the datasheet's curves in doc/plots/, and results_table.py, which types out a run's spec table with its Netlist column |
+| tools/ | kit_lvs.py, which runs the kit's own KLayout LVS on a drawn cell outside sign-off, plots.py, which generates the datasheet's curves in doc/plots/, and results_table.py, which types out a run's spec table with its Netlist column, or with --short the README's table of named rows |
 | tests/ | pytest cases of the measurement scripts and of layout/rules.py, the SAR's Verilator bench and Icarus reset test, planted faults |
 | signoff/ | the stage configuration (agatrim.toml), one configuration for each drawn cell, the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the design review table, and each block's notes with its design failures (the model in doc/notes/model.md) |
@@ -83,11 +83,12 @@ It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus V
 
 | Command | What it does |
 |---|---|
-| `make` | builds the SAR library and runs one trim at tt through `signoff sim signoff/agatrim.toml trim --corner tt`, printing offset before and after, the code, the cycles and the other trim figures |
+| `make` | builds the SAR library, draws the op-amp, network and driver into build/gds, and runs one trim at tt with the upstream stage at +4 mV on their extracted netlists (`signoff sim signoff/agatrim.toml trim --corner tt --samples 0 --at up_mv=4`), printing the offset before and after, the code, the cycles and the other trim figures |
 | `make test` | builds the SAR library, draws every cell into build/gds, runs pytest, runs `signoff run` on every configuration in signoff/ (the model bench and the SAR flow included), and prints signoff/pending |
 | `make layout`, `make pictures` | draws every cell of layout/ into build/gds, and renders layout/CELL.png from it |
 | `make kit-lvs` | runs the kit's own KLayout LVS on every drawn cell, outside CI |
 | `signoff sim signoff/agatrim.toml BENCH --corner tt` | runs one bench under sign-off's own set-up while designing (`--at vdd=3.0` another supply, `--samples 16` mismatch) |
+| `make robustness` | 64 trims under mismatch with seed 7, which CI does not use, eight at each of the four locked and the four crossing corners, printing the stopped runs and the worst residual, outside CI (doc/notes/crossings.md) |
 | `make crossings`, `make block-mismatch` | block benches at the crossing corners and under 16 mismatch samples at tt, outside CI (benches/blocks/blocks.toml) |
 | `make model-records` | the model bench at tt (MODEL_CORNER), then the model's transfer over 511 codes, the residual over 1,000 mismatch draws and the noise against code, outside CI (doc/notes/model.md) |
 | `make flow` | the SAR through the OpenROAD flow into build/flow, with its slack and router figures |

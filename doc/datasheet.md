@@ -61,13 +61,14 @@ Sign bit 0 sources current into the inp string's injection node, which moves out
 
 ## Power-up and supply order
 
-AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end.
+AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end. After a 1 µs AVDD ramp the converter starts the bias about 2 to 3 µs later, the output common mode swings to AVSS and back while the CMFB settles, and the outputs have settled about 4 to 4.5 µs after AVDD (copies of the trim deck at tt and at one ss_cold mismatch sample, doc/notes/stage.md, section "The dip and kick before the strobe"). The first comparator decision comes at least 6 µs after a calibrate strobe, so in those two runs a strobe given as soon as AVDD has settled and reset is released would still be decided on a settled output. The other corners were not run.
 
 ## Simulating the stage
 
 The kit's PSP103 MOS model (psp103.va) has no limiting of the Newton step. When a step that spans a logic edge overshoots, the iterates can reach megavolts, the model's junction current turns nan there, and ngspice then stops with "timestep too small" because every retry starts from the nan iterate (doc/notes/stage.md, section "The nan stop"; benches/blocks/mos_junction_nan.sp shows it on lone devices). Such a stop is the simulator's and not the circuit's. The stage benches keep clear of it with these settings, and a deck that drives the stage should start from them:
 
-- gear integration, reltol=1e-4 for stepped codes (range bench) or reltol=5e-4 with chgtol=1e-13 for a whole trim (trim bench), and rshunt=1e12;
+- gear integration, reltol=1e-4 for stepped codes (range bench) or reltol=5e-4 with chgtol at its default for a whole trim (trim bench), and rshunt=1e12. With chgtol=1e-13, or with trtol raised above the 1 that ngspice sets beside XSPICE devices (`set xtrtol=3`), fresh mismatch draws stopped (doc/notes/crossings.md, section "Trims under fresh mismatch draws");
+- supply ramps and slow steps need no fine step limit, but not an unlimited one: the start-up and stability benches stopped with 1 µs and 200 ns steps in their supply ramps and run at 50 ns;
 - code, gain and clock edges of 1 ns or slower, as the SAR's bridges and the kit buffers give them;
 - AVDD, DVDD and VREF ramped from zero in the transient itself (2 µs for AVDD in the THD bench), so the operating point is the trivial one;
 - after the ramp, few code bits switched on one edge: the THD bench sets one bit every 100 ns, and the range bench changes the gain, the sign and the magnitude 0.5 µs apart.

@@ -1,6 +1,6 @@
 # Block benches at the crossings of the ranges
 
-The stage's corners pair the slow process with 3.0 V and the fast process with cold and 3.6 V, and the passives follow the process. The crossings below break those pairings, so that each block is also seen with the supply, the temperature or the passives on the side the stage's corners leave out. They are defined in the block benches' configuration (benches/blocks/blocks.toml), which includes the stage configuration and is not run in CI.
+The stage's corners pair the slow process with 3.0 V and the fast process with cold and 3.6 V, and the passives follow the process. The crossings below break those pairings, so that each block is also seen with the supply, the temperature or the passives on the side the stage's corners leave out. They are defined in benches/crossings.toml, which the block benches' configuration (benches/blocks/blocks.toml) and the trims of `make robustness` (benches/robustness.toml) include beside the stage's cells and corners. Neither is run in CI.
 
 | Corner | Process | Temperature (C) | AVDD (V) | dvdd (V) | rppd, cap_cmim |
 |---|---|---|---|---|---|
@@ -118,6 +118,27 @@ Kickback is highest with the fast process and cold, as at ff_cold. The last kick
 | static_dvdd_na | 0.06 | 68.9 | 1.70 | 0.76 | no static current (block) | met, leakage only |
 
 The static currents are leakage of the whole cell and are highest with the fast process at 125 C, close to the 21 nA and 54 nA recorded at ff_hot.
+
+## Trims under fresh mismatch draws
+
+`make robustness` runs the stage's trim bench under mismatch with seed 7, which CI does not use, at the four locked corners and the four crossings above:
+
+    signoff sim benches/robustness.toml trim --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 8 --seed 7 -j 2 --out build/robustness
+
+benches/robustness.toml includes the stage's cells, drawn layouts and simulator options (benches/stage.toml), the locked corners and the crossings, and holds one row on the residual. The op-amp, network and driver are extracted, the other cells are schematics. The target judges each of the 64 runs on its own log, since signoff prints one line a corner with the samples as ranges: a run with no residual is a stopped run, and a stopped run fails the target. Run with ROBUSTNESS_JOBS=4 on the trim bench of this commit (gear, reltol=5e-4, chgtol at its default, trtol 1), all 64 runs finished and the worst residual was 9.06 mV at ss_hot_fast_passives sample 5, against the 20 mV of the row:
+
+| Corner | Residual of samples 1 to 8 (mV) |
+|---|---|
+| tt | 2.47, 0.895, 0.180, 1.31, 7.15, 2.89, 4.98, 2.75 |
+| ss_hot | 1.45, 1.38, 1.38, 1.46, 8.42, 4.27, 3.68, 2.99 |
+| ss_cold | 0.718, 1.37, 0.0074, 0.665, 6.41, 3.97, 3.57, 1.46 |
+| ff_cold | 2.40, 0.662, 0.535, 2.18, 7.85, 3.22, 5.13, 2.22 |
+| ss_cold_high | 1.63, 1.13, 0.267, 0.935, 7.84, 3.14, 4.48, 2.47 |
+| ff_hot_low | 1.99, 1.22, 0.274, 1.15, 8.66, 2.37, 4.23, 2.64 |
+| ss_hot_fast_passives | 2.15, 1.49, 1.36, 1.25, 9.06, 3.23, 3.86, 2.87 |
+| ff_cold_slow_passives | 1.70, 0.885, 0.528, 2.30, 7.43, 4.14, 4.83, 2.22 |
+
+The same target on copies of the tree with `set xtrtol=3` and `set xtrtol=2` in the trim bench stopped 4 of 64 runs and moved one code, and neither was kept (doc/notes/stage.md, section "The nan stop"). The same seed draws the same mismatch at every corner, so sample 5 is the largest residual at each; 64 draws do not bound the rate of stops below about 1 in 20.
 
 ## Misses
 

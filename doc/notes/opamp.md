@@ -4,7 +4,7 @@ The op-amp is a fully differential two-stage amplifier in sg13_hv MOS. An NMOS i
 
 Compensation is Miller, with a cap_cmim of about 0.7 pF (22 µm square) and a 1.3 kΩ rppd nulling resistor from each output to each of its two gates.
 
-The output common mode is sensed by two 50 kΩ rppd resistors, each bypassed by a cap_cmim of about 0.22 pF. A PMOS pair compares the sensed level with VOCM, which an rppd divider (two 104 kΩ) makes at AVDD/2. The pair's sense-side drain feeds an NMOS diode whose copies at half its width are the controlled sinks. The CMFB gain is kept low on purpose so that the common-mode loop crosses at about half the frequency of the differential loop at gain 8.
+The output common mode is sensed by two 47 kΩ rppd resistors, each bypassed by a cap_cmim of about 0.22 pF. A PMOS pair compares the sensed level with VOCM, which an rppd divider (two 98 kΩ) makes at AVDD/2. These four are bent rppd, and the schematic gives them the bends of the drawing. The pair's sense-side drain feeds an NMOS diode whose copies at half its width are the controlled sinks. The CMFB gain is kept low on purpose so that the common-mode loop crosses at about half the frequency of the differential loop at gain 8.
 
 All bias comes from the ibias pin, a PMOS diode (w=20u l=4u) that the converter sinks about 10 µA from. The pin sits 1.00 V (ff_cold) to 1.11 V (ss_cold) below AVDD.
 
@@ -42,7 +42,7 @@ Operating point testbench (benches/blocks/opamp_op.sp). The output pole is estim
 | ss_cold | 424 | -29.2 | 78 |
 | ff_cold | 463 | +15.0 | 91 |
 
-These operating-point figures are from the schematic with the finger counts and the vbnc diode of the current cell (`signoff sim` of benches/blocks/opamp_op.sp through a configuration that includes signoff/opamp.toml, `--schematic`). The loop and closed-loop tables around it were made before those changes.
+These operating-point figures are from the schematic with the finger counts and the vbnc diode of the current cell (`signoff sim` of benches/blocks/opamp_op.sp through a configuration that includes signoff/opamp.toml, `--schematic`). The loop and closed-loop tables around it were made before those changes, and every schematic table here was made while the schematic still wrote the four bent resistors straight, at 49.4 kΩ and 102.8 kΩ. With the bends, the operating-point run at tt gave 462.2 µA against 461.5 µA and the same output common-mode error (6.62 mV). The stage benches simulate the extracted cell, which always had the bends.
 
 The output pole is at least 14 times the higher crossover at every corner (the requirement is 2.5 times at ff_cold).
 
@@ -83,7 +83,7 @@ Every p-side device has its n-side twin at the mirrored position. XMcmp and XMcm
 
 A tie row runs below every device row and above its gate channel, ptap under the NMOS rows and ntap inside one n-well for the PMOS rows, so that every N+ area lies within 20 µm of a tie as the project's own rule script measures it. Source and drain strips are joined by metal2 tracks that run over their own row, one track for each net, and the gates by metal2 tracks in a channel above the row. Nets that leave a row climb metal3 trunks at the two sides. Each p-side net's trunk stands at the same distance from the axis as its n-side twin's. avss and avdd are 2 µm metal1 straps down the left and right edges, and they also feed the ptap and ntap rows. Ports are labelled in the top cell on metal1 (avss, avdd), metal2 (inp, inn, sensep, sensen) and metal3 (outp, outn, ibias), on the pin purpose and again on the text purpose, because the kit's own LVS deck reads names from the text purpose only.
 
-XRsp and XRsn are drawn with 9 bends and XRdt and XRdb with 19, all with the PCell's own b parameter, and the nulling resistors are straight. Magic measures a bent rppd along its centre line, which adds 2 w plus the poly space (2.18 µm) for each bend, so the stripes are shortened until the length that LVS compares equals the schematic's (192.02 µm and 400.02 µm). Every rppd body is covered by EXTBlock (111/0). The rppd model counts each bend as 2 w over 1.85 plus the poly space, 0.91 µm less than Magic does, so the bent resistors of the extracted cell simulate about 4.3% below the schematic (a model length of about 184 µm for XRsp and XRsn and 383 µm for XRdt and XRdb). The divider ratio, and so VOCM, is unchanged, and the sense resistors stay light against the 9 kΩ load.
+XRsp and XRsn are drawn with 9 bends and XRdt and XRdb with 19, all with the PCell's own b parameter, and the nulling resistors are straight. The script sizes the stripes for a centre-line length of 192.02 µm and 400.02 µm, counting 2 w plus the poly space (2.18 µm) for each bend, which gives stripes of 17.24 µm and 17.93 µm. Every rppd body is covered by EXTBlock (111/0). The rppd model counts each bend as 2 w over 1.85 plus the poly space, 0.91 µm less, so the bent resistors simulate about 4.3% below a straight resistor of the centre-line length (a model length of about 184 µm for XRsp and XRsn and 383 µm for XRdt and XRdb, or 47.3 kΩ and 98.4 kΩ at tt). The divider ratio, and so VOCM, is unchanged, and the sense resistors stay light against the 9 kΩ load.
 
 ### Layout results
 
@@ -108,7 +108,7 @@ GBW of the open-loop copy in benches/blocks/opamp_loop.sp, from the extracted ne
 
 signoff noted for the loop testbench that an operating point converged only through ngspice's transient fallback, as it does on the schematic.
 
-The kit's own KLayout LVS (libs.tech/klayout/tech/lvs/run_lvs.py) was run outside CI with `tools/kit_lvs.py opamp` on the first drawing and again on the cell as drawn now, and reports "Comparison mode: FAIL (netlists do not match)" both times. Two differences remain, and neither is a wiring fault. The deck gives each bent rppd its stripe length and bend count (19.195 µm with b=9 for XRsp and XRsn, 20.005 µm with b=19 for XRdt and XRdb), where the schematic has the whole length with no bend. It also keeps the two input-pair dummies, which signoff drops as shorted. A copy of the script's reference netlist with those four resistors written as the deck reads them and the two dummies added, run through the same deck, gave "Comparison mode: PASS (netlists match)".
+The schematic carries the two input-pair dummies (w=20u l=2u, every terminal on avss) and the four bent rppd as drawn, each with the PCell's l of one stripe, its b and ps=0.18u, so it simulates the resistance that the drawing makes. The kit's own KLayout LVS (libs.tech/klayout/tech/lvs/run_lvs.py) measures a bent rppd differently, as its first stripe plus one w, and the PCell lengthens the end stripes by the contacts that it moves into the resistor, so the deck reads 19.195 µm for XRsp and XRsn and 20.005 µm for XRdt and XRdb. That l must not go into the schematic, because the model would then give 52.3 kΩ and 109.1 kΩ instead of 47.3 kΩ and 98.4 kΩ. tools/kit_lvs.py therefore writes the l of each bent rppd as the deck measures it when it types out the reference netlist, and changes nothing else. With it, `make kit-lvs` reports "Comparison mode: PASS (netlists match)" for the op-amp, the network and the driver, and `signoff extract signoff/opamp.toml opamp` still matches. `signoff run signoff/opamp.toml -j 1` on this schematic ended in SIGNOFF PASS.
 
 Not run: the loop phase margins, closed loop, noise and offset block benches on the extracted cell, and mismatch on the extracted cell.
 

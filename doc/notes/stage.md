@@ -14,7 +14,7 @@ Failures met while the stage benches were brought up, with their cause and fix.
 
 **Level shift at power-up.** While AVDD is up and DVDD is still low, both pull-downs of every up shifter are off and the first-cut latch held no defined state. b and bb were then both low, every idac leg drain floated down to about -0.4 V, and AVDD drew up to 4.2 mA at ff_cold (benches/blocks/level_shift_powerup.sp). Fix: each up shifter carries an AVDD-side latch with a defined power-up state (doc/notes/level_shift.md), and the power-up rows of benches/powerup.sp hold it at every corner with DVDD 20 µs late and absent.
 
-**The extracted op-amp in the stage decks.** With the drawn op-amp in the stage, the operating points of the trim and THD benches and of the stability bench's loop-gain runs failed. Plain Newton and gmin stepping failed as before in the rppd strings, and the transient operating point then ran into nan at tt and in three of eight mismatch samples, or finished and left the first transient step to fail at 20 ps. First guesses on the op-amp's internal nodes (benches/harness/stage_nodeset.sp) cleared the nominal trim at tt but not the samples. ngspice's transient operating point with a supply ramp of its own (`optran`) cleared some samples and not others, and a run from all-zero node voltages (`uic`) stopped at 20 ps with "timestep too small" on avdd. Fix: the trim and THD benches ramp AVDD, DVDD and VREF from zero over 1 µs in the transient itself, with the input common mode and the code levels following the supplies, so the operating point is the trivial one at zero supply. All eleven trim runs at tt then finish, with the same residual (0.171 mV), gains and code as on the schematic. In the THD bench the full code first followed DVDD up, so every code shifter flipped during the ramp, and the clean-clone CI run of commit b5f0e85 stopped there at ss_cold and ff_cold ("timestep too small, trouble with node avdd" 0.5 to 0.8 µs into the run), although the run of 29df282 before it had passed. The code now stays at 0 through the ramp and steps one bit every 100 ns from 5 µs, as the range bench steps its codes. The stability bench already starts from a ramp. Its loop-gain runs now take their operating point from ngspice's transient operating point with a 10 µs supply ramp, after the sources are set flat at the ramp's final levels, and op_shift_mv holds that point against the ramp (0.004 mV at tt).
+**The extracted op-amp in the stage decks.** With the drawn op-amp in the stage, the operating points of the trim and THD benches and of the stability bench's loop-gain runs failed. Plain Newton and gmin stepping failed as before in the rppd strings, and the transient operating point then ran into nan at tt and in three of eight mismatch samples, or finished and left the first transient step to fail at 20 ps. First guesses on the op-amp's internal nodes (benches/harness/stage_nodeset.sp) cleared the nominal trim at tt but not the samples. ngspice's transient operating point with a supply ramp of its own (`optran`) cleared some samples and not others, and a run from all-zero node voltages (`uic`) stopped at 20 ps with "timestep too small" on avdd. Fix: the trim and THD benches ramp AVDD, DVDD and VREF from zero over 1 µs in the transient itself, with the input common mode and the code levels following the supplies, so the operating point is the trivial one at zero supply. All eleven trim runs at tt then finish, with the same residual (0.171 mV), gains and code as on the schematic. In the THD bench the full code first followed DVDD up, so every code shifter flipped during the ramp, and the clean-clone CI run of commit b5f0e85 stopped there at ss_cold and ff_cold ("timestep too small, trouble with node avdd" 0.5 to 0.8 µs into the run), although the run of 29df282 before it had passed. The code now stays at 0 through the ramp and steps one bit every 100 ns from 5 µs, as the range bench steps its codes. The stability bench already starts from a ramp. Its loop-gain runs now take their operating point from ngspice's transient operating point with a supply ramp of its own (10 µs then, 5 µs since the section "CI cost" below), after the sources are set flat at the ramp's final levels, and op_shift_mv holds that point against the ramp (0.004 mV at tt).
 
 ## Measurement slips in the decks
 
@@ -107,6 +107,46 @@ The rppd warnings do not mark a resistor out of range. The kit sets no vmax, so 
 
 The nan comes from the kit's PSP103 model. Its JUNCAP200 junction current is nan at megavolt bias, which benches/blocks/mos_junction_nan.sp shows on lone devices at ff_cold. The sg13_lv_nmos drain current collapses to 0 A at -3 MV, and at -10 MV (and at +10 MV) the operating point ends in "timestep too small" with every branch current nan. Such biases are reached because psp103.va has no `$limit`, so ngspice cannot limit the Newton step of any kit MOS, and one step that overshoots runs away. The stop follows because ngspice evaluates OSDI devices at the last iterate, so after one nan iterate every shorter retry starts from nan and the step runs down to 1e-20. This is an effect of the model and the simulator, not of the circuit. Attempt 1 does not clear the buffers, since unrelated changes move the stop as well.
 
-**Off the pending list.** The nan stop stood on the pending list while runs of CI stopped on it. In the clean-clone CI runs of commits c7547a8 and 6ed5861 every run of every bench finished, so no row fails under it and it has left the list. The hazard stays: a change of a deck, a cell or a tolerance can bring the stop back, as the THD run at ss_cold showed below. The cause and the settings that keep the benches clear of it are in this section, and the datasheet's section "Simulating the stage" tells a user of the stage.
+**Fresh draws.** The nan stop left the pending list after every run of the clean-clone CI runs of commits c7547a8 and 6ed5861 finished. Held-out trims with seeds that CI does not use then stopped all the same: of 64 trims under mismatch, 32 at the four locked corners and 32 at the four crossing corners, 4 ended with "timestep too small" on a rising clock edge (two at ff_cold, one at ss_cold_high, one at ff_cold_slow_passives), and each finished when rerun with chgtol at its default of 1e-14 or with reltol=1e-4. The chgtol of 1e-13 that commit 6ed5861 gave the trim bench bought its third fewer Newton iterations with that margin, and CI's fixed seeds passed by luck. `make robustness` now runs the check outside CI: 64 trims with seed 7, eight at each of the four locked and the four crossing corners, each judged on its own log (doc/notes/crossings.md, section "Trims under fresh mismatch draws"). The attempts on the trim bench's tolerances, each run through the whole target:
+
+| Attempt | Trim bench options | Runs finished of 64 | Newton iterations at tt | Result |
+|---|---|---|---|---|
+| 1 | gear, reltol=5e-4, chgtol at its default, trtol 1 as ngspice forces it beside XSPICE devices | 64, worst residual 9.06 mV at ss_hot_fast_passives | 29,731 | kept |
+| 2 | as 1 with `set xtrtol=3` | 60: ff_cold_slow_passives samples 3, 4 and 6 stopped 3.6 ns after the clock edges at 22, 30 and 26 µs, and ss_cold_high sample 2 at 0.25 µs in the supply ramp | 24,603 | not kept; the 60 that finished gave the codes of attempt 1 |
+| 3 | as 1 with `set xtrtol=2` | 64, worst residual 9.06 mV | 26,777 | not kept: ss_cold sample 5 decided code -74 and left 8.125 mV, against code -75 and 6.407 mV at attempt 1, so the looser step reaches a comparator decision; the 63 others gave the codes of attempt 1 |
+
+The stops of attempt 2 are those of this section: 3.6 ns after a clock edge, while the code bits run through the bridges, the kit buffers and the level shift, and in the supply ramp. Looser step control brings them back, as `set xtrtol=7` did on one of the four draws of the held-out run. The kit-model evidence above (the lone-device deck and the rebuilt psp103.va) was not rerun, and nothing in these runs contradicts it. The trim bench's run time at tt rose from about 81 s to 126 s, measured side by side with six other runs on the machine (the deck of 4fac9ee against this one, with the same code -72 and residual 0.18955 mV). The datasheet's section "Simulating the stage" gives the settings.
 
 **THD at ss_cold after the ladder and mirror resizing.** The clean-clone CI run of commit 57d32da stopped the THD run at ss_cold with "Timestep too small" at 0.388 µs, during the supply ramp, with "trouble with node avdd". Every other run of that CI completed. Three changes were tried on copies of that run deck over the first 8 µs: a 10 ns step limit, reltol=5e-4 and an AVDD ramp of 2 µs (from 1 µs). Each ran through. The 2 µs ramp was kept, because it leaves the step and the tolerance of the measured part alone, and the copies with it ran the whole 300 µs at the four corners: -94.829 dBc at tt, -92.129 at ss_hot and -96.388 at ff_cold, the same as that CI run to three decimals, and -93.223 dBc at ss_cold.
+
+## The dip and kick before the strobe
+
+doc/plots/trim_settling.png shows outp - outn at gain 8 dipping to about 0 and kicking to about +95 mV between 3.5 and 4.5 µs, before the strobe at 4.05 µs, where it should sit near 30 mV. Copies of two trim run decks were run to 5 and 9 µs with the output common mode, the converter's nodes and the op-amp's bias and CMFB nodes saved: the run at tt with up_mv=4 (on the cells of this commit, the op-amp, network and driver extracted) and mismatch sample 1 of seed 7 at ss_cold from `make robustness`. No logic input moves between the release of reset at 2 µs and the clock edge at 4 µs, and the code stays at 0. The cause is the end of power-up, in the stage's own bias:
+
+- AVDD reaches its level at 1 µs, but the converter holds rvi near 0 V and the op-amp's bias pin near AVDD, so the op-amp runs with no bias current, until about 2.8 µs at tt (3.1 µs at ss_cold) while the converter's vb node slews down.
+- rvi then rises to 1.2 V by 3.7 µs at tt (4.1 µs at ss_cold), and the op-amp's bias current arrives. The output common mode first rises from 1.57 V to 1.85 V, then falls to 0.045 V at 3.7 µs while the CMFB control (vcmfb) climbs from 0.22 V to 0.87 V, and it stays near AVSS until about 4.0 µs. With both outputs near the rail the differential path has no gain, so outp - outn drops from 27 mV to 3 mV and overshoots to 96 mV at 4.15 µs.
+- The common mode is back at 1.65 V by 4.8 µs, and outp - outn reads 31.97 mV from 5.0 µs at tt. At ss_cold the crash reaches 0.033 V at 4.1 µs and the output has settled by 5.4 µs.
+
+The trim does not see it. The SAR captures the strobe on the first rising clock edge after it, forces gain 32 on the second, and the comparator first decides on the falling edge after that (doc/notes/sar.md), so the first decision is at least 6 µs after the strobe. In the trim bench that is at 14 µs, 9 µs after the output settled. A strobe given as soon as AVDD has settled (1 µs) would have its first decision at 7 µs or later, after the 5.4 µs above. Nothing was mended. Not run: the same copies at ff_cold and ss_hot, and the start-up of the converter with DVDD late. The start-up bench checks only the settled state at 200 µs.
+
+## CI cost
+
+A CI machine may have two cores, and CI has 120 minutes. In the clean-clone CI run of commit 4fac9ee the 76 spec runs added up to 9,595 s of run time (trim 44 runs 4,194 s, start-up 4 runs 1,595 s, stability 4 runs 1,491 s, power-up 8 runs 1,197 s, THD 4 runs 824 s, range 215 s, noise 52 s, ac 27 s), and the same CI pinned to two cores took 5,270 s. The trim bench had to get dearer (section "The nan stop"), so the time came from the step limits of the other benches. ngspice takes the smaller of tstep and a fiftieth of the run as its largest step, so `.tran 5n 200u` makes at least 40,000 points whatever the circuit does.
+
+Each change below was run with `signoff sim signoff/agatrim.toml BENCH --corner C` on the cells of this commit (op-amp, network and driver extracted) at tt and at the corner of each row's worst figure in the CI run of 4fac9ee, and compared with that run. The figures at tt of the old decks come from the same command on a worktree of 4fac9ee. Run times are wall times of single runs with six to ten other ngspice runs on the 8-core machine, as in CI, and are a guide only: the sums that count are those of the CI runs below.
+
+| Bench | Before | After | Figures at tt, old deck and new | Figures at the worst corner, CI of 4fac9ee and new | Run time, a run |
+|---|---|---|---|---|---|
+| start-up | `.tran 5n 200u` | `.tran 50n 200u` | ref_err 0.485 and 0.485 mV, cm_err 6.7105 and 6.7105 mV | ref_err 1.699 and 1.699 mV at ff_cold, cm_err 28.01 and 28.01 mV at ss_cold | about 400 s before, 42 to 46 s after |
+| stability | `.tran 10n 80u`, `optran 0 0 0 10n 40u 10u` | `.tran 50n 80u`, `optran 0 0 0 10n 25u 5u` | pm_dm 75.4581 and 75.4581, pm_cm 78.2693 and 78.2693, pm_vi 86.1073 and 86.1073 deg, op_shift 0.0203 and 0.0235 mV | pm_dm 71.29 and 71.2899, pm_cm 76.491 and 76.4906, pm_vi 85.26 and 85.2605 deg at ff_cold, op_shift 0.0786 and 0.137 mV at ss_hot | about 370 s before, 150 to 180 s after with up to ten runs on the machine |
+| power-up | `.tran 10n 70u` | `.tran 10n 70u 0 20n` (tstep stays the grid of linearize, the largest step is 20 ns) | legs 2.241 and 2.241 V, excess 0.33553 and 0.33501 uA, cm 6.711 and 6.711 mV | legs 1.8978 and 1.89783 V at ss_cold, excess 19.662 and 19.676 uA at ss_hot, cm 28.01 and 28.01 mV at ss_cold | 104 to 184 s before, about 45 to 90 s after |
+| range | `.tran 10n 36u` | `.tran 250n 36u` | range_pos 14.13 and 14.13, range_neg 14.1301 and 14.1301, range_pos8 14.114 and 14.1145, range_neg8 14.207 and 14.2051 mV | range_pos and range_neg 14.195 and 14.1949 mV at ff_cold, range_neg8 14.245 and 14.2436 mV at ff_cold | about 54 s before, 30 s after |
+| THD | `.tran 20n 300u 100u 20n` | `.tran 20n 300u 100u 100n` (tstep stays the 20 ns grid of linearize) | -94.829 and -94.828 dBc | -92.129 and -92.128 dBc at ss_hot, 3.0 V | about 206 s before, about 60 s after |
+
+Every figure moved by less than its own noise, but for two. The power-up excess moves with the largest step, because the 1 µs averages are taken on a 10 ns grid interpolated between the computed points, and the current peak of the bias start-up is narrow. At ss_hot with DVDD 20 µs late it read 19.6615 µA with a 10 ns step, 19.6759 with 20 ns, 17.3076 with 50 ns, 16.6615 with 100 ns, 14.5597 with 200 ns and 12.4085 with 500 ns, so the 20 ns step was kept, and the 0.5 nA at tt is the same effect. The stability bench's op_shift_mv moved at ss_hot from 0.0786 to 0.137 mV (limit 10), because the transient operating point settles for 20 µs instead of 30 µs after its ramp. The phase margins, which the ac runs take at that point, are the same to the printed digits at every corner checked.
+
+Steps that stopped, each a failure and not a saving:
+
+- start-up: with `.tran 1u 200u` the ss_cold run stopped at 15.13 µs and with `.tran 200n 200u` at 11.43 µs, both with "timestep too small, trouble with node avdd" in the supply ramp; 100 ns ran (ref_err 1.187, cm_err 28.01 mV) and 50 ns was kept for margin at the same figures.
+- stability: with `.tran 1u 80u` newton lost avdd at 10 µs at tt, and with `.tran 200n 80u` the ff_cold run stopped at 9.48 µs on avdd; 100 ns and 50 ns gave the same figures at ff_cold and the same run time, and 50 ns was kept. With the 200 ns main step op_shift_mv at ss_hot read 0.172 mV, against 0.0786 at 50 ns.
+- stability's transient operating point: with steps of 50, 100 and 200 ns it failed at tt ("Transient op failed, timestep too small"), and op_shift_mv read 5349.54 mV. With 20 ns it ran at tt, ss_hot and ss_cold in about 75 s, but at ff_cold it was still in its third operating point after 266 s and was stopped. ngspice takes the operating point again before each of the five ac runs, and optran applies to each, so six transient operating points make most of the run: at tt the ramped transient took 15 s, the first operating point 33 s and the ac runs 166 s. A 20 µs operating point with a 10 µs ramp gave op_shift_mv 2.633 mV at ss_hot, 30 µs with a 10 µs ramp 0.108 mV, and 25 µs with a 5 µs ramp 0.137 mV, which was kept.
