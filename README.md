@@ -28,20 +28,26 @@ Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/d
 
 ## Results
 
-`.ci/run` on a clean clone of commit 6ed5861 (2026-12-25, empty HOME, 8 cores) took 1870 s, of which 1486 s were spec runs and 244 s the three faults. Its verdict was SIGNOFF PASS agatrim, with 40 of 40 spec items and 3 of 3 faults passed. signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS: zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught. The later clean-clone CI runs of commits 573ce76 (1479 s) and 6a8fa25 (1744 s), on the same benches and cells, printed the same spec table figure for figure and the same verdicts. The run before, of commit c7547a8 with the trim bench at the default chgtol, differed only in the corner that the cycles row names and in the supply rejection (61.59 dB against 61.596 dB).
+`.ci/run` on a clean clone of commit a882f77 (2026-12-25, empty HOME, 8 cores) took 1102 s, of which 873 s were spec runs and 130 s the three faults. Its verdict was SIGNOFF PASS agatrim, with 40 of 40 spec items and 3 of 3 faults passed, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS: zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught. Its main rows, typed out by `tools/results_table.py --short` from that run's spec table:
 
-The datasheet's section [Results](doc/datasheet.md#results) carries the spec table of the 6ed5861 run, each row with what stands behind it. The main figures of that run, all on the whole stage with the op-amp, network and driver extracted unless named, are:
+| Row | Limit | Worst | Corner | Netlist |
+|---|---|---|---|---|
+| Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5543 mV | ff_cold up_mv=-4 | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, under mismatch | at most 20 | 9.8397 mV | ff_cold sample 3 | stage, drawn core extracted |
+| Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.909 V/V | ff_cold | stage, drawn core extracted |
+| Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9938 V/V | ff_cold | stage, drawn core extracted |
+| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8581 mW | tt | stage, drawn core extracted |
+| Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.195 mV | ff_cold | stage, drawn core extracted |
+| Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.195 mV | ff_cold | stage, drawn core extracted |
+| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.29 deg | ff_cold | stage, drawn core extracted |
+| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 76.491 deg | ff_cold | stage, drawn core extracted |
+| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -92.128 dBc | ss_hot vdd=3.0 | stage, drawn core extracted |
+| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1076.2 kHz | ss_hot | stage, drawn core extracted |
+| Input-referred noise at 10 kHz, gain 32 (.noise) | at most 40 | 46.528 nV/rtHz | ss_hot | stage, drawn core extracted |
+| Model against transistors, cancellation range at full code | at most 3 | 0.69836 % | ss_cold | model fed by block decks, drawn core extracted |
+| SAR routed in sg13g2_stdcell, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 449.33 ns | tt | routed SAR |
 
-- residual output offset after trim, gain 32: 9.84 mV at worst under mismatch, against at most 20 mV;
-- cancellation range at full code: 14.033 to 14.245 mV over both gains, signs and corners, against 13.3 to 14.7 mV;
-- phase margins at gain 8 into the next-stage load: 71.3 degrees differential and 76.5 degrees common mode at worst, against at least 55;
-- THD at 10 kHz, 4 Vpp out, 3.0 V: -92.1 dBc at worst, against at most -60 dBc;
-- bandwidth at gain 32: 1076 kHz at worst, against at least 500 kHz;
-- power at 3.3 V and 27 C: 1.86 mW, against at most 5 mW;
-- the model against the transistors, range at full code: 0.71% at worst, against at most 3%;
-- the SAR routed by the OpenROAD flow: 449 ns setup slack, 0.14 ns hold slack, no router violations.
-
-The input noise, a stretch row, is missed at 46.5 nV/rtHz at ss_hot against 40. The noise rise, the other stretch row, is met at 0.406 dB. The items that stay open are in signoff/pending, which CI prints.
+Worst is the worst figure over the corners, mismatch samples and sweeps of the row, and Corner says where it fell. "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the other cells on their schematics. The input noise is a stretch row and is missed (46.5 against 40 nV/rtHz); the noise rise, the other stretch row, is met at 0.406 dB. The datasheet's section [Results](doc/datasheet.md#results) carries the full table of the same run, each row with what stands behind it. The items that stay open are in signoff/pending, which CI prints.
 
 ## Using the stage
 

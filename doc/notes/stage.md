@@ -150,3 +150,21 @@ Steps that stopped, each a failure and not a saving:
 - start-up: with `.tran 1u 200u` the ss_cold run stopped at 15.13 µs and with `.tran 200n 200u` at 11.43 µs, both with "timestep too small, trouble with node avdd" in the supply ramp; 100 ns ran (ref_err 1.187, cm_err 28.01 mV) and 50 ns was kept for margin at the same figures.
 - stability: with `.tran 1u 80u` newton lost avdd at 10 µs at tt, and with `.tran 200n 80u` the ff_cold run stopped at 9.48 µs on avdd; 100 ns and 50 ns gave the same figures at ff_cold and the same run time, and 50 ns was kept. With the 200 ns main step op_shift_mv at ss_hot read 0.172 mV, against 0.0786 at 50 ns.
 - stability's transient operating point: with steps of 50, 100 and 200 ns it failed at tt ("Transient op failed, timestep too small"), and op_shift_mv read 5349.54 mV. With 20 ns it ran at tt, ss_hot and ss_cold in about 75 s, but at ff_cold it was still in its third operating point after 266 s and was stopped. ngspice takes the operating point again before each of the five ac runs, and optran applies to each, so six transient operating points make most of the run: at tt the ramped transient took 15 s, the first operating point 33 s and the ac runs 166 s. A 20 µs operating point with a 10 µs ramp gave op_shift_mv 2.633 mV at ss_hot, 30 µs with a 10 µs ramp 0.108 mV, and 25 µs with a 5 µs ramp 0.137 mV, which was kept.
+
+**The CI runs.** `.ci/run` on a clean clone of commit a882f77 with an empty HOME took 1102 s of wall time on 8 cores (2026-12-25), with 873 s in the spec check and 130 s in the three faults of `signoff run signoff/agatrim.toml`. Its verdict was SIGNOFF PASS agatrim with 40 of 40 spec items and 3 of 3 faults, and the three cell configurations each ended in SIGNOFF PASS. The run time of each spec run is taken from its folder under build/signoff/agatrim/spec, from the first file written to the last, as for the run of 4fac9ee:
+
+| Bench | Runs | Run time, 4fac9ee (s) | Run time, a882f77 (s) |
+|---|---|---|---|
+| trim | 44 | 4,194 | 4,969 |
+| start-up | 4 | 1,595 | 143 |
+| stability | 4 | 1,491 | 573 |
+| power-up | 8 | 1,197 | 425 |
+| THD | 4 | 824 | 212 |
+| range | 4 | 215 | 88 |
+| noise | 4 | 52 | 41 |
+| ac | 4 | 27 | 22 |
+| all 76 | 76 | 9,595 | 6,473 |
+
+The trim runs took 113 s each on average against 95 s, the cost of the default chgtol, and the other 32 runs 1,504 s against 5,401 s. The model bench (250 s over four corners), the SAR flow (53 s) and the logic benches are not in the 76. Its spec table differs from that of 4fac9ee in the figures named in the datasheet's section "Results", each explained above or in section "The nan stop": the trim's supply rejection at tt sample 7 (61.59 against 61.596 dB) is that of the CI run of c7547a8, before chgtol was raised, and the model's range error (0.698 against 0.709% at ss_cold) moved because the model bench runs benches/range.sp itself, with its new 250 ns step; the range bench's own figures moved by at most 2 µV at tt and ff_cold, and the model bench's figures at ss_cold were not compared run by run.
+
+`make` on a fresh clone of commit a882f77 with an empty HOME built the SAR library, drew the op-amp, network and driver, and ran its one trim at tt with up_mv=4 on their extracted netlists (code -72, residual 0.18955 mV, 10.988 cycles) in 118 s of wall time, of which the trim run took 101 s alone on the machine. Before, its trim target drew no cell, and sign-off stopped with "layout of network: there is no file build/gds/network.gds".
