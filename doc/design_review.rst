@@ -199,8 +199,9 @@ say so.
      - Each of those benches takes the largest step its signals need, checked against the
        figures of the earlier CI at tt and at each row's worst corner, and the trim bench keeps
        tolerances that hold on fresh draws.
-     - The clean-clone CI runs on 8 cores and pinned to two cores, with their added-up run time
-       per bench, recorded in doc/notes/stage.md (section "CI cost").
+     - The clean-clone CI runs on 8 cores (1102 s, spec runs 6,473 s of run time) and pinned to
+       two cores (3684 s), with their added-up run time per bench, recorded in
+       doc/notes/stage.md (section "CI cost").
    * - B6
      - The SAR does not see pd, so a cal while pd is high ends at +-255 with done high, about
        450 mV at gain 32 on waking.

@@ -40,7 +40,7 @@ The trim bench must run in 90 s on one core. With a 10 ns step limit it took 101
 | 3, further | chgtol=3e-13 | 16,863 | codes move by one LSB at ss_cold and at ff_cold sample 3 and the run at ff_cold up_mv=-4 stops at once, so the limit of the truncation error now reaches the comparator's decisions |
 | 3, further | chgtol=1e-12 | | stops at 18.0 µs at tt |
 
-chgtol is the floor of the charge error that the step control allows on each capacitor. Which capacitors limited the steps was not looked into. 1e-13 C keeps every figure that the trim bench prints on the five runs, and it takes a third of the iterations away. Run back to back alone on the machine, the deck took 172 s before and 108 s after the change at 13:39 and 13:41 (the machine ran slower than an hour before, when the same deck took 131 s before and 100 s after). The run time stays over the 90 s budget by about 10 to 20%. What is left is about 20,000 Newton iterations, each evaluating 371 PSP103 devices and factoring the matrix of the extracted wiring. Fewer devices would be another circuit, a coarser extraction is sign-off's to choose, and a looser tolerance changes the decisions. The budget is recorded as out of reach with this netlist and simulator. After a restart of the machine, the deck of the clean-clone CI run of commit 573ce76 at tt, with the same options, took 87.6 s and then 93.9 s of wall time, run back to back alone on the machine at 14:59 and 15:01 (one ngspice thread, with sign-off's OSDI set-up in a .spiceinit), and it printed the code, residual and cycles of that CI run. So the same deck runs in 88 to 108 s as the machine's speed varies, and it meets the 90 s budget only on the faster runs, with no margin. The budget stays on the pending list.
+chgtol is the floor of the charge error that the step control allows on each capacitor. Which capacitors limited the steps was not looked into. 1e-13 C keeps every figure that the trim bench prints on the five runs, and it takes a third of the iterations away. Run back to back alone on the machine, the deck took 172 s before and 108 s after the change at 13:39 and 13:41 (the machine ran slower than an hour before, when the same deck took 131 s before and 100 s after). The run time stays over the 90 s budget by about 10 to 20%. What is left is about 20,000 Newton iterations, each evaluating 371 PSP103 devices and factoring the matrix of the extracted wiring. Fewer devices would be another circuit, a coarser extraction is sign-off's to choose, and a looser tolerance changes the decisions. The budget is recorded as out of reach with this netlist and simulator. After a restart of the machine, the deck of the clean-clone CI run of commit 573ce76 at tt, with the same options, took 87.6 s and then 93.9 s of wall time, run back to back alone on the machine at 14:59 and 15:01 (one ngspice thread, with sign-off's OSDI set-up in a .spiceinit), and it printed the code, residual and cycles of that CI run. So the same deck runs in 88 to 108 s as the machine's speed varies, and it meets the 90 s budget only on the faster runs, with no margin. The budget stays on the pending list. chgtol later went back to its default, because fresh mismatch draws stopped with 1e-13 (section "The nan stop"), and the trim at tt now takes about 101 s alone on the machine.
 
 **The trim bench stopped under mismatch.** In the clean-clone CI sign-off run, mismatch sample 8 at ff_cold stopped with "Timestep too small; time = 3.40035e-05", 3.5 ns after the clock edge at 34 µs, while code bits ran through the bridges, the kit buffers and the level shift: the nan stop (below and doc/notes/level_shift.md). Attempts, each first on copies of the failing signoff run decks (one ngspice thread, user time, with up to six other single-thread runs on the machine), then at tt with tools/spice.py (since removed), then on all 44 runs of the trim bench under `signoff sim signoff/agatrim.toml trim --samples 8` (five corners, the up_mv cases and eight samples at each of the four mismatch corners):
 
@@ -168,3 +168,5 @@ Steps that stopped, each a failure and not a saving:
 The trim runs took 113 s each on average against 95 s, the cost of the default chgtol, and the other 32 runs 1,504 s against 5,401 s. The model bench (250 s over four corners), the SAR flow (53 s) and the logic benches are not in the 76. Its spec table differs from that of 4fac9ee in the figures named in the datasheet's section "Results", each explained above or in section "The nan stop": the trim's supply rejection at tt sample 7 (61.59 against 61.596 dB) is that of the CI run of c7547a8, before chgtol was raised, and the model's range error (0.698 against 0.709% at ss_cold) moved because the model bench runs benches/range.sp itself, with its new 250 ns step; the range bench's own figures moved by at most 2 µV at tt and ff_cold, and the model bench's figures at ss_cold were not compared run by run.
 
 `make` on a fresh clone of commit a882f77 with an empty HOME built the SAR library, drew the op-amp, network and driver, and ran its one trim at tt with up_mv=4 on their extracted netlists (code -72, residual 0.18955 mV, 10.988 cycles) in 118 s of wall time, of which the trim run took 101 s alone on the machine. Before, its trim target drew no cell, and sign-off stopped with "layout of network: there is no file build/gds/network.gds".
+
+The same CI pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 851daba, which adds only documents and the `--short` option of tools/results_table.py to a882f77, empty HOME, 2026-12-25) passed in 3684 s, 61 minutes, against 5,270 s for 4fac9ee and CI's 120 minutes. Its spec check took 3263 s and its three faults 270 s, its verdicts were those of the 8-core run, and its spec table was the same figure for figure. Its 76 spec runs added up to 6,129 s of run time (trim 4,589, stability 588, power-up 432, THD 219, start-up 143, range 95, noise 42, ac 21), so a trim run took 104 s on average with one other run beside it. A slow day like that of 6ed5861 (1870 s against 1618 s on 8 cores, about 16% slower) would bring it near 71 minutes.
