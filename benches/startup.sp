@@ -50,8 +50,8 @@ xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 
 xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
 
-* the ramps' breakpoints and the step control place the points; 50 ns is the largest step
-* that holds, since at 1 us and at 200 ns newton loses avdd in the ss_cold supply ramp
+* the ramps' breakpoints and the step control place the points; at 1 us and at 200 ns newton
+* lost avdd in the ss_cold supply ramp, 100 ns ran, and 50 ns is kept for margin
 .tran 50n 200u
 .control
 save vref outp outn avdd xdut.xstage.rvi

@@ -59,8 +59,8 @@ xload outp outn 0 cm next_stage
 
 .include harness/stage_nodeset.sp
 
-* a 100 ns largest step puts the interpolation error of the 20 ns grid near -106 dBc,
-* well below the -92 dBc of the worst corner
+* tstep stays the 20 ns grid of linearize; with a 100 ns largest step the thd read -94.828 dBc
+* at tt and -92.128 at ss_hot, against -94.829 and -92.129 with 20 ns (doc/notes/stage.md, "CI cost")
 .tran 20n 300u 100u 100n
 .control
 save outp outn

@@ -26,6 +26,7 @@ robustness: sar-lib layout
 	  worst=$$(printf '%s\n%s\n' "$$worst" "$$value" | grep -v none | sort -g | tail -1); \
 	done; \
 	echo "== robustness: $$finished of $$expected runs finished, worst residual $$worst mV, stopped:$${stopped:- none} (signoff exit $$status, log build/robustness.log)"; \
+	grep -E '^row robust_residual' build/robustness.log | sed 's/^/== /'; \
 	if [ $$status -gt 1 ] || [ $$finished -ne $$expected ] || [ $$runs -ne $$expected ]; then \
 	  echo "== robustness: FAILED"; exit 1; \
 	fi; \

@@ -72,7 +72,7 @@ A trim runs at gain 32 whatever the gain pin says. With the upstream stage conne
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a cell, and the stage top agatrim.sp. cells/network.sp is typed out by cells/network_gen.py |
 | rtl/ | the SAR (sar.sv) and its d_cosim wrapper (sar_cosim.sv) |
-| benches/ | the stage benches (trim, range, ac, stability, startup, thd, noise), block benches in benches/blocks/, the THD script in benches/post/ |
+| benches/ | the stage benches (trim, range, ac, stability, startup, thd, noise), block benches in benches/blocks/, the THD script in benches/post/, the stage's cells and drawn layouts (stage.toml) and the crossing corners (crossings.toml) that the configurations outside CI share, and robustness.toml for `make robustness` |
 | layout/ | one klayout.db drawing script a drawn cell (opamp, network, driver) with its picture, picture.py that renders them, and rules.py, the project's own LU.b and wide-metal check |
 | model/ | the stage model (agatrim.py), its command bench (bench.py) with the block decks in model/decks/, and the records too long for CI (records.py) |
 | flow/ | the SAR's OpenROAD flow: run.sh, the flow configuration and the SDC |

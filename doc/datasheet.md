@@ -61,7 +61,7 @@ Sign bit 0 sources current into the inp string's injection node, which moves out
 
 ## Power-up and supply order
 
-AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end. After a 1 µs AVDD ramp the converter starts the bias about 2 to 3 µs later, the output common mode swings to AVSS and back while the CMFB settles, and the outputs have settled about 4 to 4.5 µs after AVDD (copies of the trim deck at tt and at one ss_cold mismatch sample, doc/notes/stage.md, section "The dip and kick before the strobe"). The first comparator decision comes at least 6 µs after a calibrate strobe, so in those two runs a strobe given as soon as AVDD has settled and reset is released would still be decided on a settled output. The other corners were not run.
+AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end. After a 1 µs AVDD ramp the converter starts the bias about 2 to 3 µs later, the output common mode swings to AVSS and back while the CMFB settles, and the outputs have settled about 4 to 4.5 µs after AVDD (copies of the trim deck of a882f77 at tt and at one ss_cold mismatch sample, doc/notes/stage.md, section "The dip and kick before the strobe"). The first comparator decision comes at least 6 µs after a calibrate strobe, so in those two runs a strobe given as soon as AVDD has settled and reset is released would still be decided on a settled output. The other corners were not run.
 
 ## Simulating the stage
 

@@ -125,7 +125,7 @@ The static currents are leakage of the whole cell and are highest with the fast 
 
     signoff sim benches/robustness.toml trim --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 8 --seed 7 -j 2 --out build/robustness
 
-benches/robustness.toml includes the stage's cells, drawn layouts and simulator options (benches/stage.toml), the locked corners and the crossings, and holds one row on the residual. The op-amp, network and driver are extracted, the other cells are schematics. The target judges each of the 64 runs on its own log, since signoff prints one line a corner with the samples as ranges: a run with no residual is a stopped run, and a stopped run fails the target. Run with ROBUSTNESS_JOBS=4 on the trim bench of this commit (gear, reltol=5e-4, chgtol at its default, trtol 1), all 64 runs finished and the worst residual was 9.06 mV at ss_hot_fast_passives sample 5, against the 20 mV of the row:
+benches/robustness.toml includes the stage's cells, drawn layouts and simulator options (benches/stage.toml), the locked corners and the crossings, and holds one row on the residual. The op-amp, network and driver are extracted, the other cells are schematics. The target judges each of the 64 runs on its own log, since signoff prints one line a corner with the samples as ranges: a run with no residual is a stopped run, and a stopped run fails the target. Run with ROBUSTNESS_JOBS=4 on the cells and trim bench that were committed as a882f77 (gear, reltol=5e-4, chgtol at its default, trtol 1), all 64 runs finished and the worst residual was 9.06 mV at ss_hot_fast_passives sample 5, against the 20 mV of the row:
 
 | Corner | Residual of samples 1 to 8 (mV) |
 |---|---|
@@ -158,4 +158,5 @@ Only each block's shortest bench was run. The op-amp's operating point and outpu
 | The first cut of the crossings target ran idac_dnl as 16 mismatch samples at each crossing (38 of 64 DNL values over 0.5 LSB) and never without mismatch, and took 12 minutes | `--corner` replaces the corners of every row, so the DAC's mismatch rows, meant for tt, were run at the crossings | `--samples 0` in the target leaves the rows with samples out and runs idac_dnl once a corner |
 | The first cut exited 1 for a missed row just as for a run that stopped | `signoff sim` returns 1 in both cases | the target reads the printed log and fails only when a bench line carries no figures, a figure is lost or signoff itself stops |
 | network_beta phase at 5 MHz over 10° at the two wcs crossings | schematic against the extracted array, see above | none in the cell, since the drawn array meets |
+| The first cut of `make robustness` reported 8 bench lines, no stopped run and a worst residual of "1.3805..8.4166" after 64 runs | signoff prints one line a corner for a mismatch run, with each figure as a range over the samples, so counting lines counts corners and a stopped sample would not show | the target reads each run's own log, counts the runs with a residual against corners times samples, and prints the row's own line |
 | idac DNL 0.502 LSB at ff_cold_slow_passives and ff_cold | bit-6 weight at the ff MOS corner | ladder units at w=19u l=4u, 0.470 LSB |

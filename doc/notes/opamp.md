@@ -42,7 +42,7 @@ Operating point testbench (benches/blocks/opamp_op.sp). The output pole is estim
 | ss_cold | 424 | -29.2 | 78 |
 | ff_cold | 463 | +15.0 | 91 |
 
-These operating-point figures are from the schematic with the finger counts and the vbnc diode of the current cell (`signoff sim` of benches/blocks/opamp_op.sp through a configuration that includes signoff/opamp.toml, `--schematic`). The loop and closed-loop tables around it were made before those changes, and every schematic table here was made while the schematic still wrote the four bent resistors straight, at 49.4 kΩ and 102.8 kΩ. With the bends, the operating-point run at tt gave 462.2 µA against 461.5 µA and the same output common-mode error (6.62 mV). The stage benches simulate the extracted cell, which always had the bends.
+These operating-point figures are from the schematic with the finger counts and the vbnc diode of the current cell (`signoff sim` of benches/blocks/opamp_op.sp through a configuration that includes signoff/opamp.toml, `--schematic`). The loop and closed-loop tables around it were made before those changes, and every schematic table here was made while the schematic still wrote the four bent resistors straight, at 49.4 kΩ and 102.8 kΩ. With the bends, the same operating-point run at tt on the schematic committed in a882f77 gave 462.2 µA against 461.5 µA and the same output common-mode error (6.62 mV). The stage benches simulate the extracted cell, which always had the bends.
 
 The output pole is at least 14 times the higher crossover at every corner (the requirement is 2.5 times at ff_cold).
 

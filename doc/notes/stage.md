@@ -121,7 +121,7 @@ The stops of attempt 2 are those of this section: 3.6 ns after a clock edge, whi
 
 ## The dip and kick before the strobe
 
-doc/plots/trim_settling.png shows outp - outn at gain 8 dipping to about 0 and kicking to about +95 mV between 3.5 and 4.5 µs, before the strobe at 4.05 µs, where it should sit near 30 mV. Copies of two trim run decks were run to 5 and 9 µs with the output common mode, the converter's nodes and the op-amp's bias and CMFB nodes saved: the run at tt with up_mv=4 (on the cells of this commit, the op-amp, network and driver extracted) and mismatch sample 1 of seed 7 at ss_cold from `make robustness`. No logic input moves between the release of reset at 2 µs and the clock edge at 4 µs, and the code stays at 0. The cause is the end of power-up, in the stage's own bias:
+doc/plots/trim_settling.png shows outp - outn at gain 8 dipping to about 0 and kicking to about +95 mV between 3.5 and 4.5 µs, before the strobe at 4.05 µs, where it should sit near 30 mV. Copies of two trim run decks were run to 5 and 9 µs with the output common mode, the converter's nodes and the op-amp's bias and CMFB nodes saved: the run at tt with up_mv=4 (on the cells that were committed as a882f77, the op-amp, network and driver extracted) and mismatch sample 1 of seed 7 at ss_cold from `make robustness`. No logic input moves between the release of reset at 2 µs and the clock edge at 4 µs, and the code stays at 0. The cause is the end of power-up, in the stage's own bias:
 
 - AVDD reaches its level at 1 µs, but the converter holds rvi near 0 V and the op-amp's bias pin near AVDD, so the op-amp runs with no bias current, until about 2.8 µs at tt (3.1 µs at ss_cold) while the converter's vb node slews down.
 - rvi then rises to 1.2 V by 3.7 µs at tt (4.1 µs at ss_cold), and the op-amp's bias current arrives. The output common mode first rises from 1.57 V to 1.85 V, then falls to 0.045 V at 3.7 µs while the CMFB control (vcmfb) climbs from 0.22 V to 0.87 V, and it stays near AVSS until about 4.0 µs. With both outputs near the rail the differential path has no gain, so outp - outn drops from 27 mV to 3 mV and overshoots to 96 mV at 4.15 µs.
@@ -133,7 +133,7 @@ The trim does not see it. The SAR captures the strobe on the first rising clock 
 
 A CI machine may have two cores, and CI has 120 minutes. In the clean-clone CI run of commit 4fac9ee the 76 spec runs added up to 9,595 s of run time (trim 44 runs 4,194 s, start-up 4 runs 1,595 s, stability 4 runs 1,491 s, power-up 8 runs 1,197 s, THD 4 runs 824 s, range 215 s, noise 52 s, ac 27 s), and the same CI pinned to two cores took 5,270 s. The trim bench had to get dearer (section "The nan stop"), so the time came from the step limits of the other benches. ngspice takes the smaller of tstep and a fiftieth of the run as its largest step, so `.tran 5n 200u` makes at least 40,000 points whatever the circuit does.
 
-Each change below was run with `signoff sim signoff/agatrim.toml BENCH --corner C` on the cells of this commit (op-amp, network and driver extracted) at tt and at the corner of each row's worst figure in the CI run of 4fac9ee, and compared with that run. The figures at tt of the old decks come from the same command on a worktree of 4fac9ee. Run times are wall times of single runs with six to ten other ngspice runs on the 8-core machine, as in CI, and are a guide only: the sums that count are those of the CI runs below.
+Each change below was run with `signoff sim signoff/agatrim.toml BENCH --corner C` on the cells and benches that were committed as a882f77 (op-amp, network and driver extracted) at tt and at the corner of each row's worst figure in the CI run of 4fac9ee, and compared with that run. The figures at tt of the old decks come from the same command on a worktree of 4fac9ee. Run times are wall times of single runs with six to ten other ngspice runs on the 8-core machine, as in CI, and are a guide only: the sums that count are those of the CI runs below.
 
 | Bench | Before | After | Figures at tt, old deck and new | Figures at the worst corner, CI of 4fac9ee and new | Run time, a run |
 |---|---|---|---|---|---|
