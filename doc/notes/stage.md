@@ -170,3 +170,5 @@ The trim runs took 113 s each on average against 95 s, the cost of the default c
 `make` on a fresh clone of commit a882f77 with an empty HOME built the SAR library, drew the op-amp, network and driver, and ran its one trim at tt with up_mv=4 on their extracted netlists (code -72, residual 0.18955 mV, 10.988 cycles) in 118 s of wall time, of which the trim run took 101 s alone on the machine. Before, its trim target drew no cell, and sign-off stopped with "layout of network: there is no file build/gds/network.gds".
 
 The same CI pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 851daba, which adds only documents and the `--short` option of tools/results_table.py to a882f77, empty HOME, 2026-12-25) passed in 3684 s, 61 minutes, against 5,270 s for 4fac9ee and CI's 120 minutes. Its spec check took 3263 s and its three faults 270 s, its verdicts were those of the 8-core run, and its spec table was the same figure for figure. Its 76 spec runs added up to 6,129 s of run time (trim 4,589, stability 588, power-up 432, THD 219, start-up 143, range 95, noise 42, ac 21), so a trim run took 104 s on average with one other run beside it. A slow day like that of 6ed5861 (1870 s against 1618 s on 8 cores, about 16% slower) would bring it near 71 minutes.
+
+A last clean-clone CI run of commit 185bda1, which changes only comments in the start-up and THD decks and the summary of `make robustness`, took 1159 s on 8 cores with an empty HOME (920 s in the spec check, 136 s in the faults), with the same verdicts and the same spec table as the run of a882f77.
