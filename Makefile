@@ -19,7 +19,7 @@ include mk/plots.mk
 include mk/robustness.mk
 
 setup:
-	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout
+	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest klayout
 
 # main job: one trim at tt with the upstream stage at +4 mV, on the drawn cells, under sign-off's own set-up
 trim: sar-lib layout

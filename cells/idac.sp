@@ -7,7 +7,7 @@ XB3 vm vm avss avss sg13_hv_nmos w=1.5u l=6u
 XC1 vg avss cap_cmim w=10u l=10u $ holds vg against the drain steps of the legs
 
 * series units
-XR7 iref vg n6 avss sg13_hv_nmos w=19u l=4u $ w/l where the systematic dnl of ff_cold and ss_cold balance, near 0.47 lsb each
+XR7 iref vg n6 avss sg13_hv_nmos w=19u l=4u $ w/l where the ff_cold and ss_cold systematic dnl balance near 0.47 lsb. a lower w/l spreads less under mismatch but leaves the msb leg short by more than it gains
 XR6 n6 vg n5 avss sg13_hv_nmos w=19u l=4u
 XR5 n5 vg n4 avss sg13_hv_nmos w=19u l=4u
 XR4 n4 vg n3 avss sg13_hv_nmos w=19u l=4u

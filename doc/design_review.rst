@@ -165,8 +165,11 @@ say so.
      - The stage settles and the preamp auto-zeros in the high phase, the preamp amplifies from
        the falling edge, and a strobe delayed inside the comparator fires the latch 1.2 to
        1.5 us into the low phase.
-     - Later work, with offset storage: the comparator's offset bench under 16 samples and the
-       project's own residual row at 5 mV. Not built yet.
+     - Row comparator_offset_3sigma of benches/blocks/blocks.toml (benches/blocks/comparator_offset.sp,
+       16 fixed-seed samples at tt and ss_cold, `make block-mismatch`), the comparator_decide rows
+       on the strobe's early and late margins at the four corners, and the project's own row
+       residual_margin (5 mV, 8 samples at the four corners) in CI. Figures in
+       doc/notes/comparator.md.
    * - B2
      - A higher ladder gate voltage lifts every ladder node by about 0.4 V while each unit keeps
        its current and W/L, so DNL stays near 1.08 LSB and the leg drains are squeezed at
@@ -174,8 +177,11 @@ say so.
      - serious
      - Current density is the lever (a lower W/L at the same or a larger area), balanced against
        the systematic DNL at ff_cold and ss_cold.
-     - Later work, with the residual: `make block-mismatch` under 16 samples and the idac bench
-       at the four corners. DNL stays in signoff/pending (block_mismatch) until then.
+     - `make block-mismatch` (idac_dnl under 16 fixed-seed samples at tt) and the idac bench at
+       the four corners. Three units of lower W/L at the same or a larger area were run under
+       mismatch and all missed (1.111, 1.127 and 1.785 LSB against 1.084 for the unit kept), so
+       DNL stays in signoff/pending (block_mismatch) with its best figure and six attempts
+       (doc/notes/block_mismatch.md, doc/notes/idac.md).
    * - B3
      - The 5 mV residual budget summed to 4.6 mV before decision noise of 0.8 to 1.3 mV rms,
        and the first step's settling error at 2 us is 0.45 LSB with the second pole at ss_hot.
@@ -183,7 +189,10 @@ say so.
      - The 5 mV target is the transient's noiseless figure, the noise is carried by the model's
        residual record, and the split cycle of B1 settles the stage and the preamp in separate
        phases.
-     - Later work, with the residual: the residual rows and `make model-records`.
+     - Rows residual_mismatch and residual_margin (noiseless transient, 8 samples at the four
+       corners) in CI, the decision noise deck and residual record of `make model-records` at tt
+       and ss_hot, and the residual record's cases in tests/python/test_model.py. Figures in
+       doc/notes/model.md.
    * - B4
      - In power-down the converter's start-up lifts su when rvi falls, so the converter restarts
        or fights pd's pull-ups, 8 to 40 uA against a 5 uA row.

@@ -201,3 +201,128 @@ def input_noise(magnitude, blocks):
 def noise_rise_db(blocks):
     """Noise at full code over noise at code zero, gain 32."""
     return 20 * math.log10(input_noise(CODES - 1, blocks) / input_noise(0, blocks))
+
+
+# residual under mismatch and decision noise
+
+SIGNED_FIGURES = ("opamp_offset", "comparator_offset")
+POSITIVE_FIGURES = ("vref", "r_vi", "r1a", "r1b", "ra", "rb", "converter_gain", "mirror_gain")
+
+
+def checked(name, value, least=None, above=None, infinite=False):
+    """A block figure as a float, refused when it is not a number, nan, or out of its bounds."""
+    if isinstance(value, bool):
+        raise ValueError(f"{name} is {value!r}, not a number")
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is {value!r}, not a number") from error
+    if math.isnan(number) or (math.isinf(number) and not infinite):
+        raise ValueError(f"{name} is {number}")
+    if least is not None and number < least:
+        raise ValueError(f"{name} is {number:.6g}, below {least:.6g}")
+    if above is not None and number <= above:
+        raise ValueError(f"{name} is {number:.6g}, not above {above:.6g}")
+    return number
+
+
+def check_fractions(fractions):
+    """The ladder's fraction at every code, finite and never falling from one code to the next."""
+    if fractions is None:
+        raise ValueError("no ladder fractions")
+    try:
+        values = np.asarray(fractions, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"ladder fractions unreadable: {error}") from error
+    if values.shape != (CODES,):
+        raise ValueError(f"ladder fractions hold {values.size} codes, expected {CODES}")
+    if not np.all(np.isfinite(values)):
+        code = int(np.flatnonzero(~np.isfinite(values))[0])
+        raise ValueError(f"ladder fraction at code {code} is not finite")
+    falls = np.flatnonzero(np.diff(values) < 0)
+    if falls.size:
+        step = falls[0]
+        raise ValueError(f"ladder not monotonic: code {step + 1} gives {values[step + 1]:.6g},"
+                         f" below {values[step]:.6g} at code {step}")
+    return values
+
+
+def check_blocks(blocks):
+    """Every block figure that a trim reads, refused when missing or impossible."""
+    try:
+        for name in SIGNED_FIGURES:
+            checked(name, blocks[name])
+        for name in POSITIVE_FIGURES:
+            checked(name, blocks[name], above=0.0)
+        checked("r_source", blocks["r_source"], least=0.0)
+        for name in ("rout_source", "rout_sink"):
+            checked(name, blocks[name], above=0.0, infinite=True)
+        for key in ("src0", "snk0", "src1", "snk1"):
+            checked(f"driver gain {key}", blocks["driver_gains"][key], above=0.0)
+        check_fractions(blocks["fractions"])
+    except KeyError as missing:
+        raise ValueError(f"no block figure {missing}") from None
+    return blocks
+
+
+def trimmed(offset, blocks, comparator_offset, decision_noise, rng, shift, gain=32):
+    """Output-referred residual of one trim with fresh noise on every decision."""
+    code = sar_search(offset, blocks, gain, comparator_offset, decision_noise, rng, shift)
+    return residual(offset, code, blocks, shift) * closed_loop_gain(blocks, gain)
+
+
+def residual_draws(blocks, draws, rng, decision_noise, opamp_sigma, comparator_sigma,
+                   upstream=(-4e-3, 4e-3), gain=32):
+    """Output-referred residuals of trims, each with its own upstream, op-amp and comparator offset.
+
+    The op-amp and comparator offsets are the block figures plus a normal draw of the given
+    sigma. decision_noise is the rms at the comparator's input (the stage output), drawn anew
+    on every decision.
+    """
+    check_blocks(blocks)
+    decision_noise = checked("decision noise", decision_noise, least=0.0)
+    opamp_sigma = checked("op-amp offset sigma", opamp_sigma, least=0.0)
+    comparator_sigma = checked("comparator offset sigma", comparator_sigma, least=0.0)
+    upstream = [checked("upstream offset", value) for value in upstream]
+    if not upstream or int(draws) < 1:
+        raise ValueError("no draws")
+
+    codes, shifts = transfer(blocks)
+    table = dict(zip(codes.tolist(), shifts.tolist()))
+    residuals = np.empty(int(draws))
+    for index in range(residuals.size):
+        opamp = blocks["opamp_offset"] + rng.normal(0.0, opamp_sigma)
+        comparator = blocks["comparator_offset"] + rng.normal(0.0, comparator_sigma)
+        offset = offset_before(upstream[rng.integers(len(upstream))], opamp, gain)
+        residuals[index] = trimmed(offset, blocks, comparator, decision_noise, rng,
+                                   table.__getitem__, gain)
+    return residuals
+
+
+def tail_ppm(residuals, limit):
+    """Parts per million beyond +-limit from a normal distribution fitted to the residuals."""
+    # scipy is imported here alone, so the model bench in CI keeps to numpy
+    from scipy import stats
+
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.size < 10 or not np.all(np.isfinite(residuals)):
+        raise ValueError(f"no tail fit to {residuals.size} residuals")
+    limit = checked("tail limit", limit, above=0.0)
+    fitted = stats.norm(*stats.norm.fit(residuals))
+    return (fitted.sf(limit) + fitted.cdf(-limit)) * 1e6
+
+
+def residual_summary(residuals, inner=5e-3, outer=20e-3):
+    """Shares within the two limits, spread, worst value and the fitted tail beyond the outer."""
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.size == 0 or not np.all(np.isfinite(residuals)):
+        raise ValueError("residuals missing or not finite")
+    return {
+        "draws": residuals.size,
+        "mean": float(np.mean(residuals)),
+        "sigma": float(np.std(residuals)),
+        "worst": float(worst_of(residuals)),
+        "within_inner": float(np.mean(np.abs(residuals) <= inner)),
+        "within_outer": float(np.mean(np.abs(residuals) <= outer)),
+        "beyond_outer_ppm": tail_ppm(residuals, outer),
+    }

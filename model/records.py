@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Model records too long for CI: trim transfer, residual under mismatch, noise against code.
 
-Every figure printed here comes from the model, fed by the block figures that the model bench
-wrote at one corner (blocks.json in its run folder).
+Every figure printed by `record` comes from the model, fed by the block figures that the model
+bench wrote at one corner (blocks.json in its run folder) and by the rms of the decision noise
+deck, which `noise-deck` runs on the same run's kit set-up and cells.
 """
 import argparse
 import json
-import math
+import os
 import pathlib
 import sys
 
@@ -14,15 +15,19 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import agatrim  # noqa: E402
+import bench  # noqa: E402
 
-# block mismatch record at tt, 16 samples (doc/notes/block_mismatch.md)
+# Block mismatch, section "Results", 16 samples at tt, seed 0. The comparator's sigma is that
+# of the comparator with offset storage, at the stage output.
 OPAMP_OFFSET_SIGMA = 0.996e-3
-COMPARATOR_OFFSET_SIGMA = 2.76e-3
+COMPARATOR_OFFSET_SIGMA = 0.274e-3
 UPSTREAM_OFFSET = 4e-3
 TRIM_GAIN = 32
+INNER_LIMIT = 5e-3
+OUTER_LIMIT = 20e-3
 
-# smallest closed-loop bandwidth at gain 32 over the corners, the ac bench in CI
-BANDWIDTH = 1.076e6
+DECISION_FIGURES = ("clk_v", "clkb_v", "preamp_gain", "preamp_pole_hz", "gain_10k",
+                    "preamp_noise_mv", "stage_noise_mv", "decision_noise_mv")
 
 
 def load(path):
@@ -48,33 +53,52 @@ def transfer_record(blocks):
     return lines, codes, shifts
 
 
-def comparator_noise(blocks, temp_c):
-    """Stage output noise over the gain-32 bandwidth, as the comparator sees it (an estimate)."""
-    density = agatrim.input_noise(agatrim.CODES - 1, blocks)
-    return density * agatrim.closed_loop_gain(blocks, TRIM_GAIN) * math.sqrt(math.pi / 2 * BANDWIDTH)
+def decision_noise(run, folder):
+    """Decision noise deck on the kit set-up and cells of one model bench run."""
+    run = pathlib.Path(run).resolve()
+    for name, file in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        if not (run / file).is_file():
+            raise bench.BenchError(f"{run / file}: missing, run the model bench first")
+        os.environ[name] = str(run / file)
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.spiceinit(folder)
+    figures = bench.simulate(folder, "decision_noise", bench.DECKS / "decision_noise.sp",
+                             DECISION_FIGURES)
+
+    # the deck holds cmpclk low, and a comparator left in its storage phase would read the
+    # preamp with both inputs on outn
+    if not figures["clk_v"] < 0.1 * figures["clkb_v"]:
+        raise bench.BenchError(f"decision_noise: clk {figures['clk_v']:.3g} V, clkb"
+                               f" {figures['clkb_v']:.3g} V, not the amplify phase")
+    if not figures["preamp_gain"] > 1:
+        raise bench.BenchError(f"decision_noise: preamp gain {figures['preamp_gain']:.3g}")
+    for name in ("preamp_pole_hz", "preamp_noise_mv", "stage_noise_mv", "decision_noise_mv"):
+        if not figures[name] > 0:
+            raise bench.BenchError(f"decision_noise: {name} is {figures[name]}")
+    return {name: figures[name] for name in DECISION_FIGURES}
 
 
-def residual_record(blocks, draws, seed, temp_c):
+def residual_record(blocks, draws, seed, noise):
     rng = np.random.default_rng(seed)
-    noise = comparator_noise(blocks, temp_c)
-    gain = agatrim.closed_loop_gain(blocks, TRIM_GAIN)
-    residuals = []
-    for _ in range(draws):
-        upstream = UPSTREAM_OFFSET * rng.choice([-1, 1])
-        opamp = blocks["opamp_offset"] + rng.normal(0.0, OPAMP_OFFSET_SIGMA)
-        comparator = blocks["comparator_offset"] + rng.normal(0.0, COMPARATOR_OFFSET_SIGMA)
-        offset = agatrim.offset_before(upstream, opamp, TRIM_GAIN)
-        code = agatrim.sar_search(offset, blocks, TRIM_GAIN, comparator, noise, rng)
-        residuals.append(agatrim.residual(offset, code, blocks) * gain)
-    residuals = np.array(residuals)
+    residuals = agatrim.residual_draws(blocks, draws, rng, noise, OPAMP_OFFSET_SIGMA,
+                                       COMPARATOR_OFFSET_SIGMA, (-UPSTREAM_OFFSET, UPSTREAM_OFFSET),
+                                       TRIM_GAIN)
+    summary = agatrim.residual_summary(residuals, INNER_LIMIT, OUTER_LIMIT)
     return [
         f"residual over {draws} draws, seed {seed} (model, output-referred at gain 32)",
-        f"  op-amp offset sigma {OPAMP_OFFSET_SIGMA * 1e3:.3f} mV, comparator offset sigma"
-        f" {COMPARATOR_OFFSET_SIGMA * 1e3:.2f} mV, upstream offset +-{UPSTREAM_OFFSET * 1e3:.0f} mV",
-        f"  comparator decision noise {noise * 1e3:.3f} mV rms (estimate)",
-        f"  mean {np.mean(residuals) * 1e3:.3f} mV, sigma {np.std(residuals) * 1e3:.3f} mV,"
-        f" worst {np.max(np.abs(residuals)) * 1e3:.3f} mV",
-        f"  over 20 mV: {int(np.sum(np.abs(residuals) > 20e-3))} of {draws}",
+        f"  op-amp offset {blocks['opamp_offset'] * 1e3:.3f} mV,"
+        f" sigma {OPAMP_OFFSET_SIGMA * 1e3:.3f} mV",
+        f"  comparator offset {blocks['comparator_offset'] * 1e3:.3f} mV,"
+        f" sigma {COMPARATOR_OFFSET_SIGMA * 1e3:.2f} mV",
+        f"  upstream offset +-{UPSTREAM_OFFSET * 1e3:.0f} mV",
+        f"  decision noise {noise * 1e3:.3f} mV rms on every decision",
+        f"  mean {summary['mean'] * 1e3:.3f} mV, sigma {summary['sigma'] * 1e3:.3f} mV,"
+        f" worst {summary['worst'] * 1e3:.3f} mV",
+        f"  within {INNER_LIMIT * 1e3:.0f} mV: {summary['within_inner'] * 100:.1f}%,"
+        f" within {OUTER_LIMIT * 1e3:.0f} mV: {summary['within_outer'] * 100:.1f}%",
+        f"  beyond {OUTER_LIMIT * 1e3:.0f} mV: {summary['beyond_outer_ppm']:.3g} ppm"
+        " from a normal fit",
     ]
 
 
@@ -110,37 +134,57 @@ def plot(path, codes, shifts, stage, corner):
     figure.savefig(path)
 
 
+def stage_points(path):
+    figures = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if name.startswith("stage_range_"):
+            figures[name] = float(value)
+    try:
+        return {"pos32": figures["stage_range_pos_mv"], "neg32": -figures["stage_range_neg_mv"],
+                "pos8": figures["stage_range_pos8_mv"], "neg8": -figures["stage_range_neg8_mv"]}
+    except KeyError as missing:
+        raise SystemExit(f"{path}: no figure {missing}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("blocks", help="blocks.json of a model bench run")
-    parser.add_argument("--draws", type=int, default=1000)
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--plot", help="PNG of the transfer against the transistors")
-    parser.add_argument("--stage", help="command.log of the same run, for the transistor points")
+    commands = parser.add_subparsers(dest="command", required=True)
+    deck = commands.add_parser("noise-deck", help="run the decision noise deck")
+    deck.add_argument("run", help="run folder of a model bench run (header.spice, cells.spice)")
+    deck.add_argument("folder", help="folder for the deck's own run")
+    record = commands.add_parser("record", help="print the records of one model bench run")
+    record.add_argument("blocks", help="blocks.json of a model bench run")
+    record.add_argument("--decision-noise-mv", type=float, required=True,
+                        help="rms at the comparator's decision, output-referred")
+    record.add_argument("--draws", type=int, default=1000)
+    record.add_argument("--seed", type=int, default=1)
+    record.add_argument("--plot", help="PNG of the transfer against the transistors")
+    record.add_argument("--stage", help="command.log of the same run, for the transistor points")
     arguments = parser.parse_args()
 
+    if arguments.command == "noise-deck":
+        figures = decision_noise(arguments.run, arguments.folder)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+
+    if arguments.plot and not arguments.stage:
+        raise SystemExit("--plot needs --stage")
     blocks = load(arguments.blocks)
     temp = blocks["temp_c"]
     lines, codes, shifts = transfer_record(blocks)
-    lines += residual_record(blocks, arguments.draws, arguments.seed, temp)
+    lines += residual_record(blocks, arguments.draws, arguments.seed,
+                             arguments.decision_noise_mv * 1e-3)
     lines += noise_record(blocks, temp)
     print("\n".join(lines))
 
     if arguments.plot:
-        if not arguments.stage:
-            raise SystemExit("--plot needs --stage")
-        figures = {}
-        for line in pathlib.Path(arguments.stage).read_text().splitlines():
-            name, _, value = line.partition(" = ")
-            if name.startswith("stage_range_"):
-                figures[name] = float(value)
-        try:
-            stage = {"pos32": figures["stage_range_pos_mv"], "neg32": -figures["stage_range_neg_mv"],
-                     "pos8": figures["stage_range_pos8_mv"], "neg8": -figures["stage_range_neg8_mv"]}
-        except KeyError as missing:
-            raise SystemExit(f"{arguments.stage}: no figure {missing}")
-        plot(arguments.plot, codes, shifts, stage, blocks["corner"])
+        plot(arguments.plot, codes, shifts, stage_points(arguments.stage), blocks["corner"])
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (bench.BenchError, ValueError) as error:
+        raise SystemExit(f"model records: {error}")

@@ -2,6 +2,7 @@ import math
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -9,6 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import agatrim  # noqa: E402
 import bench  # noqa: E402
+import records  # noqa: E402
 
 
 def round_blocks(**changes):
@@ -187,3 +189,108 @@ def test_deck_keeps_no_models_or_cells(tmp_path, monkeypatch):
     assert "vdd=3.3" not in text
     assert ".param iref=2.35e-05" in text
     assert text.index("/run/header.spice") < text.index("/run/cells.spice")
+
+
+# residual with decision noise
+
+def trim_blocks(**changes):
+    blocks = round_blocks(r_source=20.0, fractions=[code / 256 for code in range(256)],
+                          opamp_offset=0.0, comparator_offset=0.0)
+    blocks.update(changes)
+    return blocks
+
+
+def output_lsb(blocks):
+    return agatrim.input_shift(1, blocks) * agatrim.closed_loop_gain(blocks, 32)
+
+
+def test_noiseless_draws_land_within_one_lsb():
+    blocks = trim_blocks()
+    residuals = agatrim.residual_draws(blocks, 500, np.random.default_rng(3), 0.0, 1e-3, 0.0)
+    assert np.max(np.abs(residuals)) < output_lsb(blocks) * 1.001
+
+
+def test_noise_widens_the_spread_in_power():
+    # The op-amp offset spreads the trim over many codes, so the noiseless residual is uniform
+    # over one LSB (sigma^2 = LSB^2 / 12). With noise well below an LSB only the decision closest
+    # to the threshold can go wrong, which moves that threshold by the noise, so the variances add.
+    blocks = trim_blocks()
+    lsb = output_lsb(blocks)
+    noise = 0.25 * lsb
+    quiet = agatrim.residual_draws(blocks, 2000, np.random.default_rng(1), 0.0, 1e-3, 0.0, (4e-3,))
+    noisy = agatrim.residual_draws(blocks, 2000, np.random.default_rng(11), noise, 1e-3, 0.0,
+                                   (4e-3,))
+    assert np.std(quiet) == pytest.approx(lsb / math.sqrt(12), rel=0.03)
+    assert np.std(noisy) / np.std(quiet) == pytest.approx(math.sqrt(1 + 12 * 0.25 ** 2), rel=0.05)
+
+
+def test_comparator_offset_moves_every_residual():
+    blocks = trim_blocks(comparator_offset=5e-3)
+    residuals = agatrim.residual_draws(blocks, 200, np.random.default_rng(5), 0.0, 1e-3, 0.0)
+    assert np.all(np.abs(residuals - 5e-3) < output_lsb(blocks) * 1.001)
+
+
+def test_tail_of_a_known_normal():
+    residuals = np.random.default_rng(2).normal(0.0, 5e-3, 20000)
+    # two-sided tail of a normal at 4 sigma
+    assert agatrim.tail_ppm(residuals, 20e-3) == pytest.approx(63.34, rel=0.3)
+
+
+def test_shares_within_limits():
+    residuals = np.array([1e-3, -4e-3, 6e-3, -19e-3, 25e-3] * 4)
+    summary = agatrim.residual_summary(residuals)
+    assert summary["within_inner"] == pytest.approx(0.4)
+    assert summary["within_outer"] == pytest.approx(0.8)
+    assert summary["worst"] == pytest.approx(25e-3)
+
+
+def reversed_step():
+    fractions = [code / 256 for code in range(256)]
+    fractions[127], fractions[128] = fractions[128], fractions[127]
+    return fractions
+
+
+def without(name):
+    blocks = trim_blocks()
+    del blocks[name]
+    return blocks
+
+
+@pytest.mark.parametrize("blocks, noise, message", [
+    (trim_blocks(comparator_offset=float("nan")), 1e-3, "comparator_offset is nan"),
+    (trim_blocks(opamp_offset="0.3m"), 1e-3, "opamp_offset is '0.3m'"),
+    (trim_blocks(r1a=-3e3), 1e-3, "r1a is -3000"),
+    (trim_blocks(), -1e-3, "decision noise is -0.001"),
+    (trim_blocks(), float("nan"), "decision noise is nan"),
+    (without("r1a"), 1e-3, "no block figure 'r1a'"),
+    (without("fractions"), 1e-3, "no block figure 'fractions'"),
+    (trim_blocks(fractions=reversed_step()), 1e-3, "not monotonic: code 128"),
+    (trim_blocks(fractions=[code / 256 for code in range(255)]), 1e-3, "255 codes"),
+    (trim_blocks(fractions=[math.inf] + [code / 256 for code in range(1, 256)]), 1e-3,
+     "code 0 is not finite"),
+])
+def test_garbled_block_figure_fails(blocks, noise, message):
+    with pytest.raises(ValueError, match=message):
+        agatrim.residual_draws(blocks, 10, np.random.default_rng(0), noise, 1e-3, 1e-3)
+
+
+def test_decision_noise_needs_a_model_run(tmp_path):
+    with pytest.raises(bench.BenchError, match="header.spice: missing"):
+        records.decision_noise(tmp_path / "run", tmp_path / "deck")
+
+
+def test_decision_noise_refuses_the_storage_phase(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(bench, "spiceinit", lambda folder: None)
+    figures = {"clk_v": 3.3, "clkb_v": 0.0, "preamp_gain": 21.0, "preamp_pole_hz": 1.3e6,
+               "gain_10k": 32.0, "preamp_noise_mv": 17.0, "stage_noise_mv": 1.1,
+               "decision_noise_mv": 0.8}
+    monkeypatch.setattr(bench, "simulate", lambda *arguments: figures)
+    with pytest.raises(bench.BenchError, match="not the amplify phase"):
+        records.decision_noise(tmp_path, tmp_path / "deck")
+
+    figures.update(clk_v=0.0, clkb_v=3.3)
+    assert records.decision_noise(tmp_path, tmp_path / "deck")["decision_noise_mv"] == 0.8

@@ -85,7 +85,7 @@ A trim runs at gain 32 whatever the gain pin says. With the upstream stage conne
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the specification on the benches here, at the corners of signoff/corners.limits.toml and with fixed-seed mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending with its reason.
 
-It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy, pytest and the klayout module, and the IHP SG13G2 PDK under $PDK_ROOT. The model needs numpy alone. The plots of `make plots` and `make model-records` also need matplotlib.
+It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy, scipy, pytest and the klayout module, and the IHP SG13G2 PDK under $PDK_ROOT. The model bench needs numpy alone, and the model records and their tests also need scipy. The plots of `make plots` and `make model-records` also need matplotlib.
 
 | Command | What it does |
 |---|---|
@@ -96,7 +96,7 @@ It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus V
 | `signoff sim signoff/agatrim.toml BENCH --corner tt` | runs one bench under sign-off's own set-up while designing (`--at vdd=3.0` another supply, `--samples 16` mismatch) |
 | `make robustness` | 64 trims under mismatch with seed 7, which CI does not use, eight at each of the four locked and the four crossing corners, printing the stopped runs and the worst residual, outside CI (doc/notes/crossings.md) |
 | `make crossings`, `make block-mismatch` | block benches at the crossing corners and under 16 mismatch samples at tt, outside CI (benches/blocks/blocks.toml) |
-| `make model-records` | the model bench at tt (MODEL_CORNER), then the model's transfer over 511 codes, the residual over 1,000 mismatch draws and the noise against code, outside CI (doc/notes/model.md) |
+| `make model-records` | the model bench and the decision noise deck at tt and ss_hot (MODEL_CORNERS, MODEL_VIEW=--schematic for the schematic), then the model's transfer over 511 codes, the residual over 1,000 draws with decision noise and the noise against code, outside CI (doc/notes/model.md) |
 | `make flow` | the SAR through the OpenROAD flow into build/flow, with its slack and router figures |
 | `make plots` | the datasheet's curves in doc/plots/ from the trim, stability and THD benches |
 

@@ -46,7 +46,7 @@ Figures from benches/blocks/converter_dc.sp, converter_loop.sp and converter_sta
 | ff_cold | 26.38 | 0.14 | -0.19 | 83.2 | 1.41 | 85.5 | 5.4 | 1.70 |
 | ff_hot | 25.63 | 0.01 | 0.00 | 80.2 | 1.49 | 86.0 | 3.6 | 0.15 |
 
-Iref error is the current in R_VI against VREF divided by the resistance that the bench finds. The iref copy error is the ladder sink against the same figure, at the fixed 0.7 V drain, and the copy's main device has no cascode. In the DAC bench the ladder input sits between 0.50 V (ff_hot) and 0.78 V (ss_cold). The specification's limits are 0.5% on Iref, 90 µA with copies and 55 degrees of phase margin. In the start-up bench AVDD and VREF ramp from 0 over 10 µs. rvi reaches 1.19 V by 12.0 µs at every corner, and ss_hot is the slowest. A 200 µs ramp was also run once at tt and ss_cold on a copy of the start-up deck and ended at the same error.
+Iref error is the current in R_VI against VREF divided by the resistance that the bench finds. The iref copy error is the ladder sink against the same figure, at the fixed 0.7 V drain, and the copy's main device has no cascode. In the DAC bench the ladder input sits between 0.55 V (ss_hot) and 0.81 V (ff_cold) at the stage corners (doc/notes/idac.md, section Bias). The specification's limits are 0.5% on Iref, 90 µA with copies and 55 degrees of phase margin. In the start-up bench AVDD and VREF ramp from 0 over 10 µs. rvi reaches 1.19 V by 12.0 µs at every corner, and ss_hot is the slowest. A 200 µs ramp was also run once at tt and ss_cold on a copy of the start-up deck and ended at the same error.
 
 In benches/blocks/converter_ramp.sp AVDD ramps over 0 to 20 µs and VREF over 20 to 60 µs, as in the stage start-up bench. su must not move while VREF is low, which is checked as its swing from 25 to 35 µs.
 

@@ -66,17 +66,59 @@ The worst range_err_pct is 0.709% at ss_cold, against the 3% limit of row model_
 
 ## Records
 
-These come from the model, fed by the block figures of the tt run above (records.py reads blocks.json of the model bench's run folder). `make model-records MODEL_CORNER=NAME` repeats them at another corner.
+These come from the model, fed by the block figures of the tt run above (records.py reads blocks.json of the model bench's run folder). `make model-records` runs the model bench and the records at every corner of MODEL_CORNERS (tt and ss_hot unless given), on the drawn core extracted. With `MODEL_VIEW=--schematic` it runs the schematic instead, which needs no layout, and draws no plot.
 
-**Transfer over all 511 codes.** The shift runs from -14.1249 to +14.1249 mV with an LSB of 55.39 µV. The worst DNL is 0.312 LSB, at the step between magnitudes 192 and 191, and the worst INL is 0.238 LSB at code 159. This is the ladder at tt without mismatch. Under mismatch the block record gives a worst DNL of 1.12 LSB (doc/notes/block_mismatch.md). The plot is doc/plots/range_code_tt.png.
+**Transfer over all 511 codes.** The shift runs from -14.1249 to +14.1249 mV with an LSB of 55.39 µV. The worst DNL is 0.312 LSB, at the step between magnitudes 192 and 191, and the worst INL is 0.238 LSB at code 159. This is the ladder at tt without mismatch. Under mismatch the block record gives a worst DNL of 1.08 LSB (doc/notes/block_mismatch.md). The plot is doc/plots/range_code_tt.png.
 
-**Residual over 1,000 draws** (seed 1). The op-amp offset has σ = 0.996 mV and the comparator offset σ = 2.76 mV, both from the block mismatch record at tt. The upstream offset is +4 or -4 mV at random. The comparator's decision noise is estimated as the stage's output noise at full code over the smallest gain-32 bandwidth of the corners (1076 kHz), 1.59 mV rms. The residual at the output had a mean of 0.58 mV, σ 3.21 mV and a worst value of 11.26 mV, and none of the 1,000 draws exceeded 20 mV.
+**Residual over 1,000 draws.** The record and its figures are in section "Residual with decision noise".
 
 **Noise against code**, gain 32, 10 kHz.
 
 | Code | 0 | 16 | 32 | 64 | 128 | 192 | 255 |
 |---|---|---|---|---|---|---|---|
 | nV/rtHz | 36.59 | 36.66 | 36.73 | 36.90 | 37.30 | 37.79 | 38.35 |
+
+## Residual with decision noise
+
+The residual record draws 1,000 trims at gain 32 (seed 1) and prints the residual at the stage output. In each draw the upstream offset is +4 or -4 mV at random, the op-amp offset is the model bench's figure plus a normal draw of σ = 0.996 mV, and the comparator offset is the model bench's comparator_offset figure plus a normal draw of σ = 0.274 mV (COMPARATOR_OFFSET_SIGMA in model/records.py), the comparator with offset storage at the stage output. Both sigmas are from Block mismatch, section "Results", at tt. The search of section "Equations" then runs on the ladder's fractions f(n) from model/decks/idac.sp, and each of its nine decisions adds a fresh normal draw of the decision noise to the stage output. The ladder's mismatch is not drawn: f(n) is the ladder without mismatch, so the record leaves out the worst DNL of 1.08 LSB that 16 mismatch samples gave (Block mismatch), which the transient's mismatch samples in rows residual_mismatch and residual_margin carry. The record prints the mean, σ and worst value, the shares of draws within 5 mV and within 20 mV, and the parts per million beyond ±20 mV from a normal distribution fitted to the draws.
+
+A trim refuses its block figures, and the record stops with the reason, when a figure is missing or not a finite number, when a resistance, the reference, a converter, mirror or driver gain is not positive, when a sigma or the noise is negative, and when the ladder's transfer does not hold 256 finite fractions or falls from one code to the next. The rms can also be given by hand (`model/records.py record BLOCKS --decision-noise-mv RMS`), for a comparator whose deck does not run.
+
+### Decision noise deck
+
+model/decks/decision_noise.sp holds the stage at gain 32 and code 0 with cmpclk low, so the comparator sits in its amplify phase. records.py refuses the run unless the deck's clk is low and clkb high. The deck runs .noise from 1 kHz to 1 GHz at the preamp output (pa - pb inside xcomparator) and at the stage output, and .ac from 10 kHz for the preamp's gain from the stage output and the frequency at which that gain has fallen by 3 dB. The rms at the decision is the preamp's integrated output noise over its gain at 10 kHz. This is the stage's output noise filtered by the preamp's own pole, with the preamp's own noise included.
+
+`records.py noise-deck RUN FOLDER` runs the deck through the model bench's simulate() on the kit set-up and cells of one model bench run (header.spice and cells.spice in RUN), and `make model-records` does so at each corner after the model bench. The deck takes 14 s on one core.
+
+The figure is the steady-state noise, and it is an upper estimate for the amplify window. The latch fires 1.2 to 1.5 µs after clk falls. That is 7.5 or more time constants of the preamp at both corners (0.12 µs at tt, 0.16 µs at ss_hot), and the noise at the preamp output grows towards its steady state as 1 - exp(-2t/τ), so the window falls short of it by far less than a percent. Flicker noise below 1 kHz is not in the figure, and neither are the sampled noise and charge injection of the storage switches, because .noise is linear and continuous in time. Noise below about 30 kHz changes little over the nine decisions of one trim (36 µs), so the model's independent draw on every decision treats it as less correlated than it is.
+
+| Corner | Preamp gain | Preamp pole (MHz) | Stage output (mV rms) | Preamp output (mV rms) | At the decision (mV rms) |
+|---|---|---|---|---|---|
+| tt | 21.19 | 1.31 | 1.170 | 17.78 | 0.839 |
+| ss_hot | 17.76 | 1.00 | 1.286 | 16.85 | 0.949 |
+
+These are from the .noise of `make model-records` (drawn core extracted, the comparator and the ladder on their schematics) on the cells of the revision that brought offset storage into the comparator. The run folders are build/model/tt/decision_noise and build/model/ss_hot/decision_noise. A first run on the schematic of the whole stage (`MODEL_VIEW=--schematic`) gave 0.820 and 0.933 mV.
+
+Agatrim architecture, section "Residual within 5 mV", expected about 0.9 mV at tt and 1.4 mV at ss_hot. It took the stage's 10 kHz density as white over the stage's bandwidth, which gave 1.2 and 1.9 mV at the stage output, and a preamp time constant of 0.3 µs. The stage's output density falls above 10 kHz as its flicker noise gives way (1.17 µV/rtHz at 10 kHz and 0.80 µV/rtHz at 100 kHz in the tt spectrum of the schematic run), so the integrated stage noise is 1.17 and 1.29 mV, and the figures at the decision are lower than expected, most of all at ss_hot.
+
+### Results
+
+The same run printed these records, each on the block figures of the model bench at its own corner and with tt's mismatch sigmas.
+
+| Corner | Decision noise (mV rms) | Mean (mV) | σ (mV) | Worst (mV) | Within 5 mV | Within 20 mV | Beyond 20 mV, normal fit (ppm) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.839 | -0.06 | 1.36 | 4.00 | 100% | 100% | 4e-43 |
+| ss_hot | 0.949 | -0.04 | 1.39 | 4.04 | 100% | 100% | 1e-40 |
+
+Every one of the 1,000 draws lands within 5 mV at both corners. The last step of the search and the decision noise set the spread, and the comparator's 0.274 mV adds little. An LSB at the output is 1.772 mV at tt, so the noise is 0.47 LSB at tt and 0.54 LSB at ss_hot. With the comparator before offset storage (σ = 2.76 mV) the same record gave 90.1% within 5 mV at tt and 90.0% at ss_hot, with a worst draw of 11.1 mV. The tail beyond 20 mV is that of the normal fit, more than ten standard deviations out, and says only that a draw beyond 20 mV needs a fault that the model does not hold, such as a ladder far outside its mismatch record.
+
+### Spread and tail
+
+The op-amp offset spreads the trims over many codes, so without noise the residual is uniform over one LSB on the side of the offset, with σ² = LSB²/12 for one sign. With noise well under an LSB, only the decision nearest the threshold can go wrong, and the noise moves that threshold, so σ² = LSB²/12 + σ_n². The test suite holds this within 5% at 0.25 LSB. At the stage's half an LSB more than one decision can be near the threshold, and the sum is an approximation.
+
+The tail beyond 20 mV is that of a normal distribution fitted to the draws (scipy.stats.norm). Every random term of a draw is normal (the offsets and the noise) or bounded (the last step of the search and the ladder's DNL), and a bounded term only shortens the tail of the normal sum. A Student t fit to the same draws was tried and dropped, because its degrees of freedom rest on the few draws beyond 3σ. With seeds 1 to 5 at ss_hot it gave from 1.6e-4 to 1.2e4 ppm (degrees of freedom from 2.0 upwards), where the normal fit gave from 3.1e-5 to 1.6e-4 ppm. Over the same seeds the share within 5 mV ran from 88.3% to 90.7% at ss_hot, which is the binomial spread of about 1% that 1,000 draws leave.
+
+The records and the model's tests need scipy. The model bench in CI does not import it.
 
 ## Fault
 
@@ -90,3 +132,5 @@ tests/faults/converter_sink_unit_lost.patch drops one of the ten units of the co
 | op-amp noise of 1.46 mV/rtHz | the first deck closed the loop with inductors, so the input common mode followed the output down to 28 mV | gain 32 around noiseless resistors to the common-mode source |
 | model noise 4% low against the stage at code 0 | the strings' thermal noise alone left out the tap switches (6.4 kΩ each). Taking 4kT·R_on for them gave 4% high | the network's noise is measured at the op-amp inputs with the outputs held, switches included |
 | `let` lines failed after a second `op` | vectors of the first plot are not in scope after another analysis | values carried in `set` variables |
+| the model bench stopped with "layout of opamp: there is no file build/gds/opamp.gds" | the drawn cells were not built in the checkout | `MODEL_VIEW=--schematic` |
+| the residual record at tt stopped with "ladder not monotonic: code 128 gives 0.497688, below 0.498375 at code 127" | the ladder then under edit in the working tree (units at w=12u l=6.4u) fell by 0.18 LSB from code 127 to 128 at tt | none in the model, which refuses such a ladder. The rerun passed on the ladder at w=19u l=4u |
