@@ -7,8 +7,8 @@ XMB3 nbias nbias avss avss sg13_hv_nmos w=4u l=2u
 XMT tail nbias avss avss sg13_hv_nmos w=8u l=2u ng=2 $ 20 uA tail
 
 * input switches on delayed phases, so the latch-side plates are already open when gp leaves outn
-XMI5 ckn clk avss avss sg13_hv_nmos w=0.5u l=2u $ weak first stage with its own cap sets about 20 ns
-XMI6 ckn clk avdd avdd sg13_hv_pmos w=1u l=2u
+XMI5 ckn clk avss avss sg13_hv_nmos w=2u l=0.45u $ fast fall on the rising edge, where the order of the switches does not matter
+XMI6 ckn clk avdd avdd sg13_hv_pmos w=1u l=2u $ weak pull-up with its own cap delays the falling-edge phase by about 20 ns
 XCK ckn avss cap_cmim w=7u l=7u
 XMI7 ckd ckn avss avss sg13_hv_nmos w=1u l=0.45u
 XMI8 ckd ckn avdd avdd sg13_hv_pmos w=2u l=0.4u
@@ -42,12 +42,9 @@ XCV vb avss cap_cmim w=20u l=20u
 XRD clkb dly avss rppd w=0.5u l=1345u $ 690 kohm
 XCD dly avss cap_cmim w=45u l=45u $ 3 pf, 1.25 us to the inverter threshold at tt
 XMD dly clk avss avss sg13_hv_nmos w=1u l=0.45u
-XMS1 dly1 dly avss avss sg13_hv_nmos w=1u l=1u
-XMS2 dly1 dly avdd avdd sg13_hv_pmos w=2u l=1u
-XMS7 dly2 dly1 avss avss sg13_hv_nmos w=1u l=0.45u $ two more stages sharpen the slow ramp into a clean strobe edge
-XMS8 dly2 dly1 avdd avdd sg13_hv_pmos w=2u l=0.4u
-XMS9 dlyb dly2 avss avss sg13_hv_nmos w=1u l=0.45u
-XMS10 dlyb dly2 avdd avdd sg13_hv_pmos w=2u l=0.4u
+XMS1 dlyb dly avss avss sg13_hv_nmos w=1u l=1u $ one inverter: fewer fast nodes for the solver than three
+XMS2 dlyb dly avdd avdd sg13_hv_pmos w=2u l=1u
+XCDB dlyb avss cap_cmim w=4u l=4u $ about 25 ff, so the inverter's output falls over tens of ns rather than in one step
 XMS3 sn1 clk avdd avdd sg13_hv_pmos w=4u l=0.4u $ nor of clk and dlyb, so reset follows clk at once
 XMS4 strobe dlyb sn1 avdd sg13_hv_pmos w=4u l=0.4u
 XMS5 strobe clk avss avss sg13_hv_nmos w=1u l=0.45u
@@ -89,4 +86,18 @@ Cw5 gp avss 3f $ wire load estimate
 Cw6 gn avss 3f $ wire load estimate
 Cw7 la avss 3f $ wire load estimate
 Cw8 lb avss 3f $ wire load estimate
+Cw9 xa avss 5f $ wire load estimate
+Cw10 xb avss 5f $ wire load estimate
+Cw11 da avss 5f $ wire load estimate
+Cw12 db avss 5f $ wire load estimate
+Cw13 sa avss 5f $ wire load estimate
+Cw14 sb avss 5f $ wire load estimate
+Cw15 ltail avss 5f $ wire load estimate
+Cw16 n1 avss 5f $ wire load estimate
+Cw17 n2 avss 5f $ wire load estimate
+Cw18 dlyb avss 5f $ wire load estimate
+Cw19 strobe avss 5f $ wire load estimate
+Cw20 sn1 avss 5f $ wire load estimate
+Cw21 ckd avss 5f $ wire load estimate
+Cw22 ckdb avss 5f $ wire load estimate
 .ends comparator

@@ -20,7 +20,7 @@ import bench  # noqa: E402
 # Block mismatch, section "Results", 16 samples at tt, seed 0. The comparator's sigma is that
 # of the comparator with offset storage, at the stage output.
 OPAMP_OFFSET_SIGMA = 0.996e-3
-COMPARATOR_OFFSET_SIGMA = 0.274e-3
+COMPARATOR_OFFSET_SIGMA = 0.212e-3
 UPSTREAM_OFFSET = 4e-3
 TRIM_GAIN = 32
 INNER_LIMIT = 5e-3

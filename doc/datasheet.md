@@ -57,7 +57,37 @@ A trim starts at the rising edge of cal and always runs at gain 32, whatever the
 
 The code changes on a rising edge and the comparator decides on the falling edge 2 µs later, so the trim path and the stage settle within half a period. done falls as soon as a strobe is captured and rises at the eleventh rising edge, 40 to 44 µs after the strobe. A strobe during a trim is ignored. The code is held until the next strobe or reset.
 
-Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. The input-referred shift is 55.4 µV for each LSB, and full code moves the input by about ±14.1 mV. The comparator rests in reset while no trim runs, so it adds no kickback in normal operation.
+Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. The input-referred shift is 55.4 µV for each LSB, and full code moves the input by about ±14.1 mV. The comparator rests in its storage phase with its latch reset while no trim runs, so it adds no kickback in normal operation.
+
+### Comparator in the cycle
+
+The comparator stores its preamplifier's offset while cmpclk is high and the stage settles on the new code, and amplifies the settled output after the falling edge. A strobe delayed inside the comparator then fires its latch, and an SR latch holds the bit until the SAR samples it at the next rising edge (doc/notes/comparator.md).
+
+| Event | Time after the falling edge of cmpclk |
+|---|---|
+| latch-side storage switches open | at once |
+| preamplifier inputs move from outn to outp and outn | about 20 ns |
+| the input switches' kick on outp and outn stays under 0.25 LSB (0.44 mV) | 0.01 to 0.10 µs |
+| strobe fires the latch | 0.95 to 1.63 µs (1.25 µs at tt) |
+| q set | 0.3 to 1.3 ns after the strobe |
+| SAR samples q | 2 µs, at the next rising edge |
+
+The times come from the comparator's block bench at the four corners and the four crossing corners, on its schematic (doc/notes/comparator.md, section Results). The preamplifier's gain is 17 to 26, and its time constant stays below a quarter of the strobe delay at every corner. The comparator's offset after storage is 0.21 mV σ at tt and 0.16 mV σ at ss_cold at the stage output, under 16 fixed-seed mismatch samples of its block bench on its schematic (2026-12-26), against 2.76 mV σ before storage.
+
+### Residual
+
+The residual is what a trim leaves at the output at gain 32. In the trim bench's transient the simulator's devices are silent, so it gives the residual without noise. The model spreads the same search with the noise at the comparator's decision, taken from the stage's .noise at gain 32 filtered by the preamplifier.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Transient, no mismatch, upstream offset +4 or -4 mV (mV) | 0.19 | 0.86 | 0.39 | 1.55 |
+| Transient, worst of 8 fixed-seed mismatch samples (mV) | 1.35 | 1.69 | 1.74 | 1.84 |
+| Model, noise at the decision (mV rms) | 0.84 | 0.95 | | |
+| Model, σ of 1,000 draws with that noise (mV) | 1.32 | 1.39 | | |
+| Model, worst of 1,000 draws (mV) | 3.98 | 4.04 | | |
+| Model, draws within 5 mV and within 20 mV | 100%, 100% | 100%, 100% | | |
+
+The transient rows are residual, residual_mismatch and residual_margin (at most 5 mV, the project's own row beside the specification's 20 mV), from `signoff sim signoff/agatrim.toml trim --samples 8` on the stage with the op-amp, network and driver extracted, 2026-12-26 (doc/notes/stage.md, section "Offset storage in the trim"). On 64 fresh mismatch draws at the four corners and the four crossings (`make robustness ROBUSTNESS_SEED=13`, outside CI) the worst residual was 1.84 mV. The model rows are `make model-records` on the same day, the model fed by block decks with the drawn core extracted: the op-amp's and the comparator's offsets are drawn from their block mismatch records (0.996 and 0.212 mV σ), the upstream offset is ±4 mV, and the ladder is drawn without its mismatch, which the transient's samples carry (doc/notes/model.md, section "Residual with decision noise"). A normal fit to the model's draws puts the share beyond 20 mV below 1e-40 ppm, which says only that such a residual needs a fault that the model does not hold.
 
 ## Power-up and supply order
 

@@ -28,14 +28,16 @@ Only the comparator's row stands at ss_cold. The other benches' ss_cold samples 
 | INL (LSB) | 0.464 | 0.143 | 0.723 (sample 6) | 0.723 | ≤ 1 in every sample | met |
 | Comparator offset (mV) | -0.31 | 2.90 | -7.5 (sample 4) | -9.02 and +8.40 | within ±9 at mean ± 3σ | missed by 0.02 mV |
 | Comparator offset, loads at w=1u l=192u (mV) | | 2.76 | -7.5 | -8.60 and +7.97 | within ±9 at mean ± 3σ | met |
-| Comparator offset with offset storage, tt (mV) | 0.025 | 0.274 | -0.621 (sample 6) | -0.80 and +0.85 | within ±1.5 at mean ± 3σ | met |
-| Comparator offset with offset storage, ss_cold (mV) | -0.004 | 0.199 | -0.488 (sample 6) | -0.60 and +0.59 | within ±1.5 at mean ± 3σ | met |
+| Comparator offset with offset storage, tt (mV) | -0.031 | 0.212 | +0.496 (sample 12) | -0.67 and +0.61 | within ±1.5 at mean ± 3σ | met |
+| Comparator offset with offset storage, ss_cold (mV) | -0.034 | 0.156 | +0.363 (sample 12) | -0.50 and +0.44 | within ±1.5 at mean ± 3σ | met |
+| Comparator offset with offset storage and three strobe inverters, tt (mV) | 0.025 | 0.274 | -0.621 (sample 6) | -0.80 and +0.85 | within ±1.5 at mean ± 3σ | met |
+| Comparator offset with offset storage and three strobe inverters, ss_cold (mV) | -0.004 | 0.199 | -0.488 (sample 6) | -0.60 and +0.59 | within ±1.5 at mean ± 3σ | met |
 | Network unit match (%) | -0.125 | 0.273 | -0.562 (sample 16) | 0.273 | σ ≤ 0.3 | met |
 | R1A against R_VI/17 (%) | -0.086 | 0.224 | -0.395 (sample 16) | | reported | |
 | Op-amp offset (mV) | -0.320 | 1.006 | -2.589 (sample 3) | 1.006 | σ ≤ 1.5 | met |
 | Op-amp offset, op-amp as drawn now (mV) | | 0.996 | -2.527 | 0.996 | σ ≤ 1.5 | met |
 
-The op-amp offset is referred to its input by the noise gain of 9 at the gain-8 tap. The unit match is the difference of R1A and the first unit of R1B divided by √2. The comparator before offset storage was measured with a 1 mV staircase, which added about 0.29 mV rms to its spread. With offset storage its bench searches the threshold to 8 µV.
+The op-amp offset is referred to its input by the noise gain of 9 at the gain-8 tap. The unit match is the difference of R1A and the first unit of R1B divided by √2. The comparator before offset storage was measured with a 1 mV staircase, which added about 0.29 mV rms to its spread. With offset storage its bench searches the threshold to 8 µV. The first two storage lines are the cell as it stands, run on 2026-12-26 with `signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold --samples 16 --seed 0 --schematic`; the two lines with three strobe inverters are the same bench on the cell before its strobe chain was shortened (doc/notes/comparator.md, section Design failures).
 
 The second op-amp line is a rerun of opamp_offset alone on the op-amp as drawn now (every mirror family at 10 µm fingers, XMnb2 at l=3u), with the same seeds (`signoff sim benches/blocks/blocks.toml opamp_offset --corner tt --samples 16 --seed 0 --schematic -j 2 --out build/om16b`). The unit match repeats the σ of 0.273% from the network's own record, which was run on the same bench and seeds. The op-amp σ is higher than the 0.81 mV over 20 samples in the op-amp's own record. The difference was not traced.
 

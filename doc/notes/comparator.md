@@ -17,9 +17,9 @@ The SAR changes the code on the rising edge of cmpclk, and the cycle is split so
 | Phase | Time (4 µs period) | What happens |
 |---|---|---|
 | clk high | 0 to 2 µs | the stage settles on the new code. Both preamplifier inputs (gp and gn) sit on inn, and PMOS switches hold la and lb at vb (about 0.6 AVDD), so the coupling capacitors store the preamplifier's offset times its gain |
-| clk falls | 2 µs | clkb opens the latch-side switches at once. The input switches move on ckd and ckdb, which a weak inverter into a 73 fF cap_cmim delays by about 20 ns, so gp leaves inn for inp only after la and lb float |
+| clk falls | 2 µs | clkb opens the latch-side switches at once. The input switches move on ckd and ckdb, which the weak pull-up of an inverter into a 73 fF cap_cmim delays by about 20 ns, so gp leaves inn for inp only after la and lb float. The same inverter's pull-down is strong, so on the rising edge the input switches move at once with the latch-side switches, where their order does not matter |
 | amplify | 2 µs to the strobe | the preamplifier amplifies outp - outn onto la and lb |
-| strobe | 0.95 to 1.61 µs after the falling edge | an RC of rppd (690 kΩ) and cap_cmim (3 pF), started at the falling edge, crosses an inverter's threshold. Two more inverters sharpen the edge, and a NOR with clk makes the strobe, which fires the latch and sets the SR latch in about 1 ns |
+| strobe | 0.95 to 1.61 µs after the falling edge | an RC of rppd (690 kΩ) and cap_cmim (3 pF), started at the falling edge, crosses an inverter's threshold. The inverter's output carries about 25 fF, and a NOR of that output and clk makes the strobe, which fires the latch and sets the SR latch within about 1.3 ns |
 | clk rises | 4 µs | the strobe falls with clk, the latch resets, and the SR latch keeps the bit for the SAR |
 
 What the storage leaves is the mismatch of the latch-side switches' charge injection and the latch's own offset, both divided by the preamplifier's gain. The always-on pair of switches on inn gives gn the same series resistance that gp has.
@@ -32,37 +32,43 @@ The ibias pin is a PMOS diode that the converter sinks about 5 µA from. A PMOS 
 
 ## Results
 
-Figures from benches/blocks/comparator_decide.sp, schematic, no mismatch: a 250 kHz clock, +50 mV at the input and then -0.44, +0.44 and -0.44 mV (0.25 LSB), stepped at each rising edge, through 100 kΩ and 2 pF per side. The source stands for the closed-loop stage at gain 32, which returns a charge kick with its loop bandwidth rather than through its low DC resistance. Run as `signoff sim benches/blocks/blocks.toml comparator_decide --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 0 --schematic` on the cell of this revision.
+Figures from benches/blocks/comparator_decide.sp, schematic, no mismatch: a 250 kHz clock, +50 mV at the input and then -0.44, +0.44 and -0.44 mV (0.25 LSB), stepped at each rising edge, through 100 kΩ and 2 pF per side. The source stands for the closed-loop stage at gain 32, which returns a charge kick with its loop bandwidth rather than through its low DC resistance. Run as `signoff sim benches/blocks/blocks.toml comparator_decide --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 0 --schematic` on the cell as it stands (one strobe inverter with about 25 fF on its output, the asymmetric input-switch phase and 5 fF wire-load estimates on the latch and strobe nodes, section Design failures, "Trims stopped at the strobe at ss_cold"), 2026-12-26.
 
-| Corner | Errors | Strobe (µs) | Preamp gain | 63% point (ns) | Kick peak (mV) | Kick settled (µs) | Kick at strobe (µV) | Early margin (µs) | Late margin (µs) | Idle current (µA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.245 | 21.7 | 52 | 0.86 | 0.040 | 3.3 | 1.00 | 0.65 | 37.3 |
-| ss_hot | 0 | 1.615 | 19.0 | 77 | 0.68 | 0.010 | 0.6 | 1.30 | 0.29 | 36.7 |
-| ss_cold | 0 | 1.452 | 24.7 | 66 | 0.69 | 0.014 | 1.5 | 1.17 | 0.45 | 36.6 |
-| ff_cold | 0 | 0.946 | 23.6 | 37 | 1.01 | 0.067 | 12.9 | 0.73 | 0.95 | 37.9 |
-| ss_cold_high | 0 | 1.421 | 25.5 | 49 | 0.94 | 0.085 | 2.3 | 1.14 | 0.48 | 37.2 |
-| ff_hot_low | 0 | 1.080 | 17.2 | 56 | 0.74 | 0.007 | 4.4 | 0.85 | 0.82 | 37.3 |
-| ss_hot_fast_passives | 0 | 1.089 | 16.7 | 60 | 0.66 | 0.008 | 4.0 | 0.84 | 0.81 | 37.1 |
-| ff_cold_slow_passives | 0 | 1.403 | 26.3 | 46 | 1.05 | 0.082 | 2.6 | 1.14 | 0.50 | 37.4 |
+| Corner | Errors | Strobe (µs) | Preamp gain | 63% point (ns) | Kick peak (mV) | Kick settled (µs) | Kick at strobe (µV) | Early margin (µs) | Late margin (µs) | Idle current (µA) | q after strobe (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.253 | 21.8 | 51 | 0.79 | 0.053 | 3.4 | 1.00 | 0.65 | 37.3 | 0.69 |
+| ss_hot | 0 | 1.629 | 19.0 | 75 | 0.65 | 0.013 | 0.6 | 1.31 | 0.27 | 36.7 | 1.28 |
+| ss_cold | 0 | 1.463 | 24.7 | 65 | 0.64 | 0.025 | 1.5 | 1.18 | 0.44 | 36.6 | 0.83 |
+| ff_cold | 0 | 0.950 | 23.6 | 36 | 0.91 | 0.081 | 13.5 | 0.73 | 0.95 | 37.9 | 0.40 |
+| ss_cold_high | 0 | 1.429 | 25.6 | 48 | 0.86 | 0.096 | 2.3 | 1.14 | 0.47 | 37.2 | 0.59 |
+| ff_hot_low | 0 | 1.087 | 17.2 | 54 | 0.70 | 0.008 | 4.6 | 0.86 | 0.81 | 37.3 | 0.96 |
+| ss_hot_fast_passives | 0 | 1.100 | 16.7 | 59 | 0.62 | 0.009 | 4.1 | 0.86 | 0.80 | 37.1 | 1.34 |
+| ff_cold_slow_passives | 0 | 1.408 | 26.3 | 45 | 0.97 | 0.095 | 2.7 | 1.13 | 0.49 | 37.4 | 0.29 |
 
-The 63% point is the time from the input switches' edge to 63% of the preamplifier's output at the strobe, which bounds its time constant from above. The early margin is the strobe delay less four times that figure and less the time after which the kick stays under 0.44 mV. The late margin is 1.9 µs less the strobe delay. The latch sets q within 0.5 to 1.2 ns of the strobe. The idle current is taken with clk high after a decision, as the comparator rests between trims, against the 40 µA of the architecture's budget.
+The 63% point is the time from the input switches' edge to 63% of the preamplifier's output at the strobe, which bounds its time constant from above. The early margin is the strobe delay less four times that figure and less the time after which the kick stays under 0.44 mV. The late margin is 1.9 µs less the strobe delay. q after strobe is the time from the strobe's crossing of mid-supply to q's, 0.3 to 1.3 ns. The idle current is taken with clk high after a decision, as the comparator rests between trims, against the 40 µA of the architecture's budget.
 
 Under mismatch, benches/blocks/comparator_offset.sp finds the input threshold by eleven single decisions of a binary search between -8 and +8 mV (8 µV resolution), each from the operating point with clk high and one falling edge. The source is 200 Ω and 2 pF per side. The threshold is referred to the stage output.
 
 | Seed | Corner | σ (mV) | Least and greatest of 16 (mV) | Mean ± 3σ (mV) |
 |---|---|---|---|---|
-| 0 | tt | 0.274 | -0.621, +0.387 | -0.80, +0.85 |
-| 0 | ss_cold | 0.199 | -0.488, +0.254 | -0.60, +0.59 |
-| 5 | tt | 0.295 | -0.512, +0.418 | |
-| 5 | ss_cold | 0.201 | -0.363, +0.230 | |
-| 5 | ff_cold | 0.292 | -0.543, +0.434 | |
-| 9 | tt | 0.229 | -0.371, +0.645 | |
-| 9 | ss_cold | 0.177 | -0.355, +0.426 | |
-| 9 | ff_cold | 0.225 | -0.340, +0.621 | |
+| 0 | tt | 0.212 | -0.387, +0.496 | -0.67, +0.61 |
+| 0 | ss_cold | 0.156 | -0.340, +0.363 | -0.50, +0.44 |
+| 0, one strobe inverter, no wire loads on the latch | tt | 0.285 | -0.660, +0.512 | -0.92, +0.79 |
+| 0, one strobe inverter, no wire loads on the latch | ss_cold | 0.216 | -0.410, +0.410 | -0.70, +0.60 |
+| 0, three strobe inverters | tt | 0.274 | -0.621, +0.387 | -0.80, +0.85 |
+| 0, three strobe inverters | ss_cold | 0.199 | -0.488, +0.254 | -0.60, +0.59 |
+| 5, three strobe inverters | tt | 0.295 | -0.512, +0.418 | |
+| 5, three strobe inverters | ss_cold | 0.201 | -0.363, +0.230 | |
+| 5, three strobe inverters | ff_cold | 0.292 | -0.543, +0.434 | |
+| 9, three strobe inverters | tt | 0.229 | -0.371, +0.645 | |
+| 9, three strobe inverters | ss_cold | 0.177 | -0.355, +0.426 | |
+| 9, three strobe inverters | ff_cold | 0.225 | -0.340, +0.621 | |
 
-The seed 0 rows are the block target at tt and ss_cold (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold --samples 16 --seed 0 --schematic`, also `make block-mismatch`), against 1.5 mV at 3σ. Seeds 5 and 9 are fresh draws run the same way. Before offset storage the same bench (a 1 mV staircase) gave σ of 2.76 mV at tt.
+The first two rows are the block target at tt and ss_cold on the cell as it stands (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold --samples 16 --seed 0 --schematic`, also `make block-mismatch`, 2026-12-26), against 1.5 mV at 3σ. The rows marked "three strobe inverters" were run the same way on the cell before the strobe chain lost its two sharpening inverters (section Design failures); seeds 5 and 9 are fresh draws. Before offset storage the same bench (a 1 mV staircase) gave σ of 2.76 mV at tt.
 
 ## Design failures
+
+**Trims stopped at the strobe at ss_cold.** The clean-clone CI run of commit 5d2eb4e (2026-12-26, 8 cores) ended in SIGNOFF FAIL agatrim with 40 of 41 spec items: the trim at ss_cold with up_mv=-4 stopped at 15.45 µs with "Timestep too small", in its first decision, as the strobe's RC crossed the first inverter's threshold and the two sharpening inverters switched. A copy of the run deck, one ngspice thread, stopped at the same time. With 10 fF on the four strobe nodes it stopped instead at 16.004 µs, on the next rising clock edge while cmpclk came up through its bridge and kit buffer, so the stop is the runaway Newton iterate of the kit's PSP103 (doc/notes/stage.md, section "The nan stop"), which any change of the netlist moves. The first fix took out the two sharpening inverters and gave the input-switch phase a strong pull-down (XMI5, w=2u l=0.45u), and that copy finished (code 72, residual 0.393 mV). The 44 trims of CI's set (`signoff sim signoff/agatrim.toml trim --samples 8 -j 8`) then stopped once, at ss_cold sample 3, at 47.45 µs, again as the strobe's RC crossed the inverter's threshold. Cause: at ss_cold the inverter on the slow ramp swings its output across the supply within about one 20 ns step, into the NOR and the latch's tail, and those nodes had no capacitance but their devices', so the step's first iterate lands far from its solution and the unlimited model runs away. Fix: about 25 fF of cap_cmim on the inverter's output (XCDB) and 5 fF wire-load estimates on the latch, SR latch and strobe nodes, which a drawn cell has anyway. The copy of sample 3 then finished with code -85 and residual 0.707 mV, as did copies with only the wire loads or only the cap, and one with reltol=1e-4 instead, at 55,520 Newton iterations against 37,683. All 44 trims of CI's set then finished (doc/notes/stage.md, section "Offset storage in the trim"). `make robustness ROBUSTNESS_SEED=13`, 64 trims on fresh draws at the four locked and the four crossing corners, finished all 64 with a worst residual of 1.844 mV (doc/notes/crossings.md). The wire loads on the latch also lowered the offset under mismatch from 0.285 to 0.212 mV σ at tt (section Results); why was not traced.
 
 **Preamplifier gain of 10.** The first cut of the storage had a pair of w=8u l=1u ng=2 and 100 kΩ loads. Its gain was 10.1 at tt, and 16 samples at tt gave σ of 0.611 mV, 1.83 mV at 3σ against 1.5. Cause: at 10 µA a side the narrow pair ran in moderate inversion, near 10 of gm/Id, so the latch's offset was divided by too little. Fix: a pair four times as wide (gm/Id near weak inversion) and 150 kΩ loads, a 1.5 V drop. The gain rose to 21.7 and σ fell to 0.274 mV. The larger load stays well inside the amplify window, because the strobe's RC tracks it.
 

@@ -140,6 +140,21 @@ benches/robustness.toml includes the stage's cells, drawn layouts and simulator 
 
 The same target on copies of the tree with `set xtrtol=3` and `set xtrtol=2` in the trim bench stopped 4 of 64 runs and moved one code, and neither was kept (doc/notes/stage.md, section "The nan stop"). The same seed draws the same mismatch at every corner, so sample 5 is the largest residual at each; 64 draws do not bound the rate of stops below about 1 in 20.
 
+With the comparator with offset storage, `make robustness ROBUSTNESS_SEED=13 ROBUSTNESS_JOBS=8` (2026-12-26, seed 13, which CI does not use and no earlier run here used for the trim) ran on the cells as they stand, after the strobe fix of doc/notes/comparator.md (section Design failures, "Trims stopped at the strobe at ss_cold"). All 64 runs finished, and the worst residual was 1.844 mV at ss_cold_high, sample 5 of that corner (signoff's sample 130005):
+
+| Corner | Residual of samples 1 to 8 (mV) |
+|---|---|
+| tt | 1.36, 0.964, 0.418, 1.20, 0.626, 1.24, 0.0993, 1.08 |
+| ss_hot | 1.24, 1.07, 1.04, 1.03, 0.831, 1.01, 1.11, 1.22 |
+| ss_cold | 0.490, 0.969, 0.778, 1.25, 1.20, 1.32, 0.945, 0.194 |
+| ff_cold | 0.978, 0.356, 1.23, 0.123, 1.52, 1.79, 0.230, 1.24 |
+| ss_cold_high | 0.622, 1.41, 1.40, 0.401, 1.84, 0.541, 0.562, 1.83 |
+| ff_hot_low | 1.48, 0.340, 0.829, 0.828, 0.535, 0.837, 1.05, 0.959 |
+| ss_hot_fast_passives | 0.944, 0.289, 1.04, 0.173, 0.522, 1.58, 0.402, 1.15 |
+| ff_cold_slow_passives | 1.13, 1.15, 1.34, 0.345, 1.76, 1.38, 1.14, 1.59 |
+
+Every one of the 64 is within the 5 mV of residual_margin, although the row's limit here is the 20 mV of the specification. Seed 7 was not rerun on this comparator. Together with CI's 44 trims, which all finished on the same cells (doc/notes/stage.md, section "Offset storage in the trim"), 108 trims ran without a stop, where each of the two versions of the cell before the fix had stopped 1 of CI's 44.
+
 ## Misses
 
 | Bench | Figure | Corner | Value | Target | Cause | Action |

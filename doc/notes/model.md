@@ -80,7 +80,7 @@ These come from the model, fed by the block figures of the tt run above (records
 
 ## Residual with decision noise
 
-The residual record draws 1,000 trims at gain 32 (seed 1) and prints the residual at the stage output. In each draw the upstream offset is +4 or -4 mV at random, the op-amp offset is the model bench's figure plus a normal draw of σ = 0.996 mV, and the comparator offset is the model bench's comparator_offset figure plus a normal draw of σ = 0.274 mV (COMPARATOR_OFFSET_SIGMA in model/records.py), the comparator with offset storage at the stage output. Both sigmas are from Block mismatch, section "Results", at tt. The search of section "Equations" then runs on the ladder's fractions f(n) from model/decks/idac.sp, and each of its nine decisions adds a fresh normal draw of the decision noise to the stage output. The ladder's mismatch is not drawn: f(n) is the ladder without mismatch, so the record leaves out the worst DNL of 1.08 LSB that 16 mismatch samples gave (Block mismatch), which the transient's mismatch samples in rows residual_mismatch and residual_margin carry. The record prints the mean, σ and worst value, the shares of draws within 5 mV and within 20 mV, and the parts per million beyond ±20 mV from a normal distribution fitted to the draws.
+The residual record draws 1,000 trims at gain 32 (seed 1) and prints the residual at the stage output. In each draw the upstream offset is +4 or -4 mV at random, the op-amp offset is the model bench's figure plus a normal draw of σ = 0.996 mV, and the comparator offset is the model bench's comparator_offset figure plus a normal draw of σ = 0.212 mV (COMPARATOR_OFFSET_SIGMA in model/records.py), the comparator with offset storage at the stage output. Both sigmas are from Block mismatch, section "Results", at tt. The search of section "Equations" then runs on the ladder's fractions f(n) from model/decks/idac.sp, and each of its nine decisions adds a fresh normal draw of the decision noise to the stage output. The ladder's mismatch is not drawn: f(n) is the ladder without mismatch, so the record leaves out the worst DNL of 1.08 LSB that 16 mismatch samples gave (Block mismatch), which the transient's mismatch samples in rows residual_mismatch and residual_margin carry. The record prints the mean, σ and worst value, the shares of draws within 5 mV and within 20 mV, and the parts per million beyond ±20 mV from a normal distribution fitted to the draws.
 
 A trim refuses its block figures, and the record stops with the reason, when a figure is missing or not a finite number, when a resistance, the reference, a converter, mirror or driver gain is not positive, when a sigma or the noise is negative, and when the ladder's transfer does not hold 256 finite fractions or falls from one code to the next. The rms can also be given by hand (`model/records.py record BLOCKS --decision-noise-mv RMS`), for a comparator whose deck does not run.
 
@@ -97,7 +97,7 @@ The figure is the steady-state noise, and it is an upper estimate for the amplif
 | tt | 21.19 | 1.31 | 1.170 | 17.78 | 0.839 |
 | ss_hot | 17.76 | 1.00 | 1.286 | 16.85 | 0.949 |
 
-These are from the .noise of `make model-records` (drawn core extracted, the comparator and the ladder on their schematics) on the cells of the revision that brought offset storage into the comparator. The run folders are build/model/tt/decision_noise and build/model/ss_hot/decision_noise. A first run on the schematic of the whole stage (`MODEL_VIEW=--schematic`) gave 0.820 and 0.933 mV.
+These are from the .noise of `make model-records` (drawn core extracted, the comparator and the ladder on their schematics) on the cells as they stand, with the comparator's strobe fix (doc/notes/comparator.md, section Design failures), run on 2026-12-26; the first run on the cells of 5d2eb4e gave the same figures to the digits shown. The run folders are build/model/tt/decision_noise and build/model/ss_hot/decision_noise. A first run on the schematic of the whole stage (`MODEL_VIEW=--schematic`) gave 0.820 and 0.933 mV.
 
 Agatrim architecture, section "Residual within 5 mV", expected about 0.9 mV at tt and 1.4 mV at ss_hot. It took the stage's 10 kHz density as white over the stage's bandwidth, which gave 1.2 and 1.9 mV at the stage output, and a preamp time constant of 0.3 µs. The stage's output density falls above 10 kHz as its flicker noise gives way (1.17 µV/rtHz at 10 kHz and 0.80 µV/rtHz at 100 kHz in the tt spectrum of the schematic run), so the integrated stage noise is 1.17 and 1.29 mV, and the figures at the decision are lower than expected, most of all at ss_hot.
 
@@ -107,10 +107,10 @@ The same run printed these records, each on the block figures of the model bench
 
 | Corner | Decision noise (mV rms) | Mean (mV) | σ (mV) | Worst (mV) | Within 5 mV | Within 20 mV | Beyond 20 mV, normal fit (ppm) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.839 | -0.06 | 1.36 | 4.00 | 100% | 100% | 4e-43 |
-| ss_hot | 0.949 | -0.04 | 1.39 | 4.04 | 100% | 100% | 1e-40 |
+| tt | 0.839 | -0.06 | 1.32 | 3.98 | 100% | 100% | 7e-46 |
+| ss_hot | 0.949 | -0.05 | 1.39 | 4.04 | 100% | 100% | 5e-41 |
 
-Every one of the 1,000 draws lands within 5 mV at both corners. The last step of the search and the decision noise set the spread, and the comparator's 0.274 mV adds little. An LSB at the output is 1.772 mV at tt, so the noise is 0.47 LSB at tt and 0.54 LSB at ss_hot. With the comparator before offset storage (σ = 2.76 mV) the same record gave 90.1% within 5 mV at tt and 90.0% at ss_hot, with a worst draw of 11.1 mV. The tail beyond 20 mV is that of the normal fit, more than ten standard deviations out, and says only that a draw beyond 20 mV needs a fault that the model does not hold, such as a ladder far outside its mismatch record.
+Every one of the 1,000 draws lands within 5 mV at both corners. The last step of the search and the decision noise set the spread, and the comparator's 0.212 mV adds little. On the cells of 5d2eb4e, with σ = 0.274 mV, the same record gave σ of 1.36 and 1.39 mV and worst draws of 4.00 and 4.04 mV. An LSB at the output is 1.772 mV at tt, so the noise is 0.47 LSB at tt and 0.54 LSB at ss_hot. With the comparator before offset storage (σ = 2.76 mV) the same record gave 90.1% within 5 mV at tt and 90.0% at ss_hot, with a worst draw of 11.1 mV. The tail beyond 20 mV is that of the normal fit, more than ten standard deviations out, and says only that a draw beyond 20 mV needs a fault that the model does not hold, such as a ladder far outside its mismatch record.
 
 ### Spread and tail
 

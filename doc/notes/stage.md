@@ -172,3 +172,31 @@ The trim runs took 113 s each on average against 95 s, the cost of the default c
 The same CI pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 851daba, which adds only documents and the `--short` option of tools/results_table.py to a882f77, empty HOME, 2026-12-25) passed in 3684 s, 61 minutes, against 5,270 s for 4fac9ee and CI's 120 minutes. Its spec check took 3263 s and its three faults 270 s, its verdicts were those of the 8-core run, and its spec table was the same figure for figure. Its 76 spec runs added up to 6,129 s of run time (trim 4,589, stability 588, power-up 432, THD 219, start-up 143, range 95, noise 42, ac 21), so a trim run took 104 s on average with one other run beside it. A slow day like that of 6ed5861 (1870 s against 1618 s on 8 cores, about 16% slower) would bring it near 71 minutes.
 
 A last clean-clone CI run of commit 185bda1, which changes only comments in the start-up and THD decks and the summary of `make robustness`, took 1159 s on 8 cores with an empty HOME (920 s in the spec check, 136 s in the faults), with the same verdicts and the same spec table as the run of a882f77.
+
+## Offset storage in the trim
+
+The comparator with output offset storage (doc/notes/comparator.md) replaced the one whose offset dominated the residual. Its first version, with three inverters on the strobe's RC, was committed as 5d2eb4e. The clean-clone CI run of that commit (2026-12-26, empty HOME, 8 cores) took 1651 s and ended in SIGNOFF FAIL agatrim with 40 of 41 spec items and 3 of 3 faults: the trim at ss_cold with up_mv=-4 stopped at 15.45 µs, at the strobe of the first decision (doc/notes/comparator.md, section Design failures, "Trims stopped at the strobe at ss_cold"). The comparator now has one strobe inverter with about 25 fF on its output, a fast pull-down on its input-switch phase and 5 fF wire-load estimates on its latch and strobe nodes.
+
+**Residual.** `signoff sim signoff/agatrim.toml trim --samples 8 -j 8 --out build/trimD` on the cells as they stand (op-amp, network and driver extracted, 2026-12-26) runs CI's 44 trims. All 44 finished. The worst residual under mismatch was 1.836 mV (ff_cold sample 5), against 9.84 mV with the comparator before storage in the clean-clone CI run of a882f77:
+
+| Corner | Worst of 8 mismatch samples (mV) | Nominal, up_mv=+4 and -4 (mV) |
+|---|---|---|
+| tt | 1.353 (sample 2) | 0.190 |
+| ss_hot | 1.694 (sample 1) | 0.858 |
+| ss_cold | 1.736 (sample 5) | 0.393 |
+| ff_cold | 1.836 (sample 5) | 1.554 |
+
+The nominal codes and residuals are those of the comparator before storage (code -72 and 0.18953 mV at tt against 0.18955 mV, 1.5543 mV at ff_cold in both), because without mismatch neither comparator has an offset and the last step of the search sets the residual. The cycle count (10.988 at every corner), both gains and the supply rejection (61.57 dB at worst, tt sample 7, against 61.59) stayed within their rows, and the power at tt fell from 1.858 to 1.802 mW. residual_margin (at most 5 mV, the same 32 runs as residual_mismatch) is met with 3.16 mV to spare. The transient is noiseless; the model's residual record spreads the decisions with the stage's noise (doc/notes/model.md, section "Residual record").
+
+**Cost of a trim.** Copies of the trim deck at tt, one ngspice thread, alone on the machine, with `rusage all` after the transient (2026-12-26):
+
+| Comparator | Newton iterations | Accepted and rejected time points | Wall time (s) |
+|---|---|---|---|
+| before offset storage (cell of a882f77) | 29,731 | 7,958 and 1,737 | 104 |
+| offset storage, three strobe inverters (5d2eb4e) | 39,519 | 9,735 and 2,539 | 167 |
+| offset storage, one strobe inverter, fast pull-down on ckn | 37,352 | 9,343 and 2,371 | 155 |
+| as it stands, with the strobe cap and wire loads | 37,240 | 9,390 and 2,397 | 142 |
+
+Binned over one decision cycle of the tt run (20 to 24 µs), the accepted points of the comparator before storage fall at the rising edge (214, where the code bits also move), at the falling edge (177, where the latch fired) and at the 20 ns step limit in between. With storage the rising edge takes about 260, the falling edge about 170 and the strobe, a third event in every cycle, about 100 more. The strobe cannot share the falling edge, since it must come after four preamplifier time constants and the kick. The same copies with reltol=1e-4 took 55,520 iterations (sample 3 at ss_cold), so tightening the tolerance to hold the draws would have cost about half again.
+
+**CI cost.** CI's cost budget, set when the benches were last made cheaper (section "CI cost"), is 7,500 s for the added-up run time of the spec runs, 25 minutes of wall time on 8 cores and 90 minutes pinned to two cores. In the CI run of 5d2eb4e the 76 spec runs added up to 10,822 s of run time (trim 8,691 with one run stopped after 34 s, stability 863, power-up 569, THD 282, start-up 211, range 126, noise 53, ac 27), taken from each run folder as in section "CI cost", against 6,473 s for a882f77 and the 7,500 s of the budget, and its wall time of 1651 s was over the 25 minutes of the budget. The trims took 197 s each on average beside seven other runs, against 113 s. The other 32 runs took 2,131 s against 1,504 s. The copy of the old trim deck took 104 s alone on the machine against 101 s on the a882f77 day, so the machine ran at about that day's speed; the comparator has 50 MOS against 29, and how much of the 42% comes from that and how much from eight runs side by side was not traced. In `signoff sim` of the 44 trims above, with eight at a time and nothing else on the machine, the trims added up to 6,714 s, 153 s each.
