@@ -168,8 +168,9 @@ say so.
      - Row comparator_offset_3sigma of benches/blocks/blocks.toml (benches/blocks/comparator_offset.sp,
        16 fixed-seed samples at tt and ss_cold, `make block-mismatch`), the comparator_decide rows
        on the strobe's early and late margins at the four corners, and the project's own row
-       residual_margin (5 mV, 8 samples at the four corners) in CI. Figures in
-       doc/notes/comparator.md.
+       residual_margin (5 mV, 8 samples at the four corners) in CI, met at 1.836 mV (ff_cold
+       sample 5) in the two-core clean-clone CI run of c449edb, and `make robustness
+       ROBUSTNESS_SEED=13` (64 fresh draws, worst 1.844 mV). Figures in doc/notes/comparator.md.
    * - B2
      - A higher ladder gate voltage lifts every ladder node by about 0.4 V while each unit keeps
        its current and W/L, so DNL stays near 1.08 LSB and the leg drains are squeezed at
@@ -190,9 +191,10 @@ say so.
        residual record, and the split cycle of B1 settles the stage and the preamp in separate
        phases.
      - Rows residual_mismatch and residual_margin (noiseless transient, 8 samples at the four
-       corners) in CI, the decision noise deck and residual record of `make model-records` at tt
-       and ss_hot, and the residual record's cases in tests/python/test_model.py. Figures in
-       doc/notes/model.md.
+       corners) in CI, met at 1.836 mV in the two-core clean-clone CI run of c449edb, the decision
+       noise deck and residual record of `make model-records` at tt and ss_hot (0.84 and 0.95 mV
+       rms, every one of 1,000 draws within 5 mV), and the residual record's cases in
+       tests/python/test_model.py. Figures in doc/notes/model.md.
    * - B4
      - In power-down the converter's start-up lifts su when rvi falls, so the converter restarts
        or fights pd's pull-ups, 8 to 40 uA against a 5 uA row.

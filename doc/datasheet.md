@@ -87,7 +87,7 @@ The residual is what a trim leaves at the output at gain 32. In the trim bench's
 | Model, worst of 1,000 draws (mV) | 3.98 | 4.04 | | |
 | Model, draws within 5 mV and within 20 mV | 100%, 100% | 100%, 100% | | |
 
-The transient rows are residual, residual_mismatch and residual_margin (at most 5 mV, the project's own row beside the specification's 20 mV), from `signoff sim signoff/agatrim.toml trim --samples 8` on the stage with the op-amp, network and driver extracted, 2026-12-26 (doc/notes/stage.md, section "Offset storage in the trim"). On 64 fresh mismatch draws at the four corners and the four crossings (`make robustness ROBUSTNESS_SEED=13`, outside CI) the worst residual was 1.84 mV. The model rows are `make model-records` on the same day, the model fed by block decks with the drawn core extracted: the op-amp's and the comparator's offsets are drawn from their block mismatch records (0.996 and 0.212 mV σ), the upstream offset is ±4 mV, and the ladder is drawn without its mismatch, which the transient's samples carry (doc/notes/model.md, section "Residual with decision noise"). A normal fit to the model's draws puts the share beyond 20 mV below 1e-40 ppm, which says only that such a residual needs a fault that the model does not hold.
+The transient rows are residual, residual_mismatch and residual_margin (at most 5 mV, the project's own row beside the specification's 20 mV), from the two-core CI run of c449edb named in section Results, on the stage with the op-amp, network and driver extracted (doc/notes/stage.md, section "Offset storage in the trim"). On 64 fresh mismatch draws at the four corners and the four crossings (`make robustness ROBUSTNESS_SEED=13`, outside CI) the worst residual was 1.84 mV. The model rows are `make model-records` on the same day, the model fed by block decks with the drawn core extracted: the op-amp's and the comparator's offsets are drawn from their block mismatch records (0.996 and 0.212 mV σ), the upstream offset is ±4 mV, and the ladder is drawn without its mismatch, which the transient's samples carry (doc/notes/model.md, section "Residual with decision noise"). A normal fit to the model's draws puts the share beyond 20 mV below 1e-40 ppm, which says only that such a residual needs a fault that the model does not hold.
 
 ## Power-up and supply order
 
@@ -102,35 +102,36 @@ The kit's PSP103 MOS model (psp103.va) has no limiting of the Newton step. When 
 - code, gain and clock edges of 1 ns or slower, as the SAR's bridges and the kit buffers give them;
 - AVDD, DVDD and VREF ramped from zero in the transient itself (2 µs for AVDD in the THD bench), so the operating point is the trivial one;
 - after the ramp, few code bits switched on one edge: the THD bench sets one bit every 100 ns, and the range bench changes the gain, the sign and the magnitude 0.5 µs apart.
+- some capacitance on every fast node: the comparator's latch, SR latch and strobe nodes carry 5 fF wire-load estimates and its strobe inverter about 25 fF, because without them 2 of 88 trims stopped at ss_cold as the strobe fired (doc/notes/comparator.md, section Design failures).
 
 benches/blocks/level_shift_burst.sp keeps the deck that stopped in nan at ss_cold, as a case for a later kit or simulator.
 
 ## Results
 
-Each row below is a row of the specification as `signoff run signoff/agatrim.toml` judged it in the CI run on a clean clone of commit a882f77 (2026-12-25, empty HOME, 8 cores, verdict SIGNOFF PASS agatrim, 40 of 40 spec items, 3 of 3 faults). Against the run of 6ed5861 that this table replaces, the trim bench keeps chgtol at its default and five benches take coarser steps (doc/notes/stage.md, sections "The nan stop" and "CI cost"); the figures that moved are the supply rejection (61.59 against 61.596 dB), the THD (-92.128 against -92.129 dBc), the power-up excess (19.676 against 19.662 uA), the operating point of the loop-gain runs (0.137 against 0.0786 mV), range_neg8 (14.244 against 14.245 mV), the model's range error (0.698 against 0.709%) and the corner that the cycles row names (10.988 cycles everywhere). Where gives the corner of the worst figure; Least and Greatest span the corners, mismatch samples and sweeps of the row. The Netlist column, added by tools/results_table.py, says what was simulated: "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the converter, idac, mirror, comparator, level shift and kit buffers on their schematics, which is why sign-off's Status says "on the schematic"; "model fed by block decks" is the Python model with its block figures simulated at the same corner; "routed SAR" is the OpenROAD flow's routed database; "logic" is the SAR's Verilator bench or Icarus reset test; "drawn GDS" is a geometric check of the drawn cells. The input noise row is a stretch row and is missed. Items that stay open are listed in signoff/pending.
+Each row below is a row of the specification as `signoff run signoff/agatrim.toml` judged it in the CI run on a clean clone of commit c449edb, pinned to two cores (2026-12-26, empty HOME, `taskset -c 0,1`, verdict SIGNOFF PASS agatrim, 41 of 41 spec items, 3 of 3 faults). Against the run of a882f77 that this table replaces, the comparator stores its offset (section "Trim operation" and doc/notes/comparator.md), and the project's own row residual_margin is new. The figures that moved are the residual under mismatch (1.8361 against 9.8397 mV), the nominal residual at tt (0.18953 against 0.18955 mV), the power (1.802 against 1.8581 mW), the supply rejection (61.574 against 61.59 dB), the power-up excess (31.536 against 19.676 uA, explained in doc/notes/stage.md, section "Offset storage in the trim"), the phase margins (71.352 against 71.29 and 76.471 against 76.491 deg), the bandwidth (1076 against 1076.2 kHz), the THD (-92.127 against -92.128 dBc) and the output common-mode error (28.009 against 28.01 mV). Where gives the corner of the worst figure; Least and Greatest span the corners, mismatch samples and sweeps of the row. The Netlist column, added by tools/results_table.py, says what was simulated: "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the converter, idac, mirror, comparator, level shift and kit buffers on their schematics, which is why sign-off's Status says "on the schematic"; "model fed by block decks" is the Python model with its block figures simulated at the same corner; "routed SAR" is the OpenROAD flow's routed database; "logic" is the SAR's Verilator bench or Icarus reset test; "drawn GDS" is a geometric check of the drawn cells. The input noise row is a stretch row and is missed. Items that stay open are listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Residual output offset after trim, gain 32, typical | at most 20 | 0.18955 | mV | tt | 0.18955 | 0.18955 | met on the schematic | stage, drawn core extracted |
-| Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5543 | mV | ff_cold up_mv=-4 | 0.18955 | 1.5543 | met on the schematic | stage, drawn core extracted |
-| Residual output offset after trim, gain 32, under mismatch | at most 20 | 9.8397 | mV | ff_cold sample 3 | 0.13514 | 9.8397 | met on the schematic | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, typical | at most 20 | 0.18953 | mV | tt | 0.18953 | 0.18953 | met on the schematic | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5543 | mV | ff_cold up_mv=-4 | 0.18953 | 1.5543 | met on the schematic | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, under mismatch | at most 20 | 1.8361 | mV | ff_cold sample 5 | 0.00066126 | 1.8361 | met on the schematic | stage, drawn core extracted |
 | Output offset before trim, gain 32 (reported) | no limit | 127.66 | mV | tt | 127.63 | 127.7 | measured on the schematic (stretch) | stage, drawn core extracted |
 | Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | tt | 10.988 | 10.988 | met on the schematic | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.909 | V/V | ff_cold | 31.909 | 31.923 | met on the schematic | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9938 | V/V | ff_cold | 7.9938 | 7.9948 | met on the schematic | stage, drawn core extracted |
-| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8581 | mW | tt | 1.8581 | 1.8581 | met on the schematic | stage, drawn core extracted |
-| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 61.59 | dB | tt sample 7 | 61.59 | 62.677 | met on the schematic | stage, drawn core extracted |
+| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.802 | mW | tt | 1.802 | 1.802 | met on the schematic | stage, drawn core extracted |
+| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 61.574 | dB | tt sample 7 | 61.574 | 62.596 | met on the schematic | stage, drawn core extracted |
 | Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.059 | 14.195 | met on the schematic | stage, drawn core extracted |
 | Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.06 | 14.195 | met on the schematic | stage, drawn core extracted |
-| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.29 | deg | ff_cold | 71.29 | 79.977 | met on the schematic | stage, drawn core extracted |
-| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 76.491 | deg | ff_cold | 76.491 | 79.735 | met on the schematic | stage, drawn core extracted |
+| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.352 | deg | ff_cold | 71.352 | 80.031 | met on the schematic | stage, drawn core extracted |
+| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 76.471 | deg | ff_cold | 76.471 | 79.72 | met on the schematic | stage, drawn core extracted |
 | Phase margin of the voltage-to-current converter loop, bias from a ramped supply | at least 55 | 85.26 | deg | ff_cold | 85.26 | 86.895 | met on the schematic | stage, drawn core extracted |
-| Converter regulation error after a supply ramp | at most 5 | 1.699 | mV | ff_cold | 0.466 | 1.699 | met on the schematic | stage, drawn core extracted |
-| Output common-mode error after a supply ramp | at most 50 | 28.01 | mV | ss_cold | 6.7105 | 28.01 | met on the schematic | stage, drawn core extracted |
-| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -92.128 | dBc | ss_hot vdd=3.0 | -96.387 | -92.128 | met on the schematic | stage, drawn core extracted |
-| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1076.2 | kHz | ss_hot | 1076.2 | 2401.8 | met on the schematic | stage, drawn core extracted |
+| Converter regulation error after a supply ramp | at most 5 | 1.699 | mV | ff_cold | 0.465 | 1.699 | met on the schematic | stage, drawn core extracted |
+| Output common-mode error after a supply ramp | at most 50 | 28.009 | mV | ss_cold | 6.7115 | 28.009 | met on the schematic | stage, drawn core extracted |
+| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -92.127 | dBc | ss_hot vdd=3.0 | -96.386 | -92.127 | met on the schematic | stage, drawn core extracted |
+| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1076 | kHz | ss_hot | 1076 | 2400.8 | met on the schematic | stage, drawn core extracted |
 | Input-referred noise at 10 kHz, gain 32 (.noise) | at most 40 | 46.528 | nV/rtHz | ss_hot | 29.986 | 46.528 | missed on the schematic (stretch) | stage, drawn core extracted |
-| Noise rise at full code over code zero, 10 kHz, gain 32 (.noise) | at most 0.5 | 0.40628 | dB | ff_cold | 0.24409 | 0.40628 | met on the schematic (stretch) | stage, drawn core extracted |
+| Noise rise at full code over code zero, 10 kHz, gain 32 (.noise) | at most 0.5 | 0.40628 | dB | ff_cold | 0.24416 | 0.40628 | met on the schematic (stretch) | stage, drawn core extracted |
 | Model against transistors, cancellation range at full code | at most 3 | 0.69836 | % | ss_cold | 0.56694 | 0.69836 | met on the schematic | model fed by block decks, drawn core extracted |
 | SAR self-checking bench around the stage model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
 | SAR reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
@@ -141,13 +142,14 @@ Each row below is a row of the specification as `signoff run signoff/agatrim.tom
 | Input-referred cancellation range at full negative code, gain 8 (magnitude) | at least 13.3, at most 14.7 | 14.244 | mV | ff_cold | 14.155 | 14.244 | met on the schematic | stage, drawn core extracted |
 | Model, input-referred cancellation range at full positive code, from the block figures | at least 13.3, at most 14.7 | 14.154 | mV | ff_cold | 14.056 | 14.154 | met on the schematic | model fed by block decks, drawn core extracted |
 | Model, input-referred cancellation range at full negative code (magnitude), from the block figures | at least 13.3, at most 14.7 | 14.154 | mV | ff_cold | 14.056 | 14.154 | met on the schematic | model fed by block decks, drawn core extracted |
-| Operating point of the loop-gain runs against the state reached by the supply ramp, largest node difference | at most 10 | 0.13698 | mV | ss_hot | 0.0006606 | 0.13698 | met on the schematic | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, under mismatch, noiseless transient (decision noise is carried by the model's residual record) | at most 5 | 1.8361 | mV | ff_cold sample 5 | 0.00066126 | 1.8361 | met on the schematic | stage, drawn core extracted |
+| Operating point of the loop-gain runs against the state reached by the supply ramp, largest node difference | at most 10 | 0.13697 | mV | ss_hot | 0.00066087 | 0.13697 | met on the schematic | stage, drawn core extracted |
 | Power-up, dvdd absent, smallest \|out - outb\| of the eleven up shifters over AVDD | at least 0.8 | 1 |  | tt dvdd_at_us=30 | 1 | 1 | met on the schematic | stage, drawn core extracted |
 | Power-up, dvdd absent, up shifters off the parked state (code and gain low, clock high) | at most 0 | 0 |  | tt dvdd_at_us=30 | 0 | 0 | met on the schematic | stage, drawn core extracted |
 | Power-up, up shifters that flip when dvdd arrives with the sar at code 0 and gain 8 | at most 0 | 0 |  | tt dvdd_at_us=30 | 0 | 0 | met on the schematic | stage, drawn core extracted |
-| Power-up, lowest idac leg drain once AVDD has settled | at least -0.1 | 1.8978 | V | ss_cold dvdd_at_us=30 | 1.8978 | 2.548 | met on the schematic | stage, drawn core extracted |
-| Power-up, AVDD current averaged over 1 us above the settled stage current | at most 50 | 19.676 | uA | ss_hot dvdd_at_us=30 | 0.17515 | 19.676 | met on the schematic | stage, drawn core extracted |
-| Power-up, output common-mode error at the end of the run | at most 50 | 28.01 | mV | ss_cold dvdd_at_us=30 | 6.711 | 28.01 | met on the schematic | stage, drawn core extracted |
+| Power-up, lowest idac leg drain once AVDD has settled | at least -0.1 | 1.8979 | V | ss_cold dvdd_at_us=30 | 1.8979 | 2.548 | met on the schematic | stage, drawn core extracted |
+| Power-up, AVDD current averaged over 1 us above the settled stage current | at most 50 | 31.536 | uA | ss_hot dvdd_at_us=30 | 0.14921 | 31.536 | met on the schematic | stage, drawn core extracted |
+| Power-up, output common-mode error at the end of the run | at most 50 | 28.009 | mV | ss_cold dvdd_at_us=30 | 6.7115 | 28.009 | met on the schematic | stage, drawn core extracted |
 | SAR bench, second calibration: done low from the strobe to the new code, and the new code right | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
 | Drawn cells, N+ outside an n-well farther than 20 um from a substrate tie (LU.b, strict) | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
 | Drawn cells, Metal1 wide-metal spacing violations | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |

@@ -53,6 +53,12 @@ Under mismatch, benches/blocks/comparator_offset.sp finds the input threshold by
 |---|---|---|---|---|
 | 0 | tt | 0.212 | -0.387, +0.496 | -0.67, +0.61 |
 | 0 | ss_cold | 0.156 | -0.340, +0.363 | -0.50, +0.44 |
+| 5 | tt | 0.193 | -0.543, +0.121 | |
+| 5 | ss_cold | 0.139 | -0.410, +0.137 | |
+| 5 | ff_cold | 0.195 | -0.551, +0.152 | |
+| 9 | tt | 0.175 | -0.355, +0.387 | |
+| 9 | ss_cold | 0.137 | -0.340, +0.223 | |
+| 9 | ff_cold | 0.173 | -0.332, +0.387 | |
 | 0, one strobe inverter, no wire loads on the latch | tt | 0.285 | -0.660, +0.512 | -0.92, +0.79 |
 | 0, one strobe inverter, no wire loads on the latch | ss_cold | 0.216 | -0.410, +0.410 | -0.70, +0.60 |
 | 0, three strobe inverters | tt | 0.274 | -0.621, +0.387 | -0.80, +0.85 |
@@ -64,7 +70,7 @@ Under mismatch, benches/blocks/comparator_offset.sp finds the input threshold by
 | 9, three strobe inverters | ss_cold | 0.177 | -0.355, +0.426 | |
 | 9, three strobe inverters | ff_cold | 0.225 | -0.340, +0.621 | |
 
-The first two rows are the block target at tt and ss_cold on the cell as it stands (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold --samples 16 --seed 0 --schematic`, also `make block-mismatch`, 2026-12-26), against 1.5 mV at 3σ. The rows marked "three strobe inverters" were run the same way on the cell before the strobe chain lost its two sharpening inverters (section Design failures); seeds 5 and 9 are fresh draws. Before offset storage the same bench (a 1 mV staircase) gave σ of 2.76 mV at tt.
+The first two rows are the block target at tt and ss_cold on the cell as it stands, and the seed 5 and 9 rows below them fresh draws on the same cell, run the same way with `--seed 5` and `--seed 9` (one thread, 2026-12-26) (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold --samples 16 --seed 0 --schematic`, also `make block-mismatch`, 2026-12-26), against 1.5 mV at 3σ. The rows marked "three strobe inverters" were run the same way on the cell before the strobe chain lost its two sharpening inverters (section Design failures); seeds 5 and 9 are fresh draws. Before offset storage the same bench (a 1 mV staircase) gave σ of 2.76 mV at tt.
 
 ## Design failures
 

@@ -200,3 +200,21 @@ The nominal codes and residuals are those of the comparator before storage (code
 Binned over one decision cycle of the tt run (20 to 24 µs), the accepted points of the comparator before storage fall at the rising edge (214, where the code bits also move), at the falling edge (177, where the latch fired) and at the 20 ns step limit in between. With storage the rising edge takes about 260, the falling edge about 170 and the strobe, a third event in every cycle, about 100 more. The strobe cannot share the falling edge, since it must come after four preamplifier time constants and the kick. The same copies with reltol=1e-4 took 55,520 iterations (sample 3 at ss_cold), so tightening the tolerance to hold the draws would have cost about half again.
 
 **CI cost.** CI's cost budget, set when the benches were last made cheaper (section "CI cost"), is 7,500 s for the added-up run time of the spec runs, 25 minutes of wall time on 8 cores and 90 minutes pinned to two cores. In the CI run of 5d2eb4e the 76 spec runs added up to 10,822 s of run time (trim 8,691 with one run stopped after 34 s, stability 863, power-up 569, THD 282, start-up 211, range 126, noise 53, ac 27), taken from each run folder as in section "CI cost", against 6,473 s for a882f77 and the 7,500 s of the budget, and its wall time of 1651 s was over the 25 minutes of the budget. The trims took 197 s each on average beside seven other runs, against 113 s. The other 32 runs took 2,131 s against 1,504 s. The copy of the old trim deck took 104 s alone on the machine against 101 s on the a882f77 day, so the machine ran at about that day's speed; the comparator has 50 MOS against 29, and how much of the 42% comes from that and how much from eight runs side by side was not traced. In `signoff sim` of the 44 trims above, with eight at a time and nothing else on the machine, the trims added up to 6,714 s, 153 s each.
+
+**The CI run.** `.ci/run` pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a clean clone of commit c449edb, empty HOME, 2026-12-26, passed in 4613 s, 77 minutes, against the 90 minutes of the budget and CI's 120. Its spec check took 4185 s and its three faults 256 s. Its verdict was SIGNOFF PASS agatrim with 41 of 41 spec items and 3 of 3 faults, and the three cell configurations each ended in SIGNOFF PASS. For about 20 of its minutes one single-thread block run (the comparator offset under seeds 5 and 9) and, near its end, two single-thread copies of the power-up deck ran on a third core. All 44 trims finished, with the figures of the `signoff sim` run above. Its 76 spec runs added up to 7,990 s of run time, two at a time:
+
+| Bench | Runs | Run time, two-core CI of 851daba (s) | Run time, two-core CI of c449edb (s) |
+|---|---|---|---|
+| trim | 44 | 4,589 | 6,412 |
+| stability | 4 | 588 | 567 |
+| power-up | 8 | 432 | 480 |
+| THD | 4 | 219 | 213 |
+| start-up | 4 | 143 | 151 |
+| range | 4 | 95 | 108 |
+| noise | 4 | 42 | 42 |
+| ac | 4 | 21 | 18 |
+| all 76 | 76 | 6,129 | 7,990 |
+
+A trim took 146 s on average against 104 s, and the other 32 runs 1,578 s against 1,540 s. The added-up run time is over the 7,500 s of the budget by 490 s, and it stays in signoff/pending (ci_cost); the wall time pinned to two cores is within its 90 minutes. The wall time on 8 cores of this commit was not measured; the 8-core run of 5d2eb4e (1651 s, with the heavier strobe chain and one trim stopped) was over the 25 minutes.
+
+**The power-up excess rose from 19.676 to 31.536 µA** (ss_hot, dvdd_at_us=30, against 50). The row takes the largest 1 µs average of the AVDD current from 11 µs, 1 µs after the end of the supply ramp, less the settled current. Copies of that CI run deck (one thread), one with the comparator before storage put back, put the largest window at 11 to 12 µs in both, in the tail of the stage's start-up (about 1 mA until 11 µs, below the settled current plus 200 µA from 11.40 µs in both). The window's average is about the same (515 against 518 µA); the settled current it is measured against is 483.7 µA against 498.8 µA, since the comparator with storage idles on less current, which is also why the power at tt fell from 1.858 to 1.802 mW.
