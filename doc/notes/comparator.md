@@ -19,7 +19,7 @@ The SAR changes the code on the rising edge of cmpclk, and the cycle is split so
 | clk high | 0 to 2 µs | the stage settles on the new code. Both preamplifier inputs (gp and gn) sit on inn, and PMOS switches hold la and lb at vb (about 0.6 AVDD), so the coupling capacitors store the preamplifier's offset times its gain |
 | clk falls | 2 µs | clkb opens the latch-side switches at once. The input switches move on ckd and ckdb, which the weak pull-up of an inverter into a 73 fF cap_cmim delays by about 20 ns, so gp leaves inn for inp only after la and lb float. The same inverter's pull-down is strong, so on the rising edge the input switches move at once with the latch-side switches, where their order does not matter |
 | amplify | 2 µs to the strobe | the preamplifier amplifies outp - outn onto la and lb |
-| strobe | 0.95 to 1.61 µs after the falling edge | an RC of rppd (690 kΩ) and cap_cmim (3 pF), started at the falling edge, crosses an inverter's threshold. The inverter's output carries about 25 fF, and a NOR of that output and clk makes the strobe, which fires the latch and sets the SR latch within about 1.3 ns |
+| strobe | 0.95 to 1.63 µs after the falling edge | an RC of rppd (690 kΩ) and cap_cmim (3 pF), started at the falling edge, crosses an inverter's threshold. The inverter's output carries about 25 fF, and a NOR of that output and clk makes the strobe, which fires the latch and sets the SR latch within about 1.3 ns |
 | clk rises | 4 µs | the strobe falls with clk, the latch resets, and the SR latch keeps the bit for the SAR |
 
 What the storage leaves is the mismatch of the latch-side switches' charge injection and the latch's own offset, both divided by the preamplifier's gain. The always-on pair of switches on inn gives gn the same series resistance that gp has.
@@ -59,6 +59,8 @@ Under mismatch, benches/blocks/comparator_offset.sp finds the input threshold by
 | 9 | tt | 0.175 | -0.355, +0.387 | |
 | 9 | ss_cold | 0.137 | -0.340, +0.223 | |
 | 9 | ff_cold | 0.173 | -0.332, +0.387 | |
+| 17 | ss_cold | 0.228 | -0.402, +0.488 | |
+| 17 | ff_cold | 0.272 | -0.535, +0.488 | |
 | 0, one strobe inverter, no wire loads on the latch | tt | 0.285 | -0.660, +0.512 | -0.92, +0.79 |
 | 0, one strobe inverter, no wire loads on the latch | ss_cold | 0.216 | -0.410, +0.410 | -0.70, +0.60 |
 | 0, three strobe inverters | tt | 0.274 | -0.621, +0.387 | -0.80, +0.85 |
@@ -70,7 +72,7 @@ Under mismatch, benches/blocks/comparator_offset.sp finds the input threshold by
 | 9, three strobe inverters | ss_cold | 0.177 | -0.355, +0.426 | |
 | 9, three strobe inverters | ff_cold | 0.225 | -0.340, +0.621 | |
 
-The first two rows are the block target at tt and ss_cold on the cell as it stands, and the seed 5 and 9 rows below them fresh draws on the same cell, run the same way with `--seed 5` and `--seed 9` (one thread, 2026-12-26) (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold --samples 16 --seed 0 --schematic`, also `make block-mismatch`, 2026-12-26), against 1.5 mV at 3σ. The rows marked "three strobe inverters" were run the same way on the cell before the strobe chain lost its two sharpening inverters (section Design failures); seeds 5 and 9 are fresh draws. Before offset storage the same bench (a 1 mV staircase) gave σ of 2.76 mV at tt.
+The first two rows are the block target at tt and ss_cold on the cell as it stands, and the seed 5, 9 and 17 rows below them other draws on the same cell, run the same way with `--seed 5`, `--seed 9` (one thread) and `--seed 17` (2026-12-26). Seeds 5 and 9 had been run on the cell with three strobe inverters; seed 17 had not been used before, and all 32 of its runs finished (`signoff sim benches/blocks/blocks.toml comparator_offset --corner tt,ss_cold --samples 16 --seed 0 --schematic`, also `make block-mismatch`, 2026-12-26), against 1.5 mV at 3σ. The rows marked "three strobe inverters" were run the same way on the cell before the strobe chain lost its two sharpening inverters (section Design failures); seeds 5 and 9 are fresh draws. Before offset storage the same bench (a 1 mV staircase) gave σ of 2.76 mV at tt.
 
 ## Design failures
 

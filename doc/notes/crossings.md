@@ -155,6 +155,18 @@ With the comparator with offset storage, `make robustness ROBUSTNESS_SEED=13 ROB
 
 Every one of the 64 is within the 5 mV of residual_margin, although the row's limit here is the 20 mV of the specification. Seed 7 was not rerun on this comparator. Together with CI's 44 trims, which all finished on the same cells (doc/notes/stage.md, section "Offset storage in the trim"), 108 trims ran without a stop, where each of the two versions of the cell before the fix had stopped 1 of CI's 44.
 
+The other stage benches, whose netlists hold the same comparator, ran on fresh draws too: `signoff sim signoff/agatrim.toml powerup startup stability thd range --corner ss_cold,ff_cold --samples 2 --seed 17 -j 4 --out build/fresh17` (2026-12-26, seed 17, not used before). 16 of the 20 mismatch runs finished, and 4 stopped with "timestep too small, trouble with node avdd":
+
+| Bench | ss_cold | ff_cold | Where the stops fell |
+|---|---|---|---|
+| power-up (two DVDD cases) | 4 of 4 finished | 4 of 4 finished | |
+| start-up | 2 of 2 finished | 2 of 2 finished | |
+| stability | 2 of 2 finished | 1 of 2 finished | sample 1 at 3.28 µs, in the 20 µs supply ramp |
+| THD | 2 of 2 finished | 0 of 2 finished | both at 1.76 µs, in the 2 µs supply ramp |
+| range | 1 of 2 finished | 2 of 2 finished | sample 2 at 10.00006 µs, on the first code step |
+
+The stability stop is the stall that the stability bench already had on fresh draws at ff_cold, 3.3 to 3.8 µs into its ramp, on about half of them. Copies of the four stopped run decks (one thread) with the comparator before offset storage put back finished the range and stability runs and THD sample 2, and stopped THD sample 1 at ff_cold. Those copies are not the same draws, because the kit draws mismatch device by device and the comparator before storage has fewer devices, so this hints at, but does not show, a higher rate of stops with the new comparator. The start-up runs also gave an output common-mode error of 71.7 mV at ss_cold sample 2 and 39.8 mV at sample 1, against the 50 mV of the start-up row, which CI judges without mismatch. Nothing here was mended: the stops stay in signoff/pending (fresh_stops), with the start-up figure.
+
 ## Misses
 
 | Bench | Figure | Corner | Value | Target | Cause | Action |

@@ -217,4 +217,6 @@ Binned over one decision cycle of the tt run (20 to 24 µs), the accepted points
 
 A trim took 146 s on average against 104 s, and the other 32 runs 1,578 s against 1,540 s. The added-up run time is over the 7,500 s of the budget by 490 s, and it stays in signoff/pending (ci_cost); the wall time pinned to two cores is within its 90 minutes. The wall time on 8 cores of this commit was not measured; the 8-core run of 5d2eb4e (1651 s, with the heavier strobe chain and one trim stopped) was over the 25 minutes.
 
+`make` on a fresh clone of commit 9bac992 with an empty HOME (2026-12-26) built the SAR library, drew the three cells and ran its one trim at tt with up_mv=4: code -72, residual 0.18953 mV, 10.988 cycles, in 214 s of wall time with other runs on the machine.
+
 **The power-up excess rose from 19.676 to 31.536 µA** (ss_hot, dvdd_at_us=30, against 50). The row takes the largest 1 µs average of the AVDD current from 11 µs, 1 µs after the end of the supply ramp, less the settled current. Copies of that CI run deck (one thread), one with the comparator before storage put back, put the largest window at 11 to 12 µs in both, in the tail of the stage's start-up (about 1 mA until 11 µs, below the settled current plus 200 µA from 11.40 µs in both). The window's average is about the same (515 against 518 µA); the settled current it is measured against is 483.7 µA against 498.8 µA, since the comparator with storage idles on less current, which is also why the power at tt fell from 1.858 to 1.802 mW.
