@@ -52,12 +52,14 @@ vrst rst_a 0 pwl(0 0 2u 0 2.002u {dvdd})
 vcal cal_a 0 pwl(0 0 4.05u 0 4.052u {dvdd} 5.05u {dvdd} 5.052u 0)
 vgain gain_a 0 pwl(0 0 58u 0 58.002u {dvdd})
 
-* sar in d_cosim, behind bridges, driving the level shift through kit buffers
+* sar in d_cosim, behind bridges, driving the level shift through kit buffers; code_in, pd and
+* load held low
 .model dsar d_cosim simulation="build/sar/lib/sar_cosim.so" delay=1n
 .model to_logic adc_bridge in_low={0.4*dvdd} in_high={0.6*dvdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={dvdd} t_rise=1n t_fall=1n
-ain [clk_a rst_a cal_a gain_a dec] [clk_d rst_d cal_d gain_d dec_d] to_logic
-asar [dec_d gain_d cal_d rst_d clk_d] [cmpclk_d g32_d done_d
+ain [clk_a rst_a cal_a gain_a dec 0] [clk_d rst_d cal_d gain_d dec_d low_d] to_logic
+asar [low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d dec_d gain_d cal_d rst_d clk_d]
++ [cmpclk_d g32_d done_d
 + t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] dsar
 aout [cmpclk_d g32_d done_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
 + [cmpclk_a g32_a done t8_a t7_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a] to_analog
@@ -73,7 +75,7 @@ xb0 code0 t0_a dvdd 0 sg13g2_buf_1
 xbg g32 g32_a dvdd 0 sg13g2_buf_1
 xbk cmpclk cmpclk_a dvdd 0 sg13g2_buf_1
 
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec dvdd avdd 0 agatrim
+xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 dec dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
 
 .include harness/stage_nodeset.sp

@@ -1,10 +1,11 @@
-.subckt comparator inp inn clk clkb q qb ibias avdd avss
+.subckt comparator inp inn clk clkb q qb ibias pdh avdd avss
 
 * bias from the converter's 5 uA sink
 XMB1 ibias ibias avdd avdd sg13_hv_pmos w=4u l=2u $ long l, copies track
 XMB2 nbias ibias avdd avdd sg13_hv_pmos w=8u l=2u ng=2 $ 10 uA into the nmos diode
 XMB3 nbias nbias avss avss sg13_hv_nmos w=4u l=2u
 XMT tail nbias avss avss sg13_hv_nmos w=8u l=2u ng=2 $ 20 uA tail
+XMQ nbias pdh avss avss sg13_hv_nmos w=1u l=0.45u $ preamp off in power-down
 
 * input switches on delayed phases, so the latch-side plates are already open when gp leaves outn
 XMI5 ckn clk avss avss sg13_hv_nmos w=2u l=0.45u $ fast fall on the rising edge, where the order of the switches does not matter
@@ -34,7 +35,8 @@ XCS1 pa la cap_cmim w=18u l=18u $ 0.5 pf against about 40 ff of latch gate
 XCS2 pb lb cap_cmim w=18u l=18u
 XSL1 la clkb vb avdd sg13_hv_pmos w=1u l=0.4u $ opens on the rising clkb edge, before the input switches move
 XSL2 lb clkb vb avdd sg13_hv_pmos w=1u l=0.4u
-XRV1 avdd vb avss rppd w=0.5u l=1170u $ vb near 0.6 avdd for about 2 ua
+XMV vtop pdh avdd avdd sg13_hv_pmos w=1u l=0.4u $ opens the divider in power-down, a few kohm against 600k
+XRV1 vtop vb avss rppd w=0.5u l=1170u $ vb near 0.6 avdd for about 2 ua
 XRV2 vb avss avss rppd w=0.5u l=1755u
 XCV vb avss cap_cmim w=20u l=20u
 

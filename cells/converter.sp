@@ -1,4 +1,4 @@
-.subckt converter vref rvi iref ibias_amp ibias_cmp vb avdd avss
+.subckt converter vref rvi iref ibias_amp ibias_cmp vb pdh pdhb avdd avss
 
 * error amplifier
 XA1 oa vref tail avss sg13_hv_nmos w=20u l=2u $ wide pair in weak inversion, tail stays above 0.3 v at 1.2 v input
@@ -67,10 +67,17 @@ XNB1 vb nd avss avss sg13_hv_nmos w=4u l=4u
 XPB1 vb vb avdd avdd sg13_hv_pmos w=1u l=4u $ one eighth of a unit, about 0.4 v across each device of a cascoded unit
 
 * start-up
-XS1 su avss avdd avdd sg13_hv_pmos w=0.5u l=80u $ always-on trickle, small against the xs2 pull-down
+XS1 su pdh avdd avdd sg13_hv_pmos w=0.5u l=80u $ trickle, on unless powered down, small against the xs2 pull-down
 XS2 su rvi avss avss sg13_hv_nmos w=2u l=2u $ senses r_vi, not nd, so the start-up kick cannot switch itself off
 XS3 pd su avss avss sg13_hv_nmos w=1u l=40u $ long, limits the kick while vref is still low
 XS4 vb su avss avss sg13_hv_nmos w=1u l=40u $ long, limits the pull on vb against xpb1
+
+* power-down
+* the start-up is held off as well, because a stopped converter is exactly the state it kicks
+XQ1 pd pdhb avdd avdd sg13_hv_pmos w=1u l=0.4u $ mirror gates to avdd, every copy stops
+XQ2 gate pdh avss avss sg13_hv_nmos w=1u l=0.45u $ pass device off
+XQ3 nd pdh avss avss sg13_hv_nmos w=1u l=0.45u $ sinks and the error amplifier's tail off
+XQ4 su pdh avss avss sg13_hv_nmos w=1u l=0.45u
 
 Cw1 pd avss 20f $ wire load estimate
 Cw2 nd avss 20f $ wire load estimate

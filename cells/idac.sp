@@ -1,7 +1,7 @@
-.subckt idac iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 iout avdd avss
+.subckt idac iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 iout pdh avdd avss
 
 * gate bias
-XB1 vg avss avdd avdd sg13_hv_pmos w=0.5u l=80u $ always-on trickle for the bias stack
+XB1 vg pdh avdd avdd sg13_hv_pmos w=0.5u l=80u $ trickle for the bias stack, off in power-down
 XB2 vg vg vm avss sg13_hv_nmos w=1.5u l=6u $ sets the ladder input near 0.7 v, enough for the converter sink
 XB3 vm vm avss avss sg13_hv_nmos w=1.5u l=6u
 XC1 vg avss cap_cmim w=10u l=10u $ holds vg against the drain steps of the legs

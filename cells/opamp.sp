@@ -1,4 +1,4 @@
-.subckt opamp inp inn outp outn sensep sensen ibias avdd avss
+.subckt opamp inp inn outp outn sensep sensen ibias pdh pdhb avdd avss
 
 * bias from the ibias sink, about 10 ua
 XMpb0 ibias ibias avdd avdd sg13_hv_pmos w=20u l=4u ng=2 $ 10 ua unit
@@ -67,8 +67,10 @@ XCsp sensep vcms cap_cmim w=12u l=12u $ bypass keeps the sense pole out of the c
 XCsn sensen vcms cap_cmim w=12u l=12u
 
 * vocm divider
-XRdt avdd vocm avss rppd w=1u l=17.93u b=19 ps=0.18u $ about 17 ua at 3.3 v
-XRdb vocm avss avss rppd w=1u l=17.93u b=19 ps=0.18u
+XMdvp divhigh pdh avdd avdd sg13_hv_pmos w=24u l=0.5u ng=2 $ about 4 mv at 17 ua, the same drop as xmdvn so vocm stays put
+XRdt divhigh vocm avss rppd w=1u l=17.93u b=19 ps=0.18u $ about 17 ua at 3.3 v
+XRdb vocm divlow avss rppd w=1u l=17.93u b=19 ps=0.18u
+XMdvn divlow pdhb avss avss sg13_hv_nmos w=6u l=0.5u ng=2 $ a quarter of xmdvp for the same drop
 XCdv vocm avss cap_cmim w=20u l=20u
 
 * cmfb amplifier
@@ -77,5 +79,14 @@ XMcf1 vcmfb vcms cmt avdd sg13_hv_pmos w=12u l=1u $ low gm holds the cm crossove
 XMcf2 cfd2 vocm cmt avdd sg13_hv_pmos w=12u l=1u
 XMcfd1 vcmfb vcmfb avss avss sg13_hv_nmos w=20u l=4u ng=2
 XMcfd2 cfd2 cfd2 avss avss sg13_hv_nmos w=20u l=4u ng=2
+
+* power-down, output gates to their rails and class-ab bias off
+* ibias has no pull of its own, because the converter's sink leaks too little to turn the copies on
+XMoffap ap pdhb avdd avdd sg13_hv_pmos w=1u l=0.5u $ small, on the miller node
+XMoffan an pdhb avdd avdd sg13_hv_pmos w=1u l=0.5u $ small, on the miller node
+XMoffbp bp pdh avss avss sg13_hv_nmos w=1u l=0.5u $ small, on the miller node
+XMoffbn bn pdh avss avss sg13_hv_nmos w=1u l=0.5u $ small, on the miller node
+XMoffnab vbnab pdh avss avss sg13_hv_nmos w=2u l=0.5u ng=2 $ class-ab pair off, else it conducts between the pulled gates
+XMoffpab vbpab pdhb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=2 $ class-ab pair off, else it conducts between the pulled gates
 
 .ends opamp

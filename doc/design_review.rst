@@ -6,7 +6,7 @@ through it from the plan and the kit's model data. A second reading of the plan 
 specification added case S1, and a reading of the power-up and layout plan added L1 to L4. No
 finding was simulated during the review. Cases P1 to P3 were found in simulation while the
 stage was brought up at its corners. A reading of the plan beyond the specification (residual
-within 5 mV, the modes, the rest drawn, CI cost) added B1 to B12, and most of them belong to
+within 5 mV, the modes, the rest drawn, CI cost) added B1 to B12, and B8 and B12 belong to
 later work. Each serious finding is covered by a bench row or a test, named below. Rows whose covering run belongs to later work
 say so.
 
@@ -200,8 +200,11 @@ say so.
        or fights pd's pull-ups, 8 to 40 uA against a 5 uA row.
      - serious
      - pd also holds su low and opens both trickles, and releases the start-up when it falls.
-     - Later work, with the modes: the power-down current and wake rows at every corner. Not
-       built yet.
+     - Rows pd_current and pd_wake at every corner and pd_current_hot at ff, 3.6 V and 125 C
+       (benches/wake.sp, code +255, gain 32), on the stage with the op-amp, network and driver
+       extracted: 0.15 to 0.34 uA in power-down and 2e-4 mV or less 50 us after the release in
+       `signoff sim signoff/agatrim.toml wake` (2026-12-26, doc/notes/stage.md, section
+       "Power-down and code load"), and in the CI run named in the datasheet's Results.
    * - B5
      - CI took 1,479 to 1,870 s on 8 cores and 88 minutes pinned to two cores, near CI's 120,
        and the start-up, stability, power-up, range and THD benches paid for a step limit of a
@@ -219,39 +222,53 @@ say so.
      - minor
      - pd is a SAR input, cal and load are ignored while it is high, and a pd during a trim ends
        it with the code cleared and done low.
-     - Later work, with the modes: SAR bench cases.
+     - SAR bench cases (tests/sar/sar_tb.sv, row sar_bench): cal and load while pd is high, both
+       held across the fall of pd, pd rising at each point of a trim, and the code kept through
+       pd (doc/notes/sar.md, section "Power-down").
    * - B7
      - After power-up a DVDD loss while pd is high leaves pd held high by the shifter's keepers.
      - minor
      - The datasheet claims the signal path free of a missing DVDD at power-up only, and says
        that a DVDD loss holds the last state.
-     - Later work, with the modes: a power-down bench case with DVDD falling while pd is high.
+     - The wake bench's case dvdd_loss=1 at every corner (rows pd_current and pd_wake): DVDD
+       falls while pd is high and the pin drops while DVDD is absent, the AVDD current stays at
+       the power-down figure, and the stage wakes once DVDD returns.
    * - B8
      - Two ten-unit 4u/4u sinks of a shared converter differ by about 0.8% sigma, so the worst
        of 16 samples is near 1.5% against a 0.5% copy limit.
      - minor
      - The limit is 2%, or the sink area grows tenfold for 0.5%.
-     - Later work, with the shared converter: the block record under 16 samples.
+     - Later work, with the shared reference: the block record of iref_out under 16 samples. Not
+       built yet.
    * - B9
      - The power-down current is never run fast and hot, where the level shift alone leaks
        21 nA against 1.7 nA at ss_hot.
      - minor
      - The power-down current row also runs at ff, 3.6 V and 125 C through its own temperature.
-     - Later work, with the modes: that row.
+     - Row pd_current_hot, the wake bench at ff_cold with its temperature at 125 C: 0.335 uA
+       against 5 uA in `signoff sim signoff/agatrim.toml wake` (2026-12-26), and in the CI run
+       named in the datasheet's Results.
    * - B10
      - A code load sets nine code bits on one edge, so up to nine shifters flip together, the
        stimulus that met the kit model's nan stop.
      - minor
      - The load bench keeps the range bench's edge and supply settings, and its cost is
        counted.
-     - Later work, with the modes: the load bench at its corner. The trim bench's own stops on
-       fresh draws are tracked by `make robustness` (doc/notes/crossings.md).
+     - Row reload at tt (benches/reload.sp): a trim, the code stored in nine XSPICE flip-flops,
+       a reset and a load of all nine bits on one edge, with the range bench's reltol of 1e-4.
+       Its run time and its fresh-draw runs at ss_cold and ff_cold are in doc/notes/stage.md,
+       section "Power-down and code load". The trim bench's own stops on fresh draws are
+       tracked by `make robustness` (doc/notes/crossings.md).
    * - B11
      - code_in sampled 4 to 8 us after the load strobe loads a stale code from a host that
        holds the data only around its strobe.
      - minor
      - code_in is captured on the rising edge of load, with its setup and hold in the datasheet.
-     - Later work, with the modes: a SAR bench case that changes code_in right after the strobe.
+     - SAR bench cases that change code_in 1 ns after the rising edge of load, also with load
+       held past the edge that applies it (row sar_bench), and the fault
+       tests/faults/sar_load_at_clock.patch, which samples code_in at that clock edge and which
+       the SAR bench catches. The setup and hold of code_in against load come from the SAR's
+       flow (sar_flow) and stand in the datasheet.
    * - B12
      - pd on the stage that owns a shared converter stops iref_out, so an awake follower loses
        its trim.

@@ -78,6 +78,15 @@ report_check_types -violators
 check_setup -verbose
 puts "setup_slack = [worst_slack -max]"
 puts "hold_slack = [worst_slack -min]"
+
+# code_in against the rise of load
+report_checks -from [get_ports {code_in[*]}] -path_delay min_max -format full_clock_expanded
+foreach {check delay} {setup max hold min} {
+    set paths [find_timing_paths -from [get_ports {code_in[*]}] -path_delay $delay -group_path_count 1]
+    if {[llength $paths] > 0} {
+        puts "code_in_$check = [expr {$code_in_window - [get_property [lindex $paths 0] slack]}]"
+    }
+}
 EOF
 
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
@@ -96,10 +105,16 @@ for corner in slow fast; do
         awk -v v="$value" 'BEGIN { exit !(v < 1e6) }' || fail "no constrained $check path at $corner"
         eval "${check}_$corner=\$value"
     done
+    for check in setup hold; do
+        value=$(sed -n "s/^code_in_${check} = \(-\{0,1\}[0-9][0-9.e+-]*\)\$/\1/p" "$work/timing_$corner.log")
+        [ -n "$value" ] || { log=$work/timing_$corner.log; fail "no code_in $check path at $corner"; }
+        eval "code_${check}_$corner=\$value"
+    done
 done
 
 # figures
-awk -v ss="$setup_slow" -v sf="$setup_fast" -v hs="$hold_slow" -v hf="$hold_fast" -v drc="$violations" 'BEGIN {
+awk -v ss="$setup_slow" -v sf="$setup_fast" -v hs="$hold_slow" -v hf="$hold_fast" -v drc="$violations" \
+    -v cs="$code_setup_slow" -v cf="$code_setup_fast" -v ch="$code_hold_slow" -v cg="$code_hold_fast" 'BEGIN {
     printf "setup_slack_slow_ns = %.4f\n", ss
     printf "setup_slack_fast_ns = %.4f\n", sf
     printf "hold_slack_slow_ns = %.4f\n", hs
@@ -107,4 +122,10 @@ awk -v ss="$setup_slow" -v sf="$setup_fast" -v hs="$hold_slow" -v hf="$hold_fast
     printf "setup_slack_ns = %.4f\n", (ss < sf ? ss : sf)
     printf "hold_slack_ns = %.4f\n", (hs < hf ? hs : hf)
     printf "violations = %d\n", drc
+    printf "code_in_setup_slow_ns = %.4f\n", cs
+    printf "code_in_setup_fast_ns = %.4f\n", cf
+    printf "code_in_hold_slow_ns = %.4f\n", ch
+    printf "code_in_hold_fast_ns = %.4f\n", cg
+    printf "code_in_setup_ns = %.4f\n", (cs > cf ? cs : cf)
+    printf "code_in_hold_ns = %.4f\n", (ch > cg ? ch : cg)
 }'

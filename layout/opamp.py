@@ -74,6 +74,14 @@ DEVICES = {
     "XMcf2": ("p", CF_W, 1, CF_NG, "cfd2", "vocm", "cmt"),
     "XMcfd1": ("n", 20, 4, 2, "vcmfb", "vcmfb", "avss"),
     "XMcfd2": ("n", 20, 4, 2, "cfd2", "cfd2", "avss"),
+    "XMdvp": ("p", 24, 0.5, 2, "divhigh", "pdh", "avdd"),
+    "XMdvn": ("n", 6, 0.5, 2, "divlow", "pdhb", "avss"),
+    "XMoffap": ("p", 1, 0.5, 1, "ap", "pdhb", "avdd"),
+    "XMoffan": ("p", 1, 0.5, 1, "an", "pdhb", "avdd"),
+    "XMoffbp": ("n", 1, 0.5, 1, "bp", "pdh", "avss"),
+    "XMoffbn": ("n", 1, 0.5, 1, "bn", "pdh", "avss"),
+    "XMoffnab": ("n", 2, 0.5, 2, "vbnab", "pdh", "avss"),
+    "XMoffpab": ("p", 2, 0.5, 2, "vbpab", "pdhb", "avdd"),
     "dummy": ("n", 20, 2, 1, "avss", "avss", "avss"),
 }
 
@@ -82,7 +90,7 @@ RESISTORS = {
     "XRzap": (1, 5, 0, "zap", "ap"), "XRzbp": (1, 5, 0, "zbp", "bp"),
     "XRzan": (1, 5, 0, "zan", "an"), "XRzbn": (1, 5, 0, "zbn", "bn"),
     "XRsp": (1, 192, 9, "sensep", "vcms"), "XRsn": (1, 192, 9, "sensen", "vcms"),
-    "XRdt": (1, 400, 19, "avdd", "vocm"), "XRdb": (1, 400, 19, "vocm", "avss"),
+    "XRdt": (1, 400, 19, "divhigh", "vocm"), "XRdb": (1, 400, 19, "vocm", "divlow"),
 }
 CAPACITORS = {
     "XCcap": (22, "outp", "zap"), "XCcbp": (22, "outp", "zbp"),
@@ -108,9 +116,11 @@ ROWS = [
     ("n", [("dummy", 1), ("XMin1", 2), ("XMin2", 2), ("XMin2", 2), ("XMin1", 2), ("dummy", 1)]),
     ("n", [("XMoutpn", 1), ("XMcfd1", 1), ("XMcfd2", 1), ("XMsinkp", 3), ("XMsinkn", 3), ("XMcmp", 1),
            ("XMcmn", 1), ("XMsinkn", 3), ("XMsinkp", 3), ("XMcfd2", 1), ("XMcfd1", 1), ("XMoutnn", 1)]),
-    ("n", [("XMabnp", 1), ("XMcanp", 1), ("XMcann", 1), ("XMcann", 1), ("XMcanp", 1), ("XMabnn", 1)]),
-    ("p", [("XMpab2", 1), ("XMoutpp", 2), ("XMabpp", 1), ("XMcasp", 1), ("XMcasn", 1), ("XMpb3", 1),
-           ("XMcasn", 1), ("XMcasp", 1), ("XMabpn", 1), ("XMoutnp", 2), ("XMpab1", 1)]),
+    ("n", [("XMoffnab", 1), ("XMoffbp", 1), ("XMabnp", 1), ("XMcanp", 1), ("XMcann", 1), ("XMdvn", 2),
+           ("XMcann", 1), ("XMcanp", 1), ("XMabnn", 1), ("XMoffbn", 1), ("XMoffnab", 1)]),
+    ("p", [("XMoffpab", 1), ("XMpab2", 1), ("XMoffap", 1), ("XMoutpp", 2), ("XMabpp", 1), ("XMcasp", 1),
+           ("XMcasn", 1), ("XMdvp", 1), ("XMpb3", 1), ("XMdvp", 1), ("XMcasn", 1), ("XMcasp", 1), ("XMabpn", 1),
+           ("XMoutnp", 2), ("XMoffan", 1), ("XMpab1", 1), ("XMoffpab", 1)]),
     ("p", [("XMtopp", 8), ("XMtopn", 8), ("XMpb0", 2), ("XMpb2", 2), ("XMcft", 2), ("XMtopp", 1), "cf",
            ("XMtopn", 1), ("XMcft", 2), ("XMpb4", 2), ("XMpb1", 2), ("XMtopn", 8), ("XMtopp", 8)]),
 ]
@@ -123,7 +133,7 @@ for p_net, n_net in (("foldp", "foldn"), ("ap", "an"), ("bp", "bn"), ("yp", "yn"
                      ("zap", "zan"), ("zbp", "zbn"), ("inp", "inn"), ("sensep", "sensen")):
     TWINS[p_net], TWINS[n_net] = n_net, p_net
 LEFT_NETS = ["outp", "ap", "bp", "foldp", "yp", "zap", "zbp", "inp", "tail", "nbn", "vbnc",
-             "vbnab", "nd1", "vcms", "vocm"]
+             "vbnab", "nd1", "vcms", "vocm", "divlow"]
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -269,7 +279,7 @@ def passive_width(names):
 half = max([width_of(row, room=True) for _, row in ROWS] + [passive_width(BOTTOM), passive_width(TOP)]) / 2 + 2.0
 
 # bottom channel and passives
-bottom_nets = ["sensep", "vcms", "avdd", "vocm", "avss", "sensen"]
+bottom_nets = ["sensep", "vcms", "divhigh", "vocm", "avss", "divlow", "sensen"]
 y = channel("bottom", bottom_nets, 0.0)
 y_passive = y + 3.0
 
@@ -453,7 +463,7 @@ for net, x in trunk_x.items():
     wire("Metal3", x, min(ys), x, max(ys), TRACK)
 
 # ports
-for net in ("inp", "inn", "outp", "outn", "sensep", "sensen", "ibias"):
+for net in ("inp", "inn", "outp", "outn", "sensep", "sensen", "ibias", "pdh", "pdhb"):
     if net in trunk_x:
         ys = [track_y[chan, net] for chan in channels_of[net]]
         pin("Metal3", trunk_x[net], (min(ys) + max(ys)) / 2, net)

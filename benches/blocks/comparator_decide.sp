@@ -31,7 +31,7 @@ ibias ibias 0 5u
 vclk clk 0 pulse({vdd} 0 2u 5n 5n 2u 4u)
 vclkb clkb 0 pulse(0 {vdd} 2u 5n 5n 2u 4u)
 
-xdut inp inn clk clkb q qb ibias avdd 0 comparator
+xdut inp inn clk clkb q qb ibias 0 avdd 0 comparator
 cq q 0 20f
 cqb qb 0 20f
 

@@ -25,7 +25,7 @@ ibias ibias 0 5u
 vclk clk 0 pulse({vdd} 0 0.1u 5n 5n 3u 6u)
 vclkb clkb 0 pulse(0 {vdd} 0.1u 5n 5n 3u 6u)
 
-xdut inp inn clk clkb q qb ibias avdd 0 comparator
+xdut inp inn clk clkb q qb ibias 0 avdd 0 comparator
 cq q 0 20f
 cqb qb 0 20f
 

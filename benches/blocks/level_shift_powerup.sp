@@ -28,7 +28,7 @@ vqb qb 0 0
 
 * trim path, the converter sink and the cascode bias follow avdd
 iref iref 0 pwl(0 0 20u 23.5u)
-xidac iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 iout avdd 0 idac
+xidac iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 iout 0 avdd 0 idac
 xmirror iout iin vb avdd 0 mirror
 evb vb 0 avdd 0 0.5
 rin iin 0 1meg

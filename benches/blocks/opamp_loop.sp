@@ -23,7 +23,7 @@ Xnet inp inn injp injn vgp vgn outp outn rvi g32h g32hb avdd 0 network
 Ibias ibias 0 10u
 
 * probes between the output stage drains and everything they drive
-Xamp vgp vgn drvp drvn outp outn ibias avdd 0 opamp
+Xamp vgp vgn drvp drvn outp outn ibias 0 avdd avdd 0 opamp
 Vprp outp drvp dc 0 ac 0
 Vprn outn drvn dc 0 ac 0
 Iprp 0 outp dc 0 ac 0
@@ -48,7 +48,7 @@ L2n o2n f2n 1k
 C2p f2p cm 1
 C2n f2n cm 1
 Ibias2 ibias2 0 10u
-Xamp2 vg2p vg2n o2p o2n o2p o2n ibias2 avdd 0 opamp
+Xamp2 vg2p vg2n o2p o2n o2p o2n ibias2 0 avdd avdd 0 opamp
 Rl2p o2p cml 9k
 Rl2n o2n cml 9k
 Cl2p o2p 0 2p

@@ -14,7 +14,7 @@ Vg32h g32h 0 0
 Vg32hb g32hb 0 {vdd}
 Vrvi rvi 0 0
 Xnet inp inn injp injn vgp vgn outp outn rvi g32h g32hb avdd 0 network
-Xamp vgp vgn outp outn outp outn ibias avdd 0 opamp
+Xamp vgp vgn outp outn outp outn ibias 0 avdd avdd 0 opamp
 
 * converter sink, ideal in this testbench
 Ibias ibias 0 10u

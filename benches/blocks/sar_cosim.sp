@@ -21,14 +21,16 @@ XBCLK clk_a clk_src dvdd 0 sg13g2_buf_1
 VRST rst_a 0 pwl(0 0 2u 0 2.002u {dvdd})
 VCAL cal_a 0 pulse(0 {dvdd} 9.2u 2n 2n 100n 1)
 VGAIN gain_a 0 0
+VLOW low_a 0 0
 
 * sar, compiled by vlnggen into build/sar/lib under the project root
 .model dsar d_cosim simulation="build/sar/lib/sar_cosim.so" delay=1n
 .model to_logic adc_bridge in_low={0.4*dvdd} in_high={0.6*dvdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={dvdd} t_rise=1n t_fall=1n
-AIN [clk_a rst_a cal_a gain_a dec] [clk_d rst_d cal_d gain_d dec_d] to_logic
-ASAR [dec_d gain_d cal_d rst_d clk_d] [cmpclk_d g32_d done_d
-+ t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] dsar
+AIN [clk_a rst_a cal_a gain_a dec low_a] [clk_d rst_d cal_d gain_d dec_d low_d] to_logic
+* code_in, pd and load tied low
+ASAR [low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d dec_d gain_d cal_d rst_d clk_d]
++ [cmpclk_d g32_d done_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] dsar
 AOUT [cmpclk_d g32_d done_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
 + [cmpclk_a g32_a done t8_a t7_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a] to_analog
 
@@ -45,8 +47,8 @@ XB0 code0 t0_a dvdd 0 sg13g2_buf_1
 XBG g32 g32_a dvdd 0 sg13g2_buf_1
 XBC cmpclk cmpclk_a dvdd 0 sg13g2_buf_1
 
-XLS code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec
-+ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb q qb
+XLS code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk low_a dec
++ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb pdh pdhb q qb
 + dvdd avdd 0 level_shift
 
 * switch and clock gate loads
@@ -72,6 +74,8 @@ CG g32h 0 70f
 CGB g32hb 0 70f
 CCLK clk 0 70f
 CCLKB clkb 0 70f
+CPDH pdh 0 70f
+CPDHB pdhb 0 70f
 
 * ideal comparator stand-in, for this block bench only, so that a whole trim runs
 * without the analog stage; the output in lsb is offset_lsb minus the signed code

@@ -26,7 +26,7 @@ Bbb2 bb2 0 v = {vdd} - v(b2)
 Bbb1 bb1 0 v = {vdd} - v(b1)
 Bbb0 bb0 0 v = {vdd} - v(b0)
 
-X1 iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 iout avdd 0 idac
+X1 iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 iout 0 avdd 0 idac
 
 .control
 op

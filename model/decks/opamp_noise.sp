@@ -11,7 +11,7 @@ R2p vgp outn 288k noisy=0
 R1n cm vgn 9k noisy=0
 R2n vgn outp 288k noisy=0
 
-Xamp vgp vgn outp outn outp outn ibias avdd 0 opamp
+Xamp vgp vgn outp outn outp outn ibias 0 avdd avdd 0 opamp
 
 * next-stage load, noiseless
 Rlp outp cm 9k noisy=0

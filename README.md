@@ -14,8 +14,9 @@ Agatrim is a fully differential resistive gain stage for the front end of a sens
               network*  T1/T2 tap select  +========+                 |
                         to opamp inputs ->| opamp* |-> outp, outn ---+--> comparator
                                           +========+                         | q
-  clk, cal, rst_n, gain (1.2 V) --> sar <--> level_shift <-------------------+
-                                    trim[8:0], done     (code, g32, cmpclk up; dec down)
+  clk, cal, load, code_in, pd,
+  rst_n, gain (1.2 V) ------------> sar <--> level_shift <-------------------+
+                                    trim[8:0], done     (code, g32, cmpclk, pd up; dec down)
 ```
 
 Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/driver.py) and every stage bench simulates their extracted netlists. The other cells are simulated as schematics. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, conditions, trim timing, power-up order, results and curves.
@@ -60,12 +61,15 @@ Worst is the worst figure over the corners, mismatch samples and sweeps of the r
 | clk | 1.2 V logic | 250 kHz |
 | rst_n | 1.2 V logic | asynchronous reset, active low |
 | cal | 1.2 V logic | a rising edge starts a trim, any width |
+| load | 1.2 V logic | a rising edge loads code_in, any width |
+| code_in[8:0] | 1.2 V logic | code to load, bit 8 is the sign |
+| pd | 1.2 V logic | 1 powers the stage down (AVDD current under 0.4 µA), the code is kept |
 | gain | 1.2 V logic | 1 selects 32, 0 selects 8, applied while no trim runs |
 | trim[8:0] | 1.2 V logic | code, bit 8 is the sign |
 | done | 1.2 V logic | low from the strobe until the new code is ready |
 | avdd, dvdd, avss | supplies | 3.0 to 3.6 V, 1.2 V, ground |
 
-A trim runs at gain 32 whatever the gain pin says. With the upstream stage connected at zero signal, cal is strobed, and done rises at the eleventh rising clock edge after the strobe. The code is then held until the next strobe or reset. Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. One LSB is about 55 µV at the input: at full code the range bench measured ±14.06 to ±14.20 mV input-referred at gain 32 over the corners (drawn core extracted, the CI run named under Results).
+A trim runs at gain 32 whatever the gain pin says. With the upstream stage connected at zero signal, cal is strobed, and done rises at the eleventh rising clock edge after the strobe. The code is then held until the next strobe, load or reset. A code stored at test is restored by a load: code_in is taken at the rising edge of load and becomes the code at the second rising clock edge, without a trim. pd high powers the stage down and keeps the code, and the stage is back within 0.88 mV of its output before power-down at most about 8 µs after pd falls (datasheet, section Power-down). Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. One LSB is about 55 µV at the input: at full code the range bench measured ±14.06 to ±14.20 mV input-referred at gain 32 over the corners (drawn core extracted, the CI run named under Results).
 
 ## Repository
 
@@ -73,7 +77,7 @@ A trim runs at gain 32 whatever the gain pin says. With the upstream stage conne
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a cell, and the stage top agatrim.sp. cells/network.sp is typed out by cells/network_gen.py |
 | rtl/ | the SAR (sar.sv) and its d_cosim wrapper (sar_cosim.sv) |
-| benches/ | the stage benches (trim, range, ac, stability, startup, thd, noise), block benches in benches/blocks/, the THD script in benches/post/, the stage's cells and drawn layouts (stage.toml) and the crossing corners (crossings.toml) that the configurations outside CI share, and robustness.toml for `make robustness` |
+| benches/ | the stage benches (trim, range, ac, stability, startup, powerup, wake, reload, thd, noise), block benches in benches/blocks/, the THD script in benches/post/, the stage's cells and drawn layouts (stage.toml) and the crossing corners (crossings.toml) that the configurations outside CI share, and robustness.toml for `make robustness` |
 | layout/ | one klayout.db drawing script a drawn cell (opamp, network, driver) with its picture, picture.py that renders them, and rules.py, the project's own LU.b and wide-metal check |
 | model/ | the stage model (agatrim.py), its command bench (bench.py) with the block decks in model/decks/, and the records too long for CI (records.py) |
 | flow/ | the SAR's OpenROAD flow: run.sh, the flow configuration and the SDC |

@@ -16,8 +16,9 @@ Agatrim is a fully differential resistive gain stage on IHP SG13G2 for the front
               network*  T1/T2 tap select  +========+                 |
                         to opamp inputs ->| opamp* |-> outp, outn ---+--> comparator
                                           +========+                         | q
-  clk, cal, rst_n, gain (1.2 V) --> sar <--> level_shift <-------------------+
-                                    trim[8:0], done     (code, g32, cmpclk up; dec down)
+  clk, cal, load, code_in, pd,
+  rst_n, gain (1.2 V) ------------> sar <--> level_shift <-------------------+
+                                    trim[8:0], done     (code, g32, cmpclk, pd up; dec down)
 ```
 
 Each side of the network is a string of one rppd unit Ru = 3 kΩ: R1A = 1 Ru, R1B = 2 Ru, Ra = 8 Ru and Rb = 88 Ru. The op-amp's inputs are switched to tap T1 for gain 32 and to tap T2 for gain 8. The converter makes Iref = VREF/R_VI with R_VI = 17 Ru in the same array. The 8-bit ladder passes n/256 of Iref to the 10 : 1 range mirror, and the driver sources that current into one injection node and sinks it from the other. The cells marked * are drawn and were simulated from their extracted layout.
@@ -32,6 +33,9 @@ Each side of the network is a string of one rppd unit Ru = 3 kΩ: R1A = 1 Ru, R1
 | clk | 1.2 V logic | 250 kHz |
 | rst_n | 1.2 V logic | asynchronous reset, active low |
 | cal | 1.2 V logic | a rising edge starts a trim, any width |
+| load | 1.2 V logic | a rising edge loads code_in, any width |
+| code_in[8:0] | 1.2 V logic | code to load, bit 8 is the sign, taken at the rising edge of load |
+| pd | 1.2 V logic | 1 powers the stage down, 0 runs it |
 | gain | 1.2 V logic | 1 selects 32, 0 selects 8 |
 | trim[8:0] | 1.2 V logic | trim code, bit 8 is the sign |
 | done | 1.2 V logic | high while the code is valid |
@@ -58,6 +62,21 @@ A trim starts at the rising edge of cal and always runs at gain 32, whatever the
 The code changes on a rising edge and the comparator decides on the falling edge 2 µs later, so the trim path and the stage settle within half a period. done falls as soon as a strobe is captured and rises at the eleventh rising edge, 40 to 44 µs after the strobe. A strobe during a trim is ignored. The code is held until the next strobe or reset.
 
 Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. The input-referred shift is 55.4 µV for each LSB, and full code moves the input by about ±14.1 mV. The comparator rests in its storage phase with its latch reset while no trim runs, so it adds no kickback in normal operation.
+
+### Code load
+
+A code found at test can be stored (in the chip's OTP or by its host) and restored at every power-up without a trim, because the upstream stage need not be at zero signal for a load. code_in is taken at the rising edge of load, whatever width the strobe has and whatever code_in does afterwards. At the second rising clock edge after the load the code becomes trim and done rises. The comparator does not run and the gain pin applies throughout. done is low from the load edge until then.
+
+| Parameter | Value |
+|---|---|
+| code_in setup before the rising edge of load | 0.18 ns at the SAR's pins |
+| code_in hold after the rising edge of load | 0.30 ns at the SAR's pins |
+| load to trim and done | the second rising clock edge, 4 to 8 µs |
+| spacing of two loads | at least 12 µs |
+
+The setup and hold are those of the routed SAR at its slow and fast library corners with a 5% derate and the flow's clock uncertainty (sar_flow, doc/notes/sar.md). A load during a trim is ignored, a load and a cal strobe seen at the same clock edge run the trim, and reset clears the code. A second load less than three clock periods after the first can be lost or mixed with it.
+
+The reload bench (benches/reload.sp) runs a trim at tt with the upstream stage at +4 mV, writes trim[8:0] into nine XSPICE flip-flops that stand for the OTP, resets the SAR (the output returns to 130 mV), and loads the stored code. The output then came back to within 1.1e-5 mV of the trimmed residual (0.18953 mV at code -72), against the row's 0.44 mV (0.25 LSB), two clock periods after the load (`signoff sim signoff/agatrim.toml reload --corner tt`, 2026-12-26, drawn core extracted). The row runs at tt alone, because what a load sets at every corner is the code, whose effect the range and residual rows hold at every corner.
 
 ### Comparator in the cycle
 
@@ -89,9 +108,21 @@ The residual is what a trim leaves at the output at gain 32. In the trim bench's
 
 The transient rows are residual, residual_mismatch and residual_margin (at most 5 mV, the project's own row beside the specification's 20 mV), from the two-core CI run of c449edb named in section Results, on the stage with the op-amp, network and driver extracted (doc/notes/stage.md, section "Offset storage in the trim"). On 64 fresh mismatch draws at the four corners and the four crossings (`make robustness ROBUSTNESS_SEED=13`, outside CI) the worst residual was 1.84 mV. The model rows are `make model-records` on the same day, the model fed by block decks with the drawn core extracted: the op-amp's and the comparator's offsets are drawn from their block mismatch records (0.996 and 0.212 mV σ), the upstream offset is ±4 mV, and the ladder is drawn without its mismatch, which the transient's samples carry (doc/notes/model.md, section "Residual with decision noise"). A normal fit to the model's draws puts the share beyond 20 mV below 1e-40 ppm, which says only that such a residual needs a fault that the model does not hold.
 
+## Power-down
+
+pd high stops every current of the stage. The converter's mirror, sinks and error amplifier stop, so every bias copy stops, and its start-up is held off, because a stopped converter is exactly what the start-up would kick. The op-amp's VOCM divider opens and its class-AB output gates go to their rails, so both output devices are off and outp and outn float to the next stage's common mode through its input resistors. The comparator's preamplifier and its bias divider are off, and the ladder's bias trickle opens. While pd is high the SAR ignores cal and load, and a pd that rises during a trim ends it with the code cleared and done low. An idle SAR keeps its code, so the stage needs no trim when it wakes. pd falling releases the start-up, and the converter and the op-amp restart on the held code.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff, 3.6 V, 125 C |
+|---|---|---|---|---|---|---|
+| AVDD current in power-down (µA) | 5 | 0.197 | 0.285 | 0.146 | 0.152 | 0.335 |
+| output after the release against before, 50 to 55 µs later (mV) | 0.88 | 9e-7 | 2.1e-4 | 2.5e-5 | 1.7e-5 | 8e-6 |
+| last time the output is 0.88 mV or more from its value before (µs after the release) | | 4.5 | 8.0 | 4.7 | 3.0 | 5.7 |
+
+The wake bench (benches/wake.sp) holds code +255 at gain 32, the largest trim current, powers the stage down from 30 to 60 µs and compares the output 50 to 55 µs after the release with its value before. Its second case takes DVDD away while pd is high and drops the pd pin while DVDD is absent. The pd shifter then holds the stage down (the current in the table's first row is the same to within 1 nA) until DVDD returns, and the stage then wakes as in the first case. The figures are from `signoff sim signoff/agatrim.toml wake` on 2026-12-26, drawn core extracted, and the CI run in section Results holds the same rows.
+
 ## Power-up and supply order
 
-AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end. After a 1 µs AVDD ramp the converter starts the bias about 2 to 3 µs later, the output common mode swings to AVSS and back while the CMFB settles, and the outputs have settled about 4 to 4.5 µs after AVDD (copies of the trim deck of a882f77 at tt and at one ss_cold mismatch sample, doc/notes/stage.md, section "The dip and kick before the strobe"). The first comparator decision comes at least 6 µs after a calibrate strobe, so in those two runs a strobe given as soon as AVDD has settled and reset is released would still be decided on a settled output. The other corners were not run.
+AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The pd shifter also comes up low with DVDD absent, so a late DVDD never holds the stage down, and a pd already high when DVDD arrives powers the stage down then. Once DVDD has been present, a DVDD loss leaves every shifter in its last state, so a stage powered down before the loss stays down until DVDD returns and pd is low. A stored code is restored after power-up by a load once DVDD and the clock run. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end. After a 1 µs AVDD ramp the converter starts the bias about 2 to 3 µs later, the output common mode swings to AVSS and back while the CMFB settles, and the outputs have settled about 4 to 4.5 µs after AVDD (copies of the trim deck of a882f77 at tt and at one ss_cold mismatch sample, doc/notes/stage.md, section "The dip and kick before the strobe"). The first comparator decision comes at least 6 µs after a calibrate strobe, so in those two runs a strobe given as soon as AVDD has settled and reset is released would still be decided on a settled output. The other corners were not run.
 
 ## Simulating the stage
 

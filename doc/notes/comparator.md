@@ -8,6 +8,7 @@ The comparator senses outp and outn of the stage and stores its own offset at th
 | clk, clkb | in | level-shifted cmpclk and its complement, at AVDD levels |
 | q, qb | out | decision and complement, at AVDD levels |
 | ibias | in | bias diode, about 5 µA sunk by the converter |
+| pdh | in | power-down from the level shift, high in power-down |
 | avdd, avss | supply | |
 
 ## Cycle
@@ -29,6 +30,12 @@ The strobe's RC and the preamplifier's load are both rppd into cap_cmim, so the 
 ## Bias
 
 The ibias pin is a PMOS diode that the converter sinks about 5 µA from. A PMOS copy of twice its width feeds an NMOS diode, and the tail is twice that diode. vb comes from an rppd divider of about 1.5 MΩ with a 0.6 pF cap_cmim.
+
+## Power-down
+
+In power-down the converter's sink stops, so the bias diode carries nothing, and XMQ also pulls nbias to AVSS so that the preamplifier's tail is off for certain. The vb divider (about 2 µA) is opened at its top by XMV, a PMOS whose on-resistance of a few kΩ is nothing beside the divider's 600 kΩ. cmpclk rests high while the SAR is idle, so the latch is in reset and the SR latch holds the last decision. At ff, 3.6 V and 125 C the cell draws 6 nA in power-down, in a block deck outside the project with clk held high, and the whole stage's figure is the wake bench's (doc/notes/stage.md, section "Power-down and code load").
+
+The SR latch has no preferred state at power-up. In a nominal deck whose comparator never runs and whose q and qb see identical loads, the simulator can leave it balanced halfway, with about 114 µA through each side. The stage benches do not meet this, because the decision nodes are not balanced there (the power-down current of the whole stage is 0.15 to 0.34 µA), and on silicon mismatch and noise settle it at once.
 
 ## Results
 

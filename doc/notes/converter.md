@@ -22,6 +22,7 @@ vb is the gate of a PMOS diode at one eighth of the unit W/L carrying one unit c
 | ibias_amp | out | sinks about 10 µA from the op-amp's bias diode |
 | ibias_cmp | out | sinks about 5 µA from the comparator's bias diode |
 | vb | out | PMOS cascode gate |
+| pdh, pdhb | in | power-down from the level shift, AVDD levels, pdh high in power-down |
 | avdd, avss | supply | |
 
 ## Loop
@@ -33,6 +34,10 @@ The loop is a unity-gain follower from vref to rvi through the OTA and the pass 
 With no current the OTA tail and vb are both dead. A trickle PMOS (w=0.5u l=80u, gate at avss) pulls node su high, and su turns on two long NMOS devices (w=1u l=40u): one sinks a limited current from the PMOS mirror's diode node and one pulls vb down. Pulling only the diode node was not enough (see below). An NMOS with its gate on rvi pulls su low once R_VI carries current of its own, which leaves su at about 7 mV at tt in operation.
 
 The start-up current flows for as long as VREF is below about 0.7 V, for example while the reference is still ramping after AVDD. The copies are then biased, so the sinks and vb are already near their final values when VREF arrives. The long devices keep the supply current during this phase within the 90 µA budget at every corner.
+
+## Power-down
+
+With pdh high, XQ1 pulls the mirror gate (pd) to AVDD, so the ten units and every copy stop, XQ3 pulls the NMOS diode nd to AVSS, so every sink and the OTA's tail stop, and XQ2 pulls the pass gate low. The start-up is held off too. XQ4 holds su at AVSS and the trickle XS1 takes pdh on its gate instead of AVSS, so it opens. A stopped converter is exactly the state that the start-up kicks, and without these two the trickle would lift su, XS3 and XS4 would turn on, and the converter would either restart or fight the pull-ups. When pdh falls, XS1 charges su and the start-up runs as it does at power-up. The four switches are minimum-width hv devices, and none carries current in normal operation.
 
 ## Results
 

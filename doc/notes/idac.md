@@ -29,6 +29,10 @@ The smallest margin of the sink is at ss_hot (0.31 V). At ss_cold, 3.0 V and ful
 
 Because every leg's drain is above pinch-off, all the output ends sit at the same pseudo-potential and the ladder divides exactly in the ideal long-channel picture, whatever the potentials of iout and AVDD. The switches are wide, so their Vgs is low and the leg drains stay high: the MSB leg drain sits between 1.87 V (ss_cold) and 2.52 V (ff_cold) at full code, against vg of 1.45 to 1.97 V. At ss_cold the drain is below vg, but the leg's lower unit still has about five times its saturation voltage across it (table in section Bias).
 
+## Power-down
+
+The bias trickle XB1 takes pdh on its gate, where it had AVSS, so it opens in power-down and the gate bias stack carries nothing. The ladder itself stops with the converter's sink. In normal operation pdh is at AVSS and XB1 works as before.
+
 ## Power-up
 
 While DVDD is still low the level shift leaves b and bb both low, so every leg switch is off and the ladder is fed through the termination alone. The converter's sink then pulls the ladder input to about 10 mV, and every leg drain follows it.

@@ -220,3 +220,36 @@ A trim took 146 s on average against 104 s, and the other 32 runs 1,578 s agains
 `make` on a fresh clone of commit 9bac992 with an empty HOME (2026-12-26) built the SAR library, drew the three cells and ran its one trim at tt with up_mv=4: code -72, residual 0.18953 mV, 10.988 cycles, in 214 s of wall time with other runs on the machine.
 
 **The power-up excess rose from 19.676 to 31.536 µA** (ss_hot, dvdd_at_us=30, against 50). The row takes the largest 1 µs average of the AVDD current from 11 µs, 1 µs after the end of the supply ramp, less the settled current. Copies of that CI run deck (one thread), one with the comparator before storage put back, put the largest window at 11 to 12 µs in both, in the tail of the stage's start-up (about 1 mA until 11 µs, below the settled current plus 200 µA from 11.40 µs in both). The window's average is about the same (515 against 518 µA); the settled current it is measured against is 483.7 µA against 498.8 µA, since the comparator with storage idles on less current, which is also why the power at tt fell from 1.858 to 1.802 mW.
+
+## Power-down and code load
+
+The pd pin reaches the analog cells through a twelfth up shifter (XUP in cells/level_shift.sp) as pdh and pdhb. pdh stops the converter's mirror, sinks, error amplifier and start-up, opens the trickles of the converter (XS1) and the ladder (XB1), opens the op-amp's VOCM divider and pulls its class-AB output gates and their bias to the rails, and turns the comparator's preamplifier and vb divider off. Each cell's note gives its devices. The SAR takes pd and the load strobe too (doc/notes/sar.md).
+
+Two stage benches hold the modes. benches/wake.sp holds code +255 at gain 32, the largest trim current, powers the stage down from 30 to 60 µs, and prints the AVDD current in power-down (pd_current_ua, averaged from 50.5 to 54.5 µs), the largest difference of the output from its value before power-down over 50 to 55 µs after the release (wake_err_mv), and the last time that difference is 0.88 mV or more (wake_us). Its case dvdd_loss=1 takes DVDD away from 40 to 42 µs while pd is high, drops the pin at 50 µs while DVDD is absent, and brings DVDD back from 55 to 60 µs. benches/reload.sp runs a trim at tt, writes the code into nine XSPICE d_dff that stand for the OTP at 52 µs, resets the SAR from 53 to 54 µs, loads the stored code at 56 µs and compares the output 3.9 µs after the load takes effect with the trimmed residual.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff, 3.6 V, 125 C |
+|---|---|---|---|---|---|
+| pd_current_ua, dvdd_loss 0 and 1 | 0.1967, 0.1964 | 0.2850, 0.2847 | 0.1456, 0.1455 | 0.1516, 0.1517 | 0.3350 |
+| wake_err_mv, dvdd_loss 0 and 1 | 8.9e-7, 1.0e-6 | 2.08e-4, 2.07e-4 | 2.5e-5, 2.5e-5 | 1.7e-5, 1.7e-5 | 8.3e-6 |
+| wake_us, dvdd_loss 0 and 1 | 4.50, 2.61 | 8.04, 6.44 | 4.75, 3.62 | 3.00, 0.76 | 5.66 |
+
+These are `signoff sim signoff/agatrim.toml wake -j 7` on 2026-12-26 with the op-amp, network and driver extracted. In the dvdd_loss case wake_us counts from 60 µs, when DVDD is back at its level, and the pd shifter releases on the way up. The wake error is tiny because nothing in the stage holds a state that power-down loses: the code stays in the shifters, and the bias, the op-amp and the comparator come back to the operating point they had. The op-amp alone draws at most 0.086 µA in power-down (doc/notes/opamp.md, section "Power-down").
+
+The reload bench at tt (`signoff sim signoff/agatrim.toml reload --corner tt`, 2026-12-26) trimmed to code -72 with a residual of 0.18953 mV, the trim bench's own figures, read 130.33 mV after the reset, loaded -72 back two clock periods after the load strobe (1.99 periods from the strobe to done), and returned to within 1.1e-5 mV of the trimmed residual against the row's 0.44 mV. It took 302 s with seven other runs on the machine, against 146 s for a trim bench run in the two-core CI of c449edb. It keeps the range bench's reltol of 1e-4, which a code step of many bits needs (design review B10), and that makes its trim dearer than the trim bench's at 5e-4.
+
+**Design failures met in the wake bench.** The first deck ramped the supplies over 1 µs and ran with a 1 µs step. At tt and 125 C it stopped 0.53 µs into the ramp ("timestep too small, trouble with node avdd"); a corner in AVDD's ramp every 100 ns, which ngspice takes as breakpoints, let it through, as did a 100 ns step or 10 µs ramps. With that ramp and the 1 µs step both ss_cold cases then stopped at 1.39 µs, just after the ramp, and a 10 µs ramp with a corner every 1 µs stopped six of eight runs inside the ramp. Holding code 0 and gain 8 through the ramp, as a reset SAR does, and setting code +255 at 12 µs and gain 32 at 12.5 µs, still left three of eight stopped. With the start-up bench's 50 ns step every nominal run finished, but the extracted ff_cold dvdd_loss case stopped at 59.1 µs as DVDD returned over 2 µs and the shifters woke. A 5 µs return (55 to 60 µs) or a 20 ns step let it through, and the 5 µs return was kept at the lower cost. On fresh mismatch draws the deck with the cornered ramp then stopped one of two ss_cold draws of seed 31 and two of eight of seed 37, each at 1.44 µs. Those three draws finished with a plain 1 µs ramp, a 2 µs ramp, a ramp with a corner every 20 ns, a 20 ns step or reltol=5e-4, and the plain ramp was kept because it costs nothing. The cause is the solver's and not the circuit's: every variant that finished on a given draw gave the same figures to within 1e-5 mV.
+
+| Wake bench, final deck, fresh draws | Runs | Finished |
+|---|---|---|
+| seed 37, 8 samples at ss_cold and 8 at ff_cold | 16 | 16 |
+| seed 31, 2 samples at ss_cold and 2 at ff_cold | 4 | 4 |
+| nominal, four corners, both cases, and ff at 125 C | 9 | 9 |
+
+Seeds 31 and 37 had not been run before. The fresh draws run the bench's default case (dvdd_loss=0).
+
+| Reload bench, fresh draws (`signoff sim signoff/agatrim.toml reload --corner ss_cold,ff_cold --samples 2 --seed 31`) | Runs | Finished | Codes | reload_err_mv |
+|---|---|---|---|---|
+| seed 31, 2 samples at ss_cold and 2 at ff_cold | 4 | 4 | -73 to -75 | 1.5e-6 to 1.3e-5 |
+| nominal ss_cold and ff_cold | 2 | 2 | -72, -71 | 1.1e-5, 1.0e-6 |
+
+Each of those runs took 254 to 272 s with four runs on the machine. The residuals were 0.07 to 1.90 mV, the trim bench's own range, and every loaded code equalled the trimmed one.
