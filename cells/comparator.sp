@@ -51,6 +51,7 @@ XMS3 sn1 clk avdd avdd sg13_hv_pmos w=4u l=0.4u $ nor of clk and dlyb, so reset 
 XMS4 strobe dlyb sn1 avdd sg13_hv_pmos w=4u l=0.4u
 XMS5 strobe clk avss avss sg13_hv_nmos w=1u l=0.45u
 XMS6 strobe dlyb avss avss sg13_hv_nmos w=1u l=0.45u
+XCST strobe avss cap_cmim w=4u l=4u $ about 25 ff, so the latch tail turns on over a few ns; a sharper edge let trims stop in nan as the latch fired at ss_cold
 
 * strongarm latch, evaluates while strobe is high
 XML0 ltail strobe avss avss sg13_hv_nmos w=4u l=0.45u

@@ -202,7 +202,7 @@ say so.
      - pd also holds su low and opens both trickles, and releases the start-up when it falls.
      - Rows pd_current and pd_wake at every corner and pd_current_hot at ff, 3.6 V and 125 C
        (benches/wake.sp, code +255, gain 32), on the stage with the op-amp, network and driver
-       extracted: 0.15 to 0.34 uA in power-down and 2e-4 mV or less 50 us after the release in
+       extracted: 0.15 to 0.34 uA in power-down and 2.1e-4 mV or less 50 us after the release in
        `signoff sim signoff/agatrim.toml wake` (2026-12-26, doc/notes/stage.md, section
        "Power-down and code load"), and in the CI run named in the datasheet's Results.
    * - B5
