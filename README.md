@@ -29,27 +29,31 @@ Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/d
 
 ## Results
 
-`.ci/run` pinned to two cores (`taskset -c 0,1`) on a clean clone of commit c449edb (2026-12-26, empty HOME) took 4613 s, 77 minutes, of which 4185 s were spec runs and 256 s the three faults. Its verdict was SIGNOFF PASS agatrim, with 41 of 41 spec items and 3 of 3 faults passed, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS: zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught. Its main rows, typed out by `tools/results_table.py --short` from that run's spec table:
+`.ci/run` on a clean clone of commit 18104a7 on 8 cores (2026-12-26, empty HOME) took 1788 s, of which 1510 s were spec runs and 169 s the four faults. Its verdict was SIGNOFF PASS agatrim, with 45 of 45 spec items and 4 of 4 faults passed, and signoff/opamp.toml, signoff/network.toml and signoff/driver.toml each ended in SIGNOFF PASS: zero errors in the kit's KLayout DRC, an LVS match, the cell's own row on its extracted netlist, and the planted faults caught. The same CI of the commit before it, 61929db, pinned to two cores (`taskset -c 0,1`), took 5927 s, 99 minutes, and failed on one trim that stopped in the simulator, which the comparator's strobe cap in 18104a7 mends (doc/notes/stage.md, section "Power-down and code load"). The main rows, typed out by `tools/results_table.py --short` from the spec table of the run of 18104a7:
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
 | Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5543 mV | ff_cold up_mv=-4 | stage, drawn core extracted |
-| Residual output offset after trim, gain 32, under mismatch | at most 20 | 1.8361 mV | ff_cold sample 5 | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, under mismatch | at most 20 | 1.9964 mV | ss_cold sample 2 | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.909 V/V | ff_cold | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9938 V/V | ff_cold | stage, drawn core extracted |
-| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.802 mW | tt | stage, drawn core extracted |
+| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8019 mW | tt | stage, drawn core extracted |
 | Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.195 mV | ff_cold | stage, drawn core extracted |
 | Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.195 mV | ff_cold | stage, drawn core extracted |
-| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.352 deg | ff_cold | stage, drawn core extracted |
-| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 76.471 deg | ff_cold | stage, drawn core extracted |
-| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -92.127 dBc | ss_hot vdd=3.0 | stage, drawn core extracted |
-| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1076 kHz | ss_hot | stage, drawn core extracted |
+| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.294 deg | ff_cold | stage, drawn core extracted |
+| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 76.455 deg | ff_cold | stage, drawn core extracted |
+| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -92.05 dBc | ss_hot vdd=3.0 | stage, drawn core extracted |
+| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1071.7 kHz | ss_hot | stage, drawn core extracted |
 | Input-referred noise at 10 kHz, gain 32 (.noise) | at most 40 | 46.528 nV/rtHz | ss_hot | stage, drawn core extracted |
-| Model against transistors, cancellation range at full code | at most 3 | 0.69836 % | ss_cold | model fed by block decks, drawn core extracted |
-| SAR routed in sg13g2_stdcell, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 449.33 ns | tt | routed SAR |
-| Residual output offset after trim, gain 32, under mismatch, noiseless transient (decision noise is carried by the model's residual record) | at most 5 | 1.8361 mV | ff_cold sample 5 | stage, drawn core extracted |
+| Model against transistors, cancellation range at full code | at most 3 | 0.69837 % | ss_cold | model fed by block decks, drawn core extracted |
+| SAR routed in sg13g2_stdcell, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 9.8198 ns | tt | routed SAR |
+| Residual output offset after trim, gain 32, under mismatch, noiseless transient (decision noise is carried by the model's residual record) | at most 5 | 1.9964 mV | ss_cold sample 2 | stage, drawn core extracted |
+| AVDD current in power-down, code +255, gain 32 | at most 5 | 0.285 uA | ss_hot dvdd_loss=0 | stage, drawn core extracted |
+| AVDD current in power-down at ff, 3.6 V and 125 C | at most 5 | 0.33502 uA | ff_cold temp=125 | stage, drawn core extracted |
+| Output 50 to 55 us after power-down is released, against its value before, code +255, gain 32 | at most 0.88 | 0.0002078 mV | ss_hot dvdd_loss=0 | stage, drawn core extracted |
+| Output offset after a reset and a load of the stored code, against the trimmed residual, gain 32 | at most 0.44 | 1.15e-05 mV | tt | stage, drawn core extracted |
 
-Worst is the worst figure over the corners, mismatch samples and sweeps of the row, and Corner says where it fell. "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the other cells on their schematics. The input noise is a stretch row and is missed (46.5 against 40 nV/rtHz); the noise rise, the other stretch row, is met at 0.406 dB. The last row is the project's own residual_margin, a quarter of the specification's 20 mV, met on the same 32 mismatch runs as residual_mismatch. The datasheet's section [Results](doc/datasheet.md#results) carries the full table of the same run, each row with what stands behind it. The items that stay open are in signoff/pending, which CI prints.
+Worst is the worst figure over the corners, mismatch samples and sweeps of the row, and Corner says where it fell. "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the other cells on their schematics. The input noise is a stretch row and is missed (46.5 against 40 nV/rtHz); the noise rise, the other stretch row, is met at 0.406 dB. The last five rows are the project's own: residual_margin, a quarter of the specification's 20 mV, met on the same 32 mismatch runs as residual_mismatch, and the rows of the power-down and code-load modes (pd_current, pd_current_hot, pd_wake and reload). The datasheet's section [Results](doc/datasheet.md#results) carries the full table of the same run, each row with what stands behind it. The items that stay open are in signoff/pending, which CI prints.
 
 ## Using the stage
 

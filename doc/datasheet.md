@@ -100,13 +100,13 @@ The residual is what a trim leaves at the output at gain 32. In the trim bench's
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Transient, no mismatch, upstream offset +4 or -4 mV (mV) | 0.19 | 0.86 | 0.39 | 1.55 |
-| Transient, worst of 8 fixed-seed mismatch samples (mV) | 1.35 | 1.69 | 1.74 | 1.84 |
+| Transient, worst of 8 fixed-seed mismatch samples (mV) | 1.42 | 1.35 | 2.00 | 1.88 |
 | Model, noise at the decision (mV rms) | 0.84 | 0.95 | | |
 | Model, σ of 1,000 draws with that noise (mV) | 1.32 | 1.39 | | |
 | Model, worst of 1,000 draws (mV) | 3.98 | 4.04 | | |
 | Model, draws within 5 mV and within 20 mV | 100%, 100% | 100%, 100% | | |
 
-The transient rows are residual, residual_mismatch and residual_margin (at most 5 mV, the project's own row beside the specification's 20 mV), from the two-core CI run of c449edb named in section Results, on the stage with the op-amp, network and driver extracted (doc/notes/stage.md, section "Offset storage in the trim"). On 64 fresh mismatch draws at the four corners and the four crossings (`make robustness ROBUSTNESS_SEED=13`, outside CI) the worst residual was 1.84 mV. The model rows are `make model-records` on the same day, the model fed by block decks with the drawn core extracted: the op-amp's and the comparator's offsets are drawn from their block mismatch records (0.996 and 0.212 mV σ), the upstream offset is ±4 mV, and the ladder is drawn without its mismatch, which the transient's samples carry (doc/notes/model.md, section "Residual with decision noise"). A normal fit to the model's draws puts the share beyond 20 mV below 1e-40 ppm, which says only that such a residual needs a fault that the model does not hold.
+The transient rows are residual, residual_mismatch and residual_margin (at most 5 mV, the project's own row beside the specification's 20 mV), from the CI run of 18104a7 named in section Results, on the stage with the op-amp, network and driver extracted (doc/notes/stage.md, section "Offset storage in the trim"). On 64 fresh mismatch draws at the four corners and the four crossings (`make robustness ROBUSTNESS_SEED=13`, outside CI, on the cells of c449edb, before the power-down devices) the worst residual was 1.84 mV, and on the cells of 18104a7 six fresh draws of seed 41 at ss_cold gave at most 1.51 mV. The model rows are `make model-records` on the cells of c449edb, the model fed by block decks with the drawn core extracted: the op-amp's and the comparator's offsets are drawn from their block mismatch records (0.996 and 0.212 mV σ), the upstream offset is ±4 mV, and the ladder is drawn without its mismatch, which the transient's samples carry (doc/notes/model.md, section "Residual with decision noise"). A normal fit to the model's draws puts the share beyond 20 mV below 1e-40 ppm, which says only that such a residual needs a fault that the model does not hold.
 
 ## Power-down
 
@@ -133,54 +133,58 @@ The kit's PSP103 MOS model (psp103.va) has no limiting of the Newton step. When 
 - code, gain and clock edges of 1 ns or slower, as the SAR's bridges and the kit buffers give them;
 - AVDD, DVDD and VREF ramped from zero in the transient itself (2 µs for AVDD in the THD bench), so the operating point is the trivial one;
 - after the ramp, few code bits switched on one edge: the THD bench sets one bit every 100 ns, and the range bench changes the gain, the sign and the magnitude 0.5 µs apart.
-- some capacitance on every fast node: the comparator's latch, SR latch and strobe nodes carry 5 fF wire-load estimates and its strobe inverter about 25 fF, because without them 2 of 88 trims stopped at ss_cold as the strobe fired (doc/notes/comparator.md, section Design failures).
+- some capacitance on every fast node: the comparator's latch, SR latch and strobe nodes carry 5 fF wire-load estimates, and its strobe inverter and strobe node about 25 fF each, because without them trims stopped at ss_cold as the strobe fired (doc/notes/comparator.md, section Design failures).
 
 benches/blocks/level_shift_burst.sp keeps the deck that stopped in nan at ss_cold, as a case for a later kit or simulator.
 
 ## Results
 
-Each row below is a row of the specification as `signoff run signoff/agatrim.toml` judged it in the CI run on a clean clone of commit c449edb, pinned to two cores (2026-12-26, empty HOME, `taskset -c 0,1`, verdict SIGNOFF PASS agatrim, 41 of 41 spec items, 3 of 3 faults). Against the run of a882f77 that this table replaces, the comparator stores its offset (section "Trim operation" and doc/notes/comparator.md), and the project's own row residual_margin is new. The figures that moved are the residual under mismatch (1.8361 against 9.8397 mV), the nominal residual at tt (0.18953 against 0.18955 mV), the power (1.802 against 1.8581 mW), the supply rejection (61.574 against 61.59 dB), the power-up excess (31.536 against 19.676 uA, explained in doc/notes/stage.md, section "Offset storage in the trim"), the phase margins (71.352 against 71.29 and 76.471 against 76.491 deg), the bandwidth (1076 against 1076.2 kHz), the THD (-92.127 against -92.128 dBc) and the output common-mode error (28.009 against 28.01 mV). Where gives the corner of the worst figure; Least and Greatest span the corners, mismatch samples and sweeps of the row. The Netlist column, added by tools/results_table.py, says what was simulated: "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the converter, idac, mirror, comparator, level shift and kit buffers on their schematics, which is why sign-off's Status says "on the schematic"; "model fed by block decks" is the Python model with its block figures simulated at the same corner; "routed SAR" is the OpenROAD flow's routed database; "logic" is the SAR's Verilator bench or Icarus reset test; "drawn GDS" is a geometric check of the drawn cells. The input noise row is a stretch row and is missed. Items that stay open are listed in signoff/pending.
+Each row below is a row of the specification or one of the project's own rows as `signoff run signoff/agatrim.toml` judged it in the CI run on a clean clone of commit 18104a7 on 8 cores (2026-12-26, empty HOME, 1788 s, verdict SIGNOFF PASS agatrim, 45 of 45 spec items, 4 of 4 faults). Against the two-core run of c449edb that this table replaces, the stage has the power-down devices and the code load (sections "Code load" and "Power-down"), the comparator carries a cap on its strobe node (doc/notes/comparator.md, section Design failures), and the rows pd_current, pd_current_hot, pd_wake and reload are new. The figures that moved are the residual under mismatch (1.9964 at ss_cold sample 2 against 1.8361 mV at ff_cold sample 5), the supply rejection (60.053 against 61.574 dB), the power-up excess (13.337 against 31.536 uA, section "Power-down and code load" of doc/notes/stage.md), the output common-mode error (28.463 against 28.009 mV, the op-amp's VOCM switches, doc/notes/opamp.md), the bandwidth (1071.7 against 1076 kHz), the phase margins (71.294 against 71.352 and 76.455 against 76.471 deg), the THD (-92.05 against -92.127 dBc), the operating-point difference of the stability bench (0.14409 against 0.13697 mV), the nominal residual at tt (0.18954 against 0.18953 mV), the power (1.8019 against 1.802 mW) and the SAR's setup slack (9.8198 against 449.33 ns, now set by the code_in window against load, doc/notes/sar.md). Where gives the corner of the worst figure; Least and Greatest span the corners, mismatch samples and sweeps of the row. The Netlist column, added by tools/results_table.py, says what was simulated: "stage, drawn core extracted" is the whole stage with the op-amp, network and driver extracted (capacitance only) and the converter, idac, mirror, comparator, level shift and kit buffers on their schematics, which is why sign-off's Status says "on the schematic"; "model fed by block decks" is the Python model with its block figures simulated at the same corner; "routed SAR" is the OpenROAD flow's routed database; "logic" is the SAR's Verilator bench or Icarus reset test; "drawn GDS" is a geometric check of the drawn cells. The input noise row is a stretch row and is missed. Items that stay open are listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Residual output offset after trim, gain 32, typical | at most 20 | 0.18953 | mV | tt | 0.18953 | 0.18953 | met on the schematic | stage, drawn core extracted |
-| Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5543 | mV | ff_cold up_mv=-4 | 0.18953 | 1.5543 | met on the schematic | stage, drawn core extracted |
-| Residual output offset after trim, gain 32, under mismatch | at most 20 | 1.8361 | mV | ff_cold sample 5 | 0.00066126 | 1.8361 | met on the schematic | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, typical | at most 20 | 0.18954 | mV | tt | 0.18954 | 0.18954 | met on the schematic | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, upstream offset of either sign | at most 20 | 1.5543 | mV | ff_cold up_mv=-4 | 0.18954 | 1.5543 | met on the schematic | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, under mismatch | at most 20 | 1.9964 | mV | ss_cold sample 2 | 0.099072 | 1.9964 | met on the schematic | stage, drawn core extracted |
 | Output offset before trim, gain 32 (reported) | no limit | 127.66 | mV | tt | 127.63 | 127.7 | measured on the schematic (stretch) | stage, drawn core extracted |
 | Clock cycles from calibrate strobe to a settled 9-bit code | at most 12 | 10.988 | cycles | tt | 10.988 | 10.988 | met on the schematic | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 32 | at least 31.36, at most 32.64 | 31.909 | V/V | ff_cold | 31.909 | 31.923 | met on the schematic | stage, drawn core extracted |
 | Closed-loop gain, gain pin at 8 | at least 7.84, at most 8.16 | 7.9938 | V/V | ff_cold | 7.9938 | 7.9948 | met on the schematic | stage, drawn core extracted |
-| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.802 | mW | tt | 1.802 | 1.802 | met on the schematic | stage, drawn core extracted |
-| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 61.574 | dB | tt sample 7 | 61.574 | 62.596 | met on the schematic | stage, drawn core extracted |
+| Power at 3.3 V and 27 C, holding a code | at most 5 | 1.8019 | mW | tt | 1.8019 | 1.8019 | met on the schematic | stage, drawn core extracted |
+| Supply rejection at 1 MHz, gain 32, after trim, input-referred by the closed-loop gain at 1 MHz | at least 36 | 60.053 | dB | tt sample 4 | 60.053 | 62.681 | met on the schematic | stage, drawn core extracted |
 | Input-referred cancellation range at full positive code | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.059 | 14.195 | met on the schematic | stage, drawn core extracted |
 | Input-referred cancellation range at full negative code (magnitude) | at least 13.3, at most 14.7 | 14.195 | mV | ff_cold | 14.06 | 14.195 | met on the schematic | stage, drawn core extracted |
-| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.352 | deg | ff_cold | 71.352 | 80.031 | met on the schematic | stage, drawn core extracted |
-| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 76.471 | deg | ff_cold | 76.471 | 79.72 | met on the schematic | stage, drawn core extracted |
-| Phase margin of the voltage-to-current converter loop, bias from a ramped supply | at least 55 | 85.26 | deg | ff_cold | 85.26 | 86.895 | met on the schematic | stage, drawn core extracted |
-| Converter regulation error after a supply ramp | at most 5 | 1.699 | mV | ff_cold | 0.465 | 1.699 | met on the schematic | stage, drawn core extracted |
-| Output common-mode error after a supply ramp | at most 50 | 28.009 | mV | ss_cold | 6.7115 | 28.009 | met on the schematic | stage, drawn core extracted |
-| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -92.127 | dBc | ss_hot vdd=3.0 | -96.386 | -92.127 | met on the schematic | stage, drawn core extracted |
-| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1076 | kHz | ss_hot | 1076 | 2400.8 | met on the schematic | stage, drawn core extracted |
+| Phase margin of the differential loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 71.294 | deg | ff_cold | 71.294 | 79.972 | met on the schematic | stage, drawn core extracted |
+| Phase margin of the common-mode loop, gain 8, next-stage load, bias from a ramped supply | at least 55 | 76.455 | deg | ff_cold | 76.455 | 79.706 | met on the schematic | stage, drawn core extracted |
+| Phase margin of the voltage-to-current converter loop, bias from a ramped supply | at least 55 | 85.263 | deg | ff_cold | 85.263 | 86.896 | met on the schematic | stage, drawn core extracted |
+| Converter regulation error after a supply ramp | at most 5 | 1.699 | mV | ff_cold | 0.466 | 1.699 | met on the schematic | stage, drawn core extracted |
+| Output common-mode error after a supply ramp | at most 50 | 28.463 | mV | ss_cold | 6.867 | 28.463 | met on the schematic | stage, drawn core extracted |
+| THD at 10 kHz, 4 Vpp differential output, gain 8, 3.0 V | at most -60 | -92.05 | dBc | ss_hot vdd=3.0 | -96.282 | -92.05 | met on the schematic | stage, drawn core extracted |
+| Closed-loop -3 dB bandwidth, gain 32 | at least 500 | 1071.7 | kHz | ss_hot | 1071.7 | 2389.7 | met on the schematic | stage, drawn core extracted |
 | Input-referred noise at 10 kHz, gain 32 (.noise) | at most 40 | 46.528 | nV/rtHz | ss_hot | 29.986 | 46.528 | missed on the schematic (stretch) | stage, drawn core extracted |
 | Noise rise at full code over code zero, 10 kHz, gain 32 (.noise) | at most 0.5 | 0.40628 | dB | ff_cold | 0.24416 | 0.40628 | met on the schematic (stretch) | stage, drawn core extracted |
-| Model against transistors, cancellation range at full code | at most 3 | 0.69836 | % | ss_cold | 0.56694 | 0.69836 | met on the schematic | model fed by block decks, drawn core extracted |
+| Model against transistors, cancellation range at full code | at most 3 | 0.69837 | % | ss_cold | 0.56695 | 0.69837 | met on the schematic | model fed by block decks, drawn core extracted |
 | SAR self-checking bench around the stage model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
 | SAR reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
-| SAR routed in sg13g2_stdcell, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 449.33 | ns | tt | 449.33 | 449.33 | met | routed SAR |
-| SAR routed in sg13g2_stdcell, worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1395 | ns | tt | 0.1395 | 0.1395 | met | routed SAR |
+| SAR routed in sg13g2_stdcell, worst setup slack at the slow and fast corners, 5% derate | at least 0 | 9.8198 | ns | tt | 9.8198 | 9.8198 | met | routed SAR |
+| SAR routed in sg13g2_stdcell, worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1432 | ns | tt | 0.1432 | 0.1432 | met | routed SAR |
 | SAR routed in sg13g2_stdcell, router violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed SAR |
 | Input-referred cancellation range at full positive code, gain 8 | at least 13.3, at most 14.7 | 14.185 | mV | ff_cold | 14.033 | 14.185 | met on the schematic | stage, drawn core extracted |
 | Input-referred cancellation range at full negative code, gain 8 (magnitude) | at least 13.3, at most 14.7 | 14.244 | mV | ff_cold | 14.155 | 14.244 | met on the schematic | stage, drawn core extracted |
 | Model, input-referred cancellation range at full positive code, from the block figures | at least 13.3, at most 14.7 | 14.154 | mV | ff_cold | 14.056 | 14.154 | met on the schematic | model fed by block decks, drawn core extracted |
 | Model, input-referred cancellation range at full negative code (magnitude), from the block figures | at least 13.3, at most 14.7 | 14.154 | mV | ff_cold | 14.056 | 14.154 | met on the schematic | model fed by block decks, drawn core extracted |
-| Residual output offset after trim, gain 32, under mismatch, noiseless transient (decision noise is carried by the model's residual record) | at most 5 | 1.8361 | mV | ff_cold sample 5 | 0.00066126 | 1.8361 | met on the schematic | stage, drawn core extracted |
-| Operating point of the loop-gain runs against the state reached by the supply ramp, largest node difference | at most 10 | 0.13697 | mV | ss_hot | 0.00066087 | 0.13697 | met on the schematic | stage, drawn core extracted |
-| Power-up, dvdd absent, smallest \|out - outb\| of the eleven up shifters over AVDD | at least 0.8 | 1 |  | tt dvdd_at_us=30 | 1 | 1 | met on the schematic | stage, drawn core extracted |
-| Power-up, dvdd absent, up shifters off the parked state (code and gain low, clock high) | at most 0 | 0 |  | tt dvdd_at_us=30 | 0 | 0 | met on the schematic | stage, drawn core extracted |
+| Residual output offset after trim, gain 32, under mismatch, noiseless transient (decision noise is carried by the model's residual record) | at most 5 | 1.9964 | mV | ss_cold sample 2 | 0.099072 | 1.9964 | met on the schematic | stage, drawn core extracted |
+| Operating point of the loop-gain runs against the state reached by the supply ramp, largest node difference | at most 10 | 0.14409 | mV | ss_hot | 0.0006406 | 0.14409 | met on the schematic | stage, drawn core extracted |
+| Power-up, dvdd absent, smallest \|out - outb\| of the twelve up shifters over AVDD | at least 0.8 | 1 |  | tt dvdd_at_us=30 | 1 | 1 | met on the schematic | stage, drawn core extracted |
+| Power-up, dvdd absent, up shifters off the parked state (code, gain and power-down low, clock high) | at most 0 | 0 |  | tt dvdd_at_us=30 | 0 | 0 | met on the schematic | stage, drawn core extracted |
 | Power-up, up shifters that flip when dvdd arrives with the sar at code 0 and gain 8 | at most 0 | 0 |  | tt dvdd_at_us=30 | 0 | 0 | met on the schematic | stage, drawn core extracted |
 | Power-up, lowest idac leg drain once AVDD has settled | at least -0.1 | 1.8979 | V | ss_cold dvdd_at_us=30 | 1.8979 | 2.548 | met on the schematic | stage, drawn core extracted |
-| Power-up, AVDD current averaged over 1 us above the settled stage current | at most 50 | 31.536 | uA | ss_hot dvdd_at_us=30 | 0.14921 | 31.536 | met on the schematic | stage, drawn core extracted |
-| Power-up, output common-mode error at the end of the run | at most 50 | 28.009 | mV | ss_cold dvdd_at_us=30 | 6.7115 | 28.009 | met on the schematic | stage, drawn core extracted |
+| Power-up, AVDD current averaged over 1 us above the settled stage current | at most 50 | 13.337 | uA | ss_hot dvdd_at_us=30 | 0.14924 | 13.337 | met on the schematic | stage, drawn core extracted |
+| Power-up, output common-mode error at the end of the run | at most 50 | 28.463 | mV | ss_cold dvdd_at_us=30 | 6.8675 | 28.463 | met on the schematic | stage, drawn core extracted |
+| AVDD current in power-down, code +255, gain 32 | at most 5 | 0.285 | uA | ss_hot dvdd_loss=0 | 0.14554 | 0.285 | met on the schematic | stage, drawn core extracted |
+| AVDD current in power-down at ff, 3.6 V and 125 C | at most 5 | 0.33502 | uA | ff_cold temp=125 | 0.33502 | 0.33502 | met on the schematic | stage, drawn core extracted |
+| Output 50 to 55 us after power-down is released, against its value before, code +255, gain 32 | at most 0.88 | 0.0002078 | mV | ss_hot dvdd_loss=0 | 1.1454e-06 | 0.0002078 | met on the schematic | stage, drawn core extracted |
+| Output offset after a reset and a load of the stored code, against the trimmed residual, gain 32 | at most 0.44 | 1.15e-05 | mV | tt | 1.15e-05 | 1.15e-05 | met on the schematic | stage, drawn core extracted |
 | SAR bench, second calibration: done low from the strobe to the new code, and the new code right | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
 | Drawn cells, N+ outside an n-well farther than 20 um from a substrate tie (LU.b, strict) | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |
 | Drawn cells, Metal1 wide-metal spacing violations | at most 0 | 0 |  | tt | 0 | 0 | met | drawn GDS |

@@ -20,7 +20,7 @@ The SAR changes the code on the rising edge of cmpclk, and the cycle is split so
 | clk high | 0 to 2 µs | the stage settles on the new code. Both preamplifier inputs (gp and gn) sit on inn, and PMOS switches hold la and lb at vb (about 0.6 AVDD), so the coupling capacitors store the preamplifier's offset times its gain |
 | clk falls | 2 µs | clkb opens the latch-side switches at once. The input switches move on ckd and ckdb, which the weak pull-up of an inverter into a 73 fF cap_cmim delays by about 20 ns, so gp leaves inn for inp only after la and lb float. The same inverter's pull-down is strong, so on the rising edge the input switches move at once with the latch-side switches, where their order does not matter |
 | amplify | 2 µs to the strobe | the preamplifier amplifies outp - outn onto la and lb |
-| strobe | 0.95 to 1.63 µs after the falling edge | an RC of rppd (690 kΩ) and cap_cmim (3 pF), started at the falling edge, crosses an inverter's threshold. The inverter's output carries about 25 fF, and a NOR of that output and clk makes the strobe, which fires the latch and sets the SR latch within about 1.3 ns |
+| strobe | 0.95 to 1.63 µs after the falling edge | an RC of rppd (690 kΩ) and cap_cmim (3 pF), started at the falling edge, crosses an inverter's threshold. The inverter's output carries about 25 fF, and a NOR of that output and clk makes the strobe, which carries about 25 fF too and fires the latch and sets the SR latch within about 1.3 ns |
 | clk rises | 4 µs | the strobe falls with clk, the latch resets, and the SR latch keeps the bit for the SAR |
 
 What the storage leaves is the mismatch of the latch-side switches' charge injection and the latch's own offset, both divided by the preamplifier's gain. The always-on pair of switches on inn gives gn the same series resistance that gp has.
@@ -84,6 +84,8 @@ The first two rows are the block target at tt and ss_cold on the cell as it stan
 ## Design failures
 
 **Trims stopped at the strobe at ss_cold.** The clean-clone CI run of commit 5d2eb4e (2026-12-26, 8 cores) ended in SIGNOFF FAIL agatrim with 40 of 41 spec items: the trim at ss_cold with up_mv=-4 stopped at 15.45 µs with "Timestep too small", in its first decision, as the strobe's RC crossed the first inverter's threshold and the two sharpening inverters switched. A copy of the run deck, one ngspice thread, stopped at the same time. With 10 fF on the four strobe nodes it stopped instead at 16.004 µs, on the next rising clock edge while cmpclk came up through its bridge and kit buffer, so the stop is the runaway Newton iterate of the kit's PSP103 (doc/notes/stage.md, section "The nan stop"), which any change of the netlist moves. The first fix took out the two sharpening inverters and gave the input-switch phase a strong pull-down (XMI5, w=2u l=0.45u), and that copy finished (code 72, residual 0.393 mV). The 44 trims of CI's set (`signoff sim signoff/agatrim.toml trim --samples 8 -j 8`) then stopped once, at ss_cold sample 3, at 47.45 µs, again as the strobe's RC crossed the inverter's threshold. Cause: at ss_cold the inverter on the slow ramp swings its output across the supply within about one 20 ns step, into the NOR and the latch's tail, and those nodes had no capacitance but their devices', so the step's first iterate lands far from its solution and the unlimited model runs away. Fix: about 25 fF of cap_cmim on the inverter's output (XCDB) and 5 fF wire-load estimates on the latch, SR latch and strobe nodes, which a drawn cell has anyway. The copy of sample 3 then finished with code -85 and residual 0.707 mV, as did copies with only the wire loads or only the cap, and one with reltol=1e-4 instead, at 55,520 Newton iterations against 37,683. All 44 trims of CI's set then finished (doc/notes/stage.md, section "Offset storage in the trim"). `make robustness ROBUSTNESS_SEED=13`, 64 trims on fresh draws at the four locked and the four crossing corners, finished all 64 with a worst residual of 1.844 mV (doc/notes/crossings.md). The wire loads on the latch also lowered the offset under mismatch from 0.285 to 0.212 mV σ at tt (section Results); why was not traced.
+
+**A trim stopped at the strobe again after the power-down devices.** The two-core clean-clone CI run of commit 61929db (2026-12-26), which added the power-down devices to the op-amp, converter, comparator and ladder, stopped the trim at ss_cold sample 5 at 31.47 µs with "Timestep too small", as the strobe fired in the eighth decision, and ended in SIGNOFF FAIL agatrim with 43 of 45 spec items. A copy of the run deck stopped at the same time. Copies with reltol=4e-4 or chgtol=1e-15 finished (code -43, residual 0.578 mV), but reltol=4e-4 on the whole bench then stopped ss_cold sample 1 at 23.45 µs, at the strobe of the sixth decision. Cause: the strobe node, a NOR output with a 5 fF wire-load estimate, still swung across the supply in about one step into the latch's tail, and any change of the netlist moves the runaway iterate from one draw to another. Fix: about 25 fF of cap_cmim on the strobe node (XCST), which turns the tail on over a few nanoseconds. Copies of both stopped decks with that cap finished, as did copies with the same cap on xa and xb, on sa and sb, or on q and qb instead. The cap on the strobe was kept because it acts where every stop of this kind has been met. With it, the 10 trims of CI's set at ss_cold and 6 fresh draws of seed 41 at ss_cold finished (`signoff sim signoff/agatrim.toml trim --corner ss_cold --samples 8` and `--samples 6 --seed 41`, 2026-12-26), and the block bench gave the same strobe times (0.950 to 1.630 µs), decision errors (0), kick (13.5 µV at most) and idle current (36.6 to 37.9 µA) at the four corners.
 
 **Preamplifier gain of 10.** The first cut of the storage had a pair of w=8u l=1u ng=2 and 100 kΩ loads. Its gain was 10.1 at tt, and 16 samples at tt gave σ of 0.611 mV, 1.83 mV at 3σ against 1.5. Cause: at 10 µA a side the narrow pair ran in moderate inversion, near 10 of gm/Id, so the latch's offset was divided by too little. Fix: a pair four times as wide (gm/Id near weak inversion) and 150 kΩ loads, a 1.5 V drop. The gain rose to 21.7 and σ fell to 0.274 mV. The larger load stays well inside the amplify window, because the strobe's RC tracks it.
 

@@ -253,3 +253,25 @@ Seeds 31 and 37 had not been run before. The fresh draws run the bench's default
 | nominal ss_cold and ff_cold | 2 | 2 | -72, -71 | 1.1e-5, 1.0e-6 |
 
 Each of those runs took 254 to 272 s with four runs on the machine. The residuals were 0.07 to 1.90 mV, the trim bench's own range, and every loaded code equalled the trimmed one.
+
+**The CI runs.** `.ci/run` pinned to two cores (`taskset -c 0,1`) on a clean clone of commit 61929db with an empty HOME took 5927 s, 99 minutes (2026-12-26), against the 90 minutes of the budget and CI's 120. It ended in SIGNOFF FAIL agatrim with 43 of 45 spec items: the trim at ss_cold sample 5 stopped at the strobe, so residual_mismatch and residual_margin had no value there (doc/notes/comparator.md, section Design failures). The 4 faults were caught (334 s) and the three cell configurations ended in SIGNOFF PASS. Its 86 spec runs added up to 10,067 s of run time, taken from each run folder as the time from the first file written to the last:
+
+| Bench | Runs | Run time, c449edb, two cores (s) | Run time, 61929db, two cores (s) |
+|---|---|---|---|
+| trim | 44 | 6,412 | 7,464 |
+| stability | 4 | 567 | 716 |
+| power-up | 8 | 480 | 589 |
+| wake | 9 | | 434 |
+| THD | 4 | 213 | 266 |
+| reload | 1 | | 229 |
+| start-up | 4 | 151 | 169 |
+| range | 4 | 108 | 118 |
+| noise | 4 | 42 | 54 |
+| ac | 4 | 18 | 28 |
+| all | 76 and 86 | 7,990 | 10,067 |
+
+The two modes added 663 s (wake 434, reload 229). The rest grew by 1,414 s, 18%, on a machine on which every bench ran slower by 9 to 56%. One trim at tt on the new netlist took 37,657 Newton iterations against 37,240 before, 1% more, with about 30 more devices in about 600, so most of the growth is the machine's speed, which varies between the machines that CI lands on. The 43 trims that finished took 171 s each on average against 146 s, and a trim at tt took 178 s with five other runs on the 8-core machine.
+
+`.ci/run` on a clean clone of commit 18104a7, which adds the strobe cap to 61929db, took 1788 s on 8 cores with an empty HOME (2026-12-26), with 1510 s in the spec check and 169 s in the four faults. Its verdict was SIGNOFF PASS agatrim with 45 of 45 spec items and 4 of 4 faults, and the three cell configurations each ended in SIGNOFF PASS. Its 86 spec runs added up to 10,088 s (trim 7,393, stability 716, power-up 601, wake 483, THD 286, reload 235, start-up 171, range 115, noise 62, ac 26), and the model bench took 305 s more. The two-core wall time of 18104a7 was not measured; by its added-up run time it would be near that of 61929db, 99 minutes.
+
+The power-up excess at ss_hot fell from 31.536 µA in the CI of c449edb to 13.337 µA in both CI runs above, the settled current in that bench being 483.6 µA. The window that sets it was not run down.
