@@ -118,7 +118,7 @@ pd high stops every current of the stage. The converter's mirror, sinks and erro
 | output after the release against before, 50 to 55 µs later (mV) | 0.88 | 9e-7 | 2.1e-4 | 2.5e-5 | 1.7e-5 | 8e-6 |
 | last time the output is 0.88 mV or more from its value before (µs after the release) | | 4.5 | 8.0 | 4.7 | 3.0 | 5.7 |
 
-The wake bench (benches/wake.sp) holds code +255 at gain 32, the largest trim current, powers the stage down from 30 to 60 µs and compares the output 50 to 55 µs after the release with its value before. Its second case takes DVDD away while pd is high and drops the pd pin while DVDD is absent. The pd shifter then holds the stage down (the current in the table's first row is the same to within 1 nA) until DVDD returns, and the stage then wakes as in the first case. The figures are from `signoff sim signoff/agatrim.toml wake` on 2026-12-26, drawn core extracted, and the CI run in section Results holds the same rows.
+The wake bench (benches/wake.sp) holds code +255 at gain 32 from 12 µs, the largest trim current, powers the stage down from 30 to 60 µs and compares the output 50 to 55 µs after the release with its value before. Its second case takes DVDD away while pd is high and drops the pd pin while DVDD is absent. The pd shifter then holds the stage down (the current in the table's first row is the same to within 1 nA) until DVDD returns, and the stage then wakes as in the first case. The figures are from `signoff sim signoff/agatrim.toml wake` on 2026-12-26, drawn core extracted, and the CI run in section Results holds the same rows.
 
 ## Power-up and supply order
 

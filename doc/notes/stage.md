@@ -225,7 +225,7 @@ A trim took 146 s on average against 104 s, and the other 32 runs 1,578 s agains
 
 The pd pin reaches the analog cells through a twelfth up shifter (XUP in cells/level_shift.sp) as pdh and pdhb. pdh stops the converter's mirror, sinks, error amplifier and start-up, opens the trickles of the converter (XS1) and the ladder (XB1), opens the op-amp's VOCM divider and pulls its class-AB output gates and their bias to the rails, and turns the comparator's preamplifier and vb divider off. Each cell's note gives its devices. The SAR takes pd and the load strobe too (doc/notes/sar.md).
 
-Two stage benches hold the modes. benches/wake.sp holds code +255 at gain 32, the largest trim current, powers the stage down from 30 to 60 µs, and prints the AVDD current in power-down (pd_current_ua, averaged from 50.5 to 54.5 µs), the largest difference of the output from its value before power-down over 50 to 55 µs after the release (wake_err_mv), and the last time that difference is 0.88 mV or more (wake_us). Its case dvdd_loss=1 takes DVDD away from 40 to 42 µs while pd is high, drops the pin at 50 µs while DVDD is absent, and brings DVDD back from 55 to 60 µs. benches/reload.sp runs a trim at tt, writes the code into nine XSPICE d_dff that stand for the OTP at 52 µs, resets the SAR from 53 to 54 µs, loads the stored code at 56 µs and compares the output 3.9 µs after the load takes effect with the trimmed residual.
+Two stage benches hold the modes. benches/wake.sp ramps the supplies over 1 µs with the SAR side at code 0 and gain 8, as after a reset, sets code +255 (the largest trim current) at 12 µs and gain 32 at 12.5 µs, powers the stage down from 30 to 60 µs, and prints the AVDD current in power-down (pd_current_ua, averaged from 50.5 to 54.5 µs), the largest difference of the output from its value before power-down over 50 to 55 µs after the release (wake_err_mv), and the last time that difference is 0.88 mV or more (wake_us). Its case dvdd_loss=1 takes DVDD away from 40 to 42 µs while pd is high, drops the pin at 50 µs while DVDD is absent, and brings DVDD back from 55 to 60 µs. benches/reload.sp runs a trim at tt, writes the code into nine XSPICE d_dff that stand for the OTP at 52 µs, resets the SAR from 53 to 54 µs, loads the stored code at 56 µs and compares the output 3.9 µs after the load takes effect with the trimmed residual.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff, 3.6 V, 125 C |
 |---|---|---|---|---|---|
