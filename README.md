@@ -67,7 +67,7 @@ Worst is the worst figure over the corners, mismatch samples and sweeps of the r
 | cal | 1.2 V logic | a rising edge starts a trim, any width |
 | load | 1.2 V logic | a rising edge loads code_in, any width |
 | code_in[8:0] | 1.2 V logic | code to load, bit 8 is the sign |
-| pd | 1.2 V logic | 1 powers the stage down (AVDD current under 0.4 µA), the code is kept |
+| pd | 1.2 V logic | 1 powers the stage down (AVDD current 0.285 µA at most over the corners in the CI run under Results), the code is kept |
 | gain | 1.2 V logic | 1 selects 32, 0 selects 8, applied while no trim runs |
 | trim[8:0] | 1.2 V logic | code, bit 8 is the sign |
 | done | 1.2 V logic | low from the strobe until the new code is ready |

@@ -167,6 +167,18 @@ The other stage benches, whose netlists hold the same comparator, ran on fresh d
 
 The stability stop is the stall that the stability bench already had on fresh draws at ff_cold, 3.3 to 3.8 µs into its ramp, on about half of them. Copies of the four stopped run decks (one thread) with the comparator before offset storage put back finished the range and stability runs and THD sample 2, and stopped THD sample 1 at ff_cold. Those copies are not the same draws, because the kit draws mismatch device by device and the comparator before storage has fewer devices, so this hints at, but does not show, a higher rate of stops with the new comparator. The start-up runs also gave an output common-mode error of 71.7 mV at ss_cold sample 2 and 39.8 mV at sample 1, against the 50 mV of the start-up row, which CI judges without mismatch. Nothing here was mended: the stops stay in signoff/pending (fresh_stops), with the start-up figure.
 
+After the power-down devices and the strobe cap (the cells of 18104a7) the same benches ran on seed 43, not used before: `signoff sim signoff/agatrim.toml stability startup powerup thd range --corner ss_cold,ff_cold --samples 2 --seed 43 -j 3` (2026-12-26). 17 of the 20 mismatch runs finished, and 3 stopped with "timestep too small, trouble with node avdd", at the places met with seed 17:
+
+| Bench | ss_cold | ff_cold | Where the stops fell |
+|---|---|---|---|
+| power-up (DVDD 20 µs late) | 2 of 2 finished | 2 of 2 finished | |
+| start-up | 2 of 2 finished | 2 of 2 finished | |
+| stability | 2 of 2 finished | 1 of 2 finished | sample 1 at 13.95 µs, in the 20 µs supply ramp |
+| THD | 2 of 2 finished | 0 of 2 finished | both at 1.76 µs, in the 2 µs supply ramp |
+| range | 2 of 2 finished | 2 of 2 finished | |
+
+The start-up output common-mode error reached 59.9 mV at ss_cold sample 2 (28.3 mV at sample 1), and the power-up bench's 49.2 mV at ss_cold sample 1, against the 50 mV of those rows, which CI judges without mismatch. `make robustness ROBUSTNESS_SEED=43 ROBUSTNESS_CORNERS=ss_cold,ff_cold ROBUSTNESS_SAMPLES=6 ROBUSTNESS_JOBS=4` on the same cells finished 12 of 12 trims, worst residual 2.26 mV at ss_cold sample 6. The wake and reload benches' fresh draws are in doc/notes/stage.md, section "Power-down and code load".
+
 ## Misses
 
 | Bench | Figure | Corner | Value | Target | Cause | Action |

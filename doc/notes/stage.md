@@ -275,3 +275,5 @@ The two modes added 663 s (wake 434, reload 229). The rest grew by 1,414 s, 18%,
 `.ci/run` on a clean clone of commit 18104a7, which adds the strobe cap to 61929db, took 1788 s on 8 cores with an empty HOME (2026-12-26), with 1510 s in the spec check and 169 s in the four faults. Its verdict was SIGNOFF PASS agatrim with 45 of 45 spec items and 4 of 4 faults, and the three cell configurations each ended in SIGNOFF PASS. Its 86 spec runs added up to 10,088 s (trim 7,393, stability 716, power-up 601, wake 483, THD 286, reload 235, start-up 171, range 115, noise 62, ac 26), and the model bench took 305 s more. The two-core wall time of 18104a7 was not measured; by its added-up run time it would be near that of 61929db, 99 minutes.
 
 The power-up excess at ss_hot fell from 31.536 µA in the CI of c449edb to 13.337 µA in both CI runs above, the settled current in that bench being 483.6 µA. The window that sets it was not run down.
+
+`make` on a fresh clone of commit dc07e10 with an empty HOME built the SAR library, drew the op-amp, network and driver, and ran its one trim at tt with up_mv=4 (code -72, residual 0.18954 mV, 10.988 cycles, power 1.80194 mW) in 193 s with other runs on the machine.
