@@ -5,7 +5,8 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-DRAWN := $(basename $(notdir $(filter-out layout/rules.py layout/picture.py,$(wildcard layout/*.py))))
+# drawn leaf cells, named rather than globbed so a shared module is never drawn as a cell
+DRAWN := opamp network driver
 
 .PHONY: all setup trim test pytest layout pictures kit-lvs signoff pending clean
 

@@ -39,8 +39,10 @@ rsn cm inn 20
 * the sar's outputs after reset, code 0, gain 8, the comparator clock resting high
 xbuf 0 0 0 0 0 0 0 0 0 0 dvdd code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 xbpd pd 0 dvdd 0 sg13g2_buf_1
+xbext ext_ref 0 dvdd 0 sg13g2_buf_1
 
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk pd dec dvdd avdd 0 agatrim
+xdut inp inn outp outn vref iref_in iref_out code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk pd ext_ref dec
++ dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
 
 * tstep stays 10 ns for the 10 ns grid of linearize below. The largest step is 20 ns, since the
@@ -54,6 +56,7 @@ save avdd outp outn vavdd#branch
 + xdut.xstage.b4 xdut.xstage.bb4 xdut.xstage.b3 xdut.xstage.bb3 xdut.xstage.b2 xdut.xstage.bb2
 + xdut.xstage.b1 xdut.xstage.bb1 xdut.xstage.b0 xdut.xstage.bb0 xdut.xstage.sgn xdut.xstage.sgnb
 + xdut.xstage.g32h xdut.xstage.g32hb xdut.xstage.clk xdut.xstage.clkb xdut.xstage.pdh xdut.xstage.pdhb
++ xdut.xstage.exth xdut.xstage.exthb
 + xdut.xstage.xidac.d7 xdut.xstage.xidac.d6 xdut.xstage.xidac.d5 xdut.xstage.xidac.d4
 + xdut.xstage.xidac.d3 xdut.xstage.xidac.d2 xdut.xstage.xidac.d1 xdut.xstage.xidac.d0 xdut.xstage.xidac.dt
 
@@ -95,6 +98,8 @@ meas tran ok find v(xdut.xstage.clk) at=28u
 meas tran obk find v(xdut.xstage.clkb) at=28u
 meas tran op find v(xdut.xstage.pdh) at=28u
 meas tran obp find v(xdut.xstage.pdhb) at=28u
+meas tran ox find v(xdut.xstage.exth) at=28u
+meas tran obx find v(xdut.xstage.exthb) at=28u
 meas tran e7 find v(xdut.xstage.b7) at=69u
 meas tran eb7 find v(xdut.xstage.bb7) at=69u
 meas tran e6 find v(xdut.xstage.b6) at=69u
@@ -119,9 +124,11 @@ meas tran ek find v(xdut.xstage.clk) at=69u
 meas tran ebk find v(xdut.xstage.clkb) at=69u
 meas tran ep find v(xdut.xstage.pdh) at=69u
 meas tran ebp find v(xdut.xstage.pdhb) at=69u
+meas tran ex find v(xdut.xstage.exth) at=69u
+meas tran ebx find v(xdut.xstage.exthb) at=69u
 meas tran avdd_mid find v(avdd) at=28u
-let before = vector(12)
-let after = vector(12)
+let before = vector(13)
+let after = vector(13)
 let before[0] = o7 - ob7
 let before[1] = o6 - ob6
 let before[2] = o5 - ob5
@@ -134,6 +141,7 @@ let before[8] = os - obs
 let before[9] = og - obg
 let before[10] = ok - obk
 let before[11] = op - obp
+let before[12] = ox - obx
 let after[0] = e7 - eb7
 let after[1] = e6 - eb6
 let after[2] = e5 - eb5
@@ -146,10 +154,11 @@ let after[8] = es - ebs
 let after[9] = eg - ebg
 let after[10] = ek - ebk
 let after[11] = ep - ebp
+let after[12] = ex - ebx
 let swing_frac = minimum(abs(before)) / avdd_mid
 let flips = mean((before * after) lt 0) * length(before)
 
-* the parked state: every code, gain and power-down shifter low, the clock high
+* the parked state: every code, gain, power-down and reference shifter low, the clock high
 let parked = before
 let parked[10] = -before[10]
 let unparked = mean(parked gt 0) * length(parked)

@@ -46,7 +46,8 @@ vsign asign 0 pwl(0 0 14u 0 14.001u {dvdd} 18.5u {dvdd} 18.501u 0 32u 0 32.001u 
 vgain again 0 pwl(0 {dvdd} 18u {dvdd} 18.001u 0)
 xbuf asign amag amag amag amag amag amag amag amag again dvdd code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 dec dvdd avdd 0 agatrim
+xdut inp inn outp outn vref iref_in iref_out code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 0 dec dvdd avdd 0
++ agatrim
 xload outp outn 0 cm next_stage
 
 .include harness/stage_nodeset.sp

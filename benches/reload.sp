@@ -81,7 +81,8 @@ aotp2 t2_d write_d NULL NULL s2_d NULL otp
 aotp1 t1_d write_d NULL NULL s1_d NULL otp
 aotp0 t0_d write_d NULL NULL s0_d NULL otp
 
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 dec dvdd avdd 0 agatrim
+xdut inp inn outp outn vref iref_in iref_out code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 0 dec dvdd avdd 0
++ agatrim
 xload outp outn 0 cm next_stage
 
 .include harness/stage_nodeset.sp

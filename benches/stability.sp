@@ -38,8 +38,8 @@ xbuf 0 0 0 0 0 0 0 0 0 0 dvdd code8 code7 code6 code5 code4 code3 code2 code1 co
 * the stage is cells/agatrim.sp's own agatrim_open, so the loops are broken in the product netlist
 * itself: tian probes sit between the op-amp drains and the output nets that the network, the
 * op-amp's cm sense, the comparator and the load see
-xdut inp inn drvp drvn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 dec
-+ dvdd avdd 0 agatrim_open
+xdut inp inn drvp drvn outp outn vref iref_in iref_out code8 code7 code6 code5 code4 code3 code2 code1 code0 g32
++ cmpclk 0 0 dec dvdd avdd 0 agatrim_open
 vprp outp drvp dc 0 ac 0
 vprn outn drvn dc 0 ac 0
 iprp 0 outp dc 0 ac 0

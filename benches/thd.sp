@@ -54,7 +54,8 @@ vag ag 0 pwl(0 0 5.9u 0 5.901u {gain32*dvdd})
 eak ak 0 dvdd_s 0 1
 xbuf a8 a7 a6 a5 a4 a3 a2 a1 a0 ag ak code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 dec dvdd avdd 0 agatrim
+xdut inp inn outp outn vref iref_in iref_out code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 0 dec dvdd avdd 0
++ agatrim
 xload outp outn 0 cm next_stage
 
 .include harness/stage_nodeset.sp

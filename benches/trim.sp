@@ -75,7 +75,8 @@ xb0 code0 t0_a dvdd 0 sg13g2_buf_1
 xbg g32 g32_a dvdd 0 sg13g2_buf_1
 xbk cmpclk cmpclk_a dvdd 0 sg13g2_buf_1
 
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 dec dvdd avdd 0 agatrim
+xdut inp inn outp outn vref iref_in iref_out code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 0 dec dvdd avdd 0
++ agatrim
 xload outp outn 0 cm next_stage
 
 .include harness/stage_nodeset.sp

@@ -21,7 +21,10 @@ agatrim power-down current and wake at full code, gain 32
 * ramp stopped in "timestep too small" at ff_cold as the shifters woke
 .param dvdd_loss=0
 .param pd_low_at={60u - 10u * dvdd_loss}
-.option method=gear reltol=1e-4 rshunt=1e12
+* reltol=5e-5: at 1e-4 a fresh ss_cold draw (seed 5) stopped at 58.9 us, as dvdd returned and the
+* pd shifter's latch flipped slowly with 0.83 v on its input devices; forced 10 and 20 ns points
+* there moved the stop instead (doc/notes/stage.md, "Shared reference and fresh draws")
+.option method=gear reltol=5e-5 rshunt=1e12
 
 * supplies and reference ramp over 1 us, through 1 ohm
 vavdd avdd_s 0 pwl(0 0 1u {vdd})
@@ -48,8 +51,10 @@ xbuf 0 amag amag amag amag amag amag amag amag again ak code8 code7 code6 code5 
 * power-down from 30 us, released by the pin at pd_low_at
 vpd pd_s 0 pwl(0 0 30u 0 30.002u {dvdd} {pd_low_at} {dvdd} {pd_low_at + 2n} 0)
 xbpd pd pd_s dvdd 0 sg13g2_buf_1
+xbext ext_ref 0 dvdd 0 sg13g2_buf_1
 
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk pd dec dvdd avdd 0 agatrim
+xdut inp inn outp outn vref iref_in iref_out code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk pd ext_ref dec
++ dvdd avdd 0 agatrim
 xload outp outn 0 cm next_stage
 
 .include harness/stage_nodeset.sp

@@ -30,8 +30,8 @@ XMPO dec keep dvdd dvdd sg13_lv_pmos w=1u l=0.13u    $ drives a standard cell in
 XMNO dec keep avss avss sg13_lv_nmos w=0.5u l=0.13u  $ same
 .ends level_shift_down
 
-.subckt level_shift code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk pd dec
-+ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb pdh pdhb q qb
+.subckt level_shift code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk pd ext_ref dec
++ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb pdh pdhb exth exthb q qb
 + dvdd avdd avss
 
 * code
@@ -53,6 +53,9 @@ XUC cmpclkb clkb clk dvdd avdd avss level_shift_up $ inverted in and out, so clk
 
 * power-down
 XUP pd pdh pdhb dvdd avdd avss level_shift_up $ powers up low, so a late dvdd never holds the stage down
+
+* shared reference
+XUX ext_ref exth exthb dvdd avdd avss level_shift_up $ powers up low, so a late dvdd leaves the stage on its own reference
 
 * decision
 XD q qb dec dvdd avss level_shift_down

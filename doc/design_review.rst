@@ -6,8 +6,10 @@ through it from the plan and the kit's model data. A second reading of the plan 
 specification added case S1, and a reading of the power-up and layout plan added L1 to L4. No
 finding was simulated during the review. Cases P1 to P3 were found in simulation while the
 stage was brought up at its corners. A reading of the plan beyond the specification (residual
-within 5 mV, the modes, the rest drawn, CI cost) added B1 to B12, and B8 and B12 belong to
-later work. Each serious finding is covered by a bench row or a test, named below. Rows whose covering run belongs to later work
+within 5 mV, the modes, the rest drawn, CI cost) added B1 to B12. A reading of the plan for
+drawing the other five cells and the macro added C1 to C7, of which C4 changed the modes before
+they were built and the others belong to the drawing and the macro. Each serious finding is
+covered by a bench row or a test, named below. Rows whose covering run belongs to later work
 say so.
 
 .. list-table::
@@ -238,8 +240,11 @@ say so.
        of 16 samples is near 1.5% against a 0.5% copy limit.
      - minor
      - The limit is 2%, or the sink area grows tenfold for 0.5%.
-     - Later work, with the shared reference: the block record of iref_out under 16 samples. Not
-       built yet.
+     - The limit is 2%. Row iref_out_copy of benches/blocks/blocks.toml (benches/blocks/converter_copy.sp,
+       iref_out into a follower's iref_in against the ladder sink, 16 samples at tt), part of
+       `make block-mismatch`: worst 1.10% in `signoff sim benches/blocks/blocks.toml
+       converter_copy --corner tt --samples 16 --schematic` (doc/notes/converter.md, section
+       Results).
    * - B9
      - The power-down current is never run fast and hot, where the level shift alone leaks
        21 nA against 1.7 nA at ss_hot.
@@ -273,5 +278,56 @@ say so.
      - pd on the stage that owns a shared converter stops iref_out, so an awake follower loses
        its trim.
      - minor
-     - Stages that share a converter power down together.
-     - Later work, with the shared converter: the pin table of the datasheet.
+     - Stages that share a reference power down together.
+     - The datasheet's pin table and section "Shared reference", which give the rule and the
+       follower's current with its leader down (a copy of benches/blocks/converter_copy.sp with
+       the leader's pdh high, doc/notes/converter.md, section "Shared reference").
+   * - C1
+     - The mirror and converter faults delete a unit from the schematic, so once those cells are
+       drawn every stage deck simulates the unpatched drawing and the faults pass.
+     - serious
+     - Each such fault makes the same slip in the schematic and the drawing script, built by
+       `make layout`.
+     - Later work, with the drawn mirror and converter: the fault entries.
+   * - C2
+     - Layout keys written in signoff/agatrim.toml would never reach the robustness runs.
+     - serious
+     - Layout keys go in benches/stage.toml, which both configurations include.
+     - benches/stage.toml holds the three drawn cells' keys, and benches/robustness.toml
+       includes it.
+   * - C3
+     - The stage's wire-load estimates fail LVS of a drawn macro, and without them no stage row
+       sees the macro's wiring.
+     - serious
+     - The estimates leave the LVS reference, and the macro's extracted channel capacitances
+       replace them in the stage decks through a generated file.
+     - Later work, with the macro: its LVS and its own row.
+   * - C4
+     - iref_out alone gives a following stage nowhere to take it, since a follower keeps its own
+       converter and its ladder input is internal.
+     - serious
+     - The converter takes iref_in at its PMOS mirror input under ext_ref, with its error
+       amplifier and pass device off.
+     - Rows cascade_range_pos and cascade_range_neg (benches/cascade_range.sp, the follower's
+       range at full code at every corner), row cascade_residual (benches/cascade_trim.sp, one
+       trim of the follower at tt), the thirteenth shifter in the power-up rows, and row
+       iref_out_copy of the block record.
+   * - C5
+     - CI's growth from five more extractions and the macro was counted only afterwards.
+     - serious
+     - Each cell's trim cost is timed on a trial extraction before it is drawn, and each drawing
+       step has a core-second allowance.
+     - Later work, with each drawn cell: the added-up run time in doc/notes/stage.md.
+   * - C6
+     - The Makefile's drawn-cell list takes every layout script, so a shared module or the macro
+       would be drawn as a cell.
+     - minor
+     - The list names the drawn cells, and the macro comes after them.
+     - The Makefile's DRAWN names opamp, network and driver; `make layout` in the clean-clone CI
+       run named in the datasheet's Results. The macro is later work.
+   * - C7
+     - A LEF that obstructs only the drawn shapes lets the chip's router run wires over the
+       macro's sensitive nets.
+     - minor
+     - The LEF obstructs the whole macro on every layer it uses, with pins cut out.
+     - Later work, with the macro: sign-off's lef check.

@@ -3,7 +3,7 @@
 BLOCKS          := benches/blocks/blocks.toml
 CROSSINGS       ?= ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
 SHORTEST        := opamp_loop network_beta converter_dc idac_dnl trimpath_range comparator_decide level_shift_delay
-MISMATCH        := idac_dnl comparator_offset network_match opamp_offset
+MISMATCH        := idac_dnl comparator_offset network_match opamp_offset converter_copy
 MISMATCH_CORNER ?= tt,ss_cold
 SAMPLES         ?= 16
 SEED            ?= 0

@@ -1,33 +1,34 @@
-# trims under fresh mismatch draws at the locked corners and the crossings, outside CI
+# stage benches that ramp the supply, under fresh mismatch seeds at the coldest corners, outside CI
 
-ROBUSTNESS         := benches/robustness.toml
-ROBUSTNESS_CORNERS ?= tt,ss_hot,ss_cold,ff_cold,ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
-ROBUSTNESS_SAMPLES ?= 8
-ROBUSTNESS_SEED    ?= 7
-ROBUSTNESS_JOBS    ?= 2
-ROBUSTNESS_RUNS    := build/robustness/spec/trim
+ROBUSTNESS              := benches/robustness.toml
+ROBUSTNESS_FOLDER       := build/robustness
+ROBUSTNESS_BENCHES      ?= trim stability startup powerup wake reload thd cascade_range cascade_trim
+ROBUSTNESS_CORNERS      ?= ss_cold,ff_cold
+ROBUSTNESS_SEEDS        ?= 71 73
+ROBUSTNESS_SAMPLES      ?= 2
+ROBUSTNESS_TRIM_SAMPLES ?= 4
+ROBUSTNESS_JOBS         ?= 2
+
+# the seeds run side by side, each with ROBUSTNESS_JOBS runs at a time
 
 .PHONY: robustness
 
-# signoff prints one line a corner with the samples as ranges, so each run is judged on its own
-# log: a run with no residual_mv stopped, and a stopped run fails the target, never a skipped sample
+
+# old run folders are removed first, or a signoff that stops early would leave them to be counted
 robustness: sar-lib layout
-	@mkdir -p build; set -o pipefail; \
-	signoff sim $(ROBUSTNESS) trim --corner $(ROBUSTNESS_CORNERS) --samples $(ROBUSTNESS_SAMPLES) \
-	  --seed $(ROBUSTNESS_SEED) -j $(ROBUSTNESS_JOBS) --out build/robustness 2>&1 | tee build/robustness.log; \
-	status=$$?; \
-	expected=$$(( $$(echo $(ROBUSTNESS_CORNERS) | tr ',' '\n' | grep -c .) * $(ROBUSTNESS_SAMPLES) )); \
-	runs=0; finished=0; stopped=""; worst=none; \
-	for log in $(ROBUSTNESS_RUNS)/*/run.log; do \
-	  [ -f "$$log" ] || continue; runs=$$((runs + 1)); \
-	  value=$$(grep -E '^residual_mv = ' "$$log" | tail -1 | awk '{print $$3}'); \
-	  if [ -z "$$value" ]; then stopped="$$stopped $$(basename $$(dirname $$log))"; continue; fi; \
-	  finished=$$((finished + 1)); \
-	  worst=$$(printf '%s\n%s\n' "$$worst" "$$value" | grep -v none | sort -g | tail -1); \
+	$(if $(ROBUSTNESS_SEED),$(error ROBUSTNESS_SEED is no longer read, give the seeds as ROBUSTNESS_SEEDS))
+	@mkdir -p $(ROBUSTNESS_FOLDER); set -o pipefail; \
+	for seed in $(ROBUSTNESS_SEEDS); do \
+	  for bench in $(ROBUSTNESS_BENCHES); do \
+	    out=$(ROBUSTNESS_FOLDER)/seed$$seed/$$bench; samples=$(ROBUSTNESS_SAMPLES); \
+	    if [ $$bench = trim ]; then samples=$(ROBUSTNESS_TRIM_SAMPLES); fi; \
+	    rm -rf $$out $$out.log $$out.status; mkdir -p $$out; \
+	    echo "== robustness: $$bench, seed $$seed"; \
+	    signoff sim $(ROBUSTNESS) $$bench --corner $(ROBUSTNESS_CORNERS) --samples $$samples --seed $$seed \
+	      -j $(ROBUSTNESS_JOBS) --out $$out > $$out.log 2>&1; \
+	    echo $$? > $$out.status; \
+	  done & \
 	done; \
-	echo "== robustness: $$finished of $$expected runs finished, worst residual $$worst mV, stopped:$${stopped:- none} (signoff exit $$status, log build/robustness.log)"; \
-	grep -E '^row robust_residual' build/robustness.log | sed 's/^/== /'; \
-	if [ $$status -gt 1 ] || [ $$finished -ne $$expected ] || [ $$runs -ne $$expected ]; then \
-	  echo "== robustness: FAILED"; exit 1; \
-	fi; \
-	echo "== robustness: every run finished"
+	wait; \
+	$(PYTHON) tools/robustness_record.py $(ROBUSTNESS) $(ROBUSTNESS_FOLDER) "$(ROBUSTNESS_CORNERS)" "$(ROBUSTNESS_SEEDS)" \
+	  "$(ROBUSTNESS_BENCHES)" $(ROBUSTNESS_SAMPLES) $(ROBUSTNESS_TRIM_SAMPLES) | tee $(ROBUSTNESS_FOLDER)/record.txt

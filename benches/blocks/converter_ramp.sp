@@ -12,7 +12,7 @@ Rdd avdds avdd 1
 Vref vrefs 0 pwl(0 0 20u 0 60u 1.2)
 Rref vrefs vref 1
 
-X1 vref rvi iref ibias_amp ibias_cmp vb 0 avdd avdd 0 converter
+X1 vref rvi iref iref_out iref_in ibias_amp ibias_cmp vb 0 avdd 0 avdd avdd 0 converter
 
 * r_vi stand-in, 17 units
 XR1 rvi r1 0 rppd w=2u l=22.94u

@@ -47,7 +47,8 @@ vsign asign 0 pwl(0 0 14u 0 14.02u {dvdd} 18u {dvdd} 18.02u 0 32u 0 32.02u {dvdd
 vgain again 0 pwl(0 {dvdd} 18u {dvdd} 18.02u 0)
 xbuf asign amag amag amag amag amag amag amag amag again dvdd code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
 
-xdut inp inn outp outn vref code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 dec dvdd avdd 0 agatrim
+xdut inp inn outp outn vref iref_in iref_out code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk 0 0 dec dvdd avdd 0
++ agatrim
 xload outp outn 0 cm next_stage
 
 .include ../harness/stage_nodeset.sp

@@ -21,8 +21,8 @@ RQ q_src q 200
 VQB qb_src 0 pulse({vdd} 0 1u 2n 2n 2u 10u)
 RQB qb_src qb 200
 
-XLS 0 0 0 0 0 0 0 0 code0 0 0 dec
-+ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb q qb
+XLS 0 0 0 0 0 0 0 0 code0 0 0 0 0 dec
++ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb pdh pdhb exth exthb q qb
 + dvdd avdd 0 level_shift
 
 * loads, switch or clock gate 50 fF plus wire

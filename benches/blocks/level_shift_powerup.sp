@@ -19,9 +19,11 @@ rdvdd dvdd_s dvdd 1
 
 * sar held at code 0
 xbuf 0 0 0 0 0 0 0 0 0 0 0 code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dvdd 0 logic_buffers
+xbpd pd 0 dvdd 0 sg13g2_buf_1
+xbext ext_ref 0 dvdd 0 sg13g2_buf_1
 
-xls code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk dec
-+ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb q qb
+xls code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk pd ext_ref dec
++ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb pdh pdhb exth exthb q qb
 + dvdd avdd 0 level_shift
 vq q 0 0
 vqb qb 0 0

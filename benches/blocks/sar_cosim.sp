@@ -47,8 +47,8 @@ XB0 code0 t0_a dvdd 0 sg13g2_buf_1
 XBG g32 g32_a dvdd 0 sg13g2_buf_1
 XBC cmpclk cmpclk_a dvdd 0 sg13g2_buf_1
 
-XLS code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk low_a dec
-+ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb pdh pdhb q qb
+XLS code8 code7 code6 code5 code4 code3 code2 code1 code0 g32 cmpclk low_a low_a dec
++ b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sgn sgnb g32h g32hb clk clkb pdh pdhb exth exthb q qb
 + dvdd avdd 0 level_shift
 
 * switch and clock gate loads

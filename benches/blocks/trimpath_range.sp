@@ -15,7 +15,7 @@ Vref vrefs 0 1.2
 Rref vrefs vref 1k
 Vcm cm 0 {vdd/2}
 
-XCV vref rvi iref ibias_amp ibias_cmp vb 0 avdd avdd 0 converter
+XCV vref rvi iref iref_out iref_in ibias_amp ibias_cmp vb 0 avdd 0 avdd avdd 0 converter
 XDA iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 ioutd 0 avdd 0 idac
 Vmi mri ioutd 0
 XMR mri mro vb avdd 0 mirror

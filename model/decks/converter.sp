@@ -9,7 +9,7 @@ Vcm cm 0 {vdd/2}
 Vg32h g32h 0 0
 Vg32hb g32hb 0 {vdd}
 Xnet cm cm injp injn vgp vgn cm cm rvi g32h g32hb avdd 0 network
-X1 vref rvi iref ibias_amp ibias_cmp vb 0 avdd avdd 0 converter
+X1 vref rvi iref iref_out iref_in ibias_amp ibias_cmp vb 0 avdd 0 avdd avdd 0 converter
 
 * ladder input and the bias diodes of the op-amp and comparator
 Viref iref 0 0.7

@@ -9,7 +9,7 @@ Vg32hb g32hb 0 {vdd}
 
 * converter with the network's r_vi, ladder, mirror and driver as in the stage
 Xnet cm cm netp netn vgp vgn cm cm rvi g32h g32hb avdd 0 network
-XCV vref rvi iref ibias_amp ibias_cmp vb 0 avdd avdd 0 converter
+XCV vref rvi iref iref_out iref_in ibias_amp ibias_cmp vb 0 avdd 0 avdd avdd 0 converter
 XDA iref b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 iout 0 avdd 0 idac
 XMR iout imr vb avdd 0 mirror
 XDR imr sgn sgnb injp injn vb avdd 0 driver

@@ -16,7 +16,7 @@ Agatrim is a fully differential resistive gain stage for the front end of a sens
                                           +========+                         | q
   clk, cal, load, code_in, pd,
   rst_n, gain (1.2 V) ------------> sar <--> level_shift <-------------------+
-                                    trim[8:0], done     (code, g32, cmpclk, pd up; dec down)
+                                    trim[8:0], done     (code, g32, cmpclk, pd, ext_ref up; dec down)
 ```
 
 Cells marked * are drawn (layout/opamp.py, layout/network.py with R_VI, layout/driver.py) and every stage bench simulates their extracted netlists. The other cells are simulated as schematics. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, conditions, trim timing, power-up order, results and curves.
@@ -68,12 +68,14 @@ Worst is the worst figure over the corners, mismatch samples and sweeps of the r
 | load | 1.2 V logic | a rising edge loads code_in, any width |
 | code_in[8:0] | 1.2 V logic | code to load, bit 8 is the sign |
 | pd | 1.2 V logic | 1 powers the stage down (AVDD current 0.285 µA at most over the corners in the CI run under Results), the code is kept |
+| ext_ref | 1.2 V logic | 1 runs the stage from iref_in (a follower in a cascade), 0 from its own VREF |
+| iref_in, iref_out | analog | a leader's iref_out drives one follower's iref_in; either may be left open when unused |
 | gain | 1.2 V logic | 1 selects 32, 0 selects 8, applied while no trim runs |
 | trim[8:0] | 1.2 V logic | code, bit 8 is the sign |
 | done | 1.2 V logic | low from the strobe until the new code is ready |
 | avdd, dvdd, avss | supplies | 3.0 to 3.6 V, 1.2 V, ground |
 
-A trim runs at gain 32 whatever the gain pin says. With the upstream stage connected at zero signal, cal is strobed, and done rises at the eleventh rising clock edge after the strobe. The code is then held until the next strobe, load or reset. A code stored at test is restored by a load: code_in is taken at the rising edge of load and becomes the code at the second rising clock edge, without a trim. pd high powers the stage down and keeps the code, and the stage is back within 0.88 mV of its output before power-down at most about 8 µs after pd falls (datasheet, section Power-down). Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. One LSB is about 55 µV at the input: at full code the range bench measured ±14.06 to ±14.20 mV input-referred at gain 32 over the corners (drawn core extracted, the CI run named under Results).
+A trim runs at gain 32 whatever the gain pin says. With the upstream stage connected at zero signal, cal is strobed, and done rises at the eleventh rising clock edge after the strobe. The code is then held until the next strobe, load or reset. A code stored at test is restored by a load: code_in is taken at the rising edge of load and becomes the code at the second rising clock edge, without a trim. pd high powers the stage down and keeps the code, and the stage is back within 0.88 mV of its output before power-down at most about 8 µs after pd falls (datasheet, section Power-down). In a cascade every stage can trim against the first stage's Iref: each stage's iref_out feeds the next stage's iref_in, whose ext_ref is high, and stages that share a reference are powered down together (datasheet, section Shared reference). Sign bit 0 sources current into the inp string's injection node, which moves outp - outn up. One LSB is about 55 µV at the input: at full code the range bench measured ±14.06 to ±14.20 mV input-referred at gain 32 over the corners (drawn core extracted, the CI run named under Results).
 
 ## Repository
 
@@ -81,7 +83,7 @@ A trim runs at gain 32 whatever the gain pin says. With the upstream stage conne
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a cell, and the stage top agatrim.sp. cells/network.sp is typed out by cells/network_gen.py |
 | rtl/ | the SAR (sar.sv) and its d_cosim wrapper (sar_cosim.sv) |
-| benches/ | the stage benches (trim, range, ac, stability, startup, powerup, wake, reload, thd, noise), block benches in benches/blocks/, the THD script in benches/post/, the stage's cells and drawn layouts (stage.toml) and the crossing corners (crossings.toml) that the configurations outside CI share, and robustness.toml for `make robustness` |
+| benches/ | the stage benches (trim, range, ac, stability, startup, powerup, wake, reload, cascade_range, cascade_trim, thd, noise), block benches in benches/blocks/, the THD script in benches/post/, the stage's cells and drawn layouts (stage.toml) and the crossing corners (crossings.toml) that the configurations outside CI share, and robustness.toml for `make robustness` |
 | layout/ | one klayout.db drawing script a drawn cell (opamp, network, driver) with its picture, picture.py that renders them, and rules.py, the project's own LU.b and wide-metal check |
 | model/ | the stage model (agatrim.py), its command bench (bench.py) with the block decks in model/decks/, and the records too long for CI (records.py) |
 | flow/ | the SAR's OpenROAD flow: run.sh, the flow configuration and the SDC |
@@ -103,7 +105,7 @@ It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus V
 | `make layout`, `make pictures` | draws every cell of layout/ into build/gds, and renders layout/CELL.png from it |
 | `make kit-lvs` | runs the kit's own KLayout LVS on every drawn cell, outside CI |
 | `signoff sim signoff/agatrim.toml BENCH --corner tt` | runs one bench under sign-off's own set-up while designing (`--at vdd=3.0` another supply, `--samples 16` mismatch) |
-| `make robustness` | 64 trims under mismatch with seed 7, which CI does not use, eight at each of the four locked and the four crossing corners, printing the stopped runs and the worst residual, outside CI (doc/notes/crossings.md) |
+| `make robustness` | the stage benches that ramp the supply (trim, stability, startup, powerup, wake, reload, cascade_range, cascade_trim) under fresh mismatch seeds (ROBUSTNESS_SEEDS) at the coldest corners, outside CI; it counts the stopped runs per bench and seed, prints the worst figure of each row and writes build/robustness/record.txt (doc/notes/crossings.md) |
 | `make crossings`, `make block-mismatch` | block benches at the crossing corners and under 16 mismatch samples at tt, outside CI (benches/blocks/blocks.toml) |
 | `make model-records` | the model bench and the decision noise deck at tt and ss_hot (MODEL_CORNERS, MODEL_VIEW=--schematic for the schematic), then the model's transfer over 511 codes, the residual over 1,000 draws with decision noise and the noise against code, outside CI (doc/notes/model.md) |
 | `make flow` | the SAR through the OpenROAD flow into build/flow, with its slack and router figures |

@@ -18,7 +18,7 @@ Agatrim is a fully differential resistive gain stage on IHP SG13G2 for the front
                                           +========+                         | q
   clk, cal, load, code_in, pd,
   rst_n, gain (1.2 V) ------------> sar <--> level_shift <-------------------+
-                                    trim[8:0], done     (code, g32, cmpclk, pd up; dec down)
+                                    trim[8:0], done     (code, g32, cmpclk, pd, ext_ref up; dec down)
 ```
 
 Each side of the network is a string of one rppd unit Ru = 3 kΩ: R1A = 1 Ru, R1B = 2 Ru, Ra = 8 Ru and Rb = 88 Ru. The op-amp's inputs are switched to tap T1 for gain 32 and to tap T2 for gain 8. The converter makes Iref = VREF/R_VI with R_VI = 17 Ru in the same array. The 8-bit ladder passes n/256 of Iref to the 10 : 1 range mirror, and the driver sources that current into one injection node and sinks it from the other. The cells marked * are drawn and were simulated from their extracted layout.
@@ -36,6 +36,9 @@ Each side of the network is a string of one rppd unit Ru = 3 kΩ: R1A = 1 Ru, R1
 | load | 1.2 V logic | a rising edge loads code_in, any width |
 | code_in[8:0] | 1.2 V logic | code to load, bit 8 is the sign, taken at the rising edge of load |
 | pd | 1.2 V logic | 1 powers the stage down, 0 runs it |
+| ext_ref | 1.2 V logic | 1 runs the stage from iref_in, 0 from its own VREF and R_VI |
+| iref_out | sink into a follower's iref_in | Iref for one following stage (23.5 µA at tt), may be left open |
+| iref_in | 1.8 to 2.6 V | a leading stage's iref_out, taken with ext_ref high, may be left open when ext_ref is low |
 | gain | 1.2 V logic | 1 selects 32, 0 selects 8 |
 | trim[8:0] | 1.2 V logic | trim code, bit 8 is the sign |
 | done | 1.2 V logic | high while the code is valid |
@@ -120,9 +123,26 @@ pd high stops every current of the stage. The converter's mirror, sinks and erro
 
 The wake bench (benches/wake.sp) holds code +255 at gain 32 from 12 µs, the largest trim current, powers the stage down from 30 to 60 µs and compares the output 50 to 55 µs after the release with its value before. Its second case takes DVDD away while pd is high and drops the pd pin while DVDD is absent. The pd shifter then holds the stage down (the current in the table's first row is the same to within 1 nA) until DVDD returns, and the stage then wakes as in the first case. The figures are from `signoff sim signoff/agatrim.toml wake` on 2026-12-26, drawn core extracted, and the CI run in section Results holds the same rows.
 
+## Shared reference
+
+The stages of a cascade can trim against one Iref. The leading stage runs on its own VREF and R_VI with ext_ref low, and its iref_out, a ten-unit copy of Iref, is wired to the iref_in of one following stage, whose ext_ref is high. The follower's error amplifier and pass device are then off and its R_VI carries nothing, so its ladder, its range mirror and every bias of its op-amp and comparator copy the leader's Iref. Each stage brings out one iref_out, so a longer cascade is a chain in which every stage but the last leads the next. With ext_ref low, iref_in may be left open, and an unused iref_out may be left open too: the stage's supply current with iref_out open is the same as without the pin (544.01 µA against 544.09 µA at tt, code 0, in the power-up bench's settled figure, against the CI run of 18104a7).
+
+A follower's input-referred range is VREF·R1A over the leader's R_VI instead of its own. Both are rppd in arrays on one die, so the process corners cancel as they do within a stage, and what remains is the local mismatch and any gradient between the two arrays. The stages should therefore be placed close together, with their arrays in one orientation.
+
+A leader's pd stops its iref_out, and with it every current of its followers except their start-up, which then draws about 6.5 µA a stage while it waits for iref_in. Stages that share a reference must be powered down together. A follower draws about 3.2 to 6.6 µA less than a leader over the corners (its error amplifier's tail), while the current that its mirror takes through iref_in returns through the leader's AVSS.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| follower's range at full code, positive (mV) | 13.3 to 14.7 | 14.04 | 13.98 | 14.01 | 14.09 |
+| follower's range at full code, negative (mV) | 13.3 to 14.7 | 14.04 | 13.99 | 14.01 | 14.09 |
+| leader's AVDD current (µA) | | 543.3 | 482.9 | 466.7 | 611.3 |
+| follower's AVDD current (µA) | | 539.5 | 479.7 | 460.1 | 607.9 |
+
+The figures are from `signoff sim signoff/agatrim.toml cascade_range` on 2026-12-26, two stages with the drawn core extracted: the leader at code 0 and gain 8 feeds the follower's inputs, and the follower is stepped to codes +255 and -255 at gain 32. Its gain is taken from its own input, the leader's output. One trim of the follower at tt (benches/cascade_trim.sp, the leader's input offset 0.5 mV, so 4 mV at the follower's input) ended at code -72 with a residual of 0.92 mV in 10.988 cycles. The iref_out copy against the ladder's own sink was at most 1.10% in 16 mismatch samples at tt (row iref_out_copy, `signoff sim benches/blocks/blocks.toml converter_copy --corner tt --samples 16 --schematic`, the seed of `make block-mismatch`, converter schematic).
+
 ## Power-up and supply order
 
-AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The pd shifter also comes up low with DVDD absent, so a late DVDD never holds the stage down, and a pd already high when DVDD arrives powers the stage down then. Once DVDD has been present, a DVDD loss leaves every shifter in its last state, so a stage powered down before the loss stays down until DVDD returns and pd is low. A stored code is restored after power-up by a load once DVDD and the clock run. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end. After a 1 µs AVDD ramp the converter starts the bias about 2 to 3 µs later, the output common mode swings to AVSS and back while the CMFB settles, and the outputs have settled about 4 to 4.5 µs after AVDD (copies of the trim deck of a882f77 at tt and at one ss_cold mismatch sample, doc/notes/stage.md, section "The dip and kick before the strobe"). The first comparator decision comes at least 6 µs after a calibrate strobe, so in those two runs a strobe given as soon as AVDD has settled and reset is released would still be decided on a settled output. The other corners were not run.
+AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The pd shifter also comes up low with DVDD absent, so a late DVDD never holds the stage down, and a pd already high when DVDD arrives powers the stage down then. The ext_ref shifter comes up low as well, so until DVDD arrives every stage of a cascade runs on its own reference, and a follower takes iref_in from then on. Once DVDD has been present, a DVDD loss leaves every shifter in its last state, so a stage powered down before the loss stays down until DVDD returns and pd is low. A stored code is restored after power-up by a load once DVDD and the clock run. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end. After a 1 µs AVDD ramp the converter starts the bias about 2 to 3 µs later, the output common mode swings to AVSS and back while the CMFB settles, and the outputs have settled about 4 to 4.5 µs after AVDD (copies of the trim deck of a882f77 at tt and at one ss_cold mismatch sample, doc/notes/stage.md, section "The dip and kick before the strobe"). The first comparator decision comes at least 6 µs after a calibrate strobe, so in those two runs a strobe given as soon as AVDD has settled and reset is released would still be decided on a settled output. The other corners were not run.
 
 ## Simulating the stage
 

@@ -7,6 +7,7 @@ Two PMOS units copy Iref/5 into an NMOS diode of two units (w=4u l=4u). NMOS uni
 | Sink | Units | Current at tt (µA) |
 |---|---|---|
 | iref (ladder input) | 10 | 23.5 |
+| iref_out (a following stage, cascoded) | 10 | 23.5 |
 | ibias_amp | 4 | 9.7 |
 | ibias_cmp | 2 | 4.8 |
 | OTA tail | 2 | 4.7 |
@@ -22,7 +23,10 @@ vb is the gate of a PMOS diode at one eighth of the unit W/L carrying one unit c
 | ibias_amp | out | sinks about 10 µA from the op-amp's bias diode |
 | ibias_cmp | out | sinks about 5 µA from the comparator's bias diode |
 | vb | out | PMOS cascode gate |
+| iref_out | out | sinks Iref from a following stage's iref_in, open when unused |
+| iref_in | in | the leading stage's iref_out, taken with ext_ref high, open when unused |
 | pdh, pdhb | in | power-down from the level shift, AVDD levels, pdh high in power-down |
+| exth, exthb | in | external reference from the level shift, AVDD levels, exth high with ext_ref high |
 | avdd, avss | supply | |
 
 ## Loop
@@ -38,6 +42,14 @@ The start-up current flows for as long as VREF is below about 0.7 V, for example
 ## Power-down
 
 With pdh high, XQ1 pulls the mirror gate (pd) to AVDD, so the ten units and every copy stop, XQ3 pulls the NMOS diode nd to AVSS, so every sink and the OTA's tail stop, and XQ2 pulls the pass gate low. The start-up is held off too. XQ4 holds su at AVSS and the trickle XS1 takes pdh on its gate instead of AVSS, so it opens. A stopped converter is exactly the state that the start-up kicks, and without these two the trickle would lift su, XS3 and XS4 would turn on, and the converter would either restart or fight the pull-ups. When pdh falls, XS1 charges su and the start-up runs as it does at power-up. The four switches are minimum-width hv devices, and none carries current in normal operation.
+
+## Shared reference
+
+A following stage of a cascade runs from the leading stage's Iref. The leader's iref_out is a ten-unit sink like the ladder's, and the follower takes it at iref_in with ext_ref high. Two PMOS switches in series (XE1 on exthb, XE2 on pdh) then join iref_in to the mirror's input node pd, XA7 opens the error amplifier's tail and XE3 holds the pass gate low, so R_VI carries nothing and rvi rests at 0 V. The ladder, the bias sinks and vb of the follower then copy the leader's current. With ext_ref low, or with pd high, one of the two switches is open and the stage is its own reference.
+
+A follower's mirror input sits about 1.5 V above the ladder's input node (2.26 V against 0.7 V at tt), and a bare sink copied about 3% high there by channel-length modulation. The iref_out sink therefore has a cascode (XNOC, ten units' width at the unit's length) whose gate is a second two-unit diode (XNK1, XNK2) stacked on the NMOS diode. The stack carries the diode's own current, so the cascode costs no supply current, and it holds the sink drains within about 3 mV of nd. With iref_out open the cascode's drain falls to AVSS and the sink carries nothing.
+
+The start-up has to act differently on an external reference. At rest vb sits at AVDD and every PMOS cascode is off, so iref_in alone cannot start the mirror, and su would stay high for good because rvi stays at 0 V. With exth high the kick on pd (XS3) is opened by XS5, so the start-up never adds current to iref_in, and only the pull on vb (XS4) is left. su is then released by XS6 on nd through XS7, once the mirror carries iref_in. The pull on vb makes no current in nd by itself, so the oscillation described under Design notes (a kick that releases itself) cannot occur. If the leader is powered down and the follower is not, su stays high, every copy of the follower stops, and XS4 and the trickle draw about 6.5 µA (a copy of benches/blocks/converter_copy.sp with the leader's pdh high, tt, 200 µs transient, schematic). Stages that share a reference are therefore powered down together, and a follower's own pd holds su low as usual.
 
 ## Results
 
@@ -61,6 +73,17 @@ In benches/blocks/converter_ramp.sp AVDD ramps over 0 to 20 µs and VREF over 20
 | ss_cold | 0.02 | 47.1 | 46.1 | 1.19 |
 | ff_cold | 0.01 | 67.0 | 56.8 | 1.70 |
 
+benches/blocks/converter_copy.sp joins a leader's iref_out to a follower's iref_in, both converters with their own 17-unit R_VI stand-ins and ladder inputs at 0.7 V. copy is iref_out against the leader's ladder sink, and follower is the follower's ladder sink against the same (schematic, `signoff sim benches/blocks/blocks.toml converter_copy --schematic`, 2026-12-26):
+
+| Corner | iref_out (µA) | copy error (%) | follower's ladder error (%) | iref_in (V) | follower's rvi (µV) |
+|---|---|---|---|---|---|
+| tt | 23.55 | 0.32 | 0.008 | 2.26 | 0.007 |
+| ss_hot | 21.01 | 0.20 | 0.006 | 1.95 | 2.8 |
+| ss_cold | 21.59 | 0.59 | 0.002 | 1.85 | 0.0001 |
+| ff_cold | 26.38 | 0.35 | 0.012 | 2.60 | 0.0001 |
+
+Under 16 mismatch samples at tt (row iref_out_copy, seed 0 as in `make block-mismatch`) the copy error spans -0.64% to 1.10% (σ 0.57%) against the row's ±2%, and the follower's ladder against the leader's spans -1.43% to 1.79% (σ 0.90%), which adds the follower's own mirror and sink mismatch.
+
 The loop bench derives the loop gain from the follower's closed-loop response, T = H/(1 - H), because the break point is inside the cell. At tt this was checked once against a Tian probe placed on the pass gate of a copy of the netlist: 86.1 degrees at 3.80 MHz against 86.3 degrees at 3.78 MHz.
 
 ## Design notes
@@ -69,3 +92,5 @@ The loop bench derives the loop gain from the follower's closed-loop response, T
 |---|---|---|
 | start-up bench stuck at rvi = 0 with the start-up device pulling the diode node to 0 V | vb has no current in the dead state and floats to about AVDD - 0.34 V, so every PMOS cascode stays off and no current reaches the NMOS diode | a second start-up device pulls vb down as well |
 | stage start-up bench stopped with 'timestep too small' at 13.3 µs while AVDD ramped ahead of VREF | su was released by a copy on nd, and the kick itself raised nd. With VREF at 0 the pass device carried nothing, so the kick switched itself off, the current died and su rose again. This loop oscillated at about 6.8 MHz (su from 0.05 to 1.38 V in converter_ramp.sp, the same at a 5 ns step), and every sink and vb passed the pulses on to the DAC, the mirror and the op-amp bias | su is released by an NMOS on rvi instead, so it responds only to current in R_VI, and the kick devices were lengthened from l=1u to l=40u to bound the steady start-up current (67 µA at most, at ff_cold) |
+| a follower's ladder was 2.7% above the leader's at tt, and iref_out 3% above the ladder sink (converter_copy.sp) | iref_out's bare sink ran at the follower's mirror input, about 1.5 V above the ladder input, and channel-length modulation raised its current | iref_out gets a cascode whose gate is a second diode stacked on nd at no extra current; the copy error fell to 0.2 to 0.6% over the corners |
+| a follower with ext_ref high stayed off in the two-stage bench, iref_in at 0 V and vb at 3.0 V (tt), with the follower drawing 1.9 mA from its mirror copies | with su held low on an external reference, vb had no current and sat near AVDD, so every PMOS cascode blocked the mirror's input and the leader's sink pulled iref_in to AVSS; a subthreshold escape would take milliseconds | on an external reference the kick on pd is opened and the pull on vb stays, released by the diode's current through XS6 and XS7 |

@@ -8,20 +8,24 @@ The level shift (cells/level_shift.sp) moves the SAR outputs from dvdd to AVDD a
 |---|---|---|
 | code8 to code0, g32, cmpclk | dvdd in | SAR outputs |
 | pd | dvdd in | power-down pin of the stage |
+| ext_ref | dvdd in | shared-reference pin of the stage |
 | b7 to b0, bb7 to bb0 | AVDD out | idac switch drives, true and complement |
 | sgn, sgnb | AVDD out | driver polarity switches |
 | g32h, g32hb | AVDD out | tap switch select |
 | clk, clkb | AVDD out | comparator clock |
 | pdh, pdhb | AVDD out | power-down to the converter, idac, op-amp and comparator, pdh high in power-down |
+| exth, exthb | AVDD out | external reference to the converter, exth high with ext_ref high |
 | q, qb | AVDD in | comparator SR latch |
 | dec | dvdd out | decision to the SAR |
 | dvdd, avdd, avss | supply | |
 
 ## Up shifter
 
-Each of the twelve up shifters (level_shift_up) is a cross-coupled hv PMOS pair pulled down by two hv NMOS devices. An lv inverter on dvdd makes the complement drive. The hv NMOS sees only dvdd on its gate, which is 1.08 V against a threshold near 0.8 V at ss and -40 C, so it is wide (8 um, two fingers), and the PMOS pair is weak (0.5/1 um) so that the pull-down wins. Two hv inverters buffer the latch nodes into the outputs, sized for 50 fF of switch or clock gate plus wire. out follows the input and outb is its complement. Once the latch has switched, no path conducts.
+Each of the thirteen up shifters (level_shift_up) is a cross-coupled hv PMOS pair pulled down by two hv NMOS devices. An lv inverter on dvdd makes the complement drive. The hv NMOS sees only dvdd on its gate, which is 1.08 V against a threshold near 0.8 V at ss and -40 C, so it is wide (8 um, two fingers), and the PMOS pair is weak (0.5/1 um) so that the pull-down wins. Two hv inverters buffer the latch nodes into the outputs, sized for 50 fF of switch or clock gate plus wire. out follows the input and outb is its complement. Once the latch has switched, no path conducts.
 
 The twelfth, XUP, carries the power-down pin. Like the code and gain shifters it powers up with its output low when DVDD is absent, so a late DVDD never holds the stage down. Once DVDD has been present, its latch holds the last state when DVDD is lost, so a stage powered down before a DVDD loss stays down until DVDD returns and the pin is low again (the wake bench's dvdd_loss case, doc/notes/stage.md).
+
+The thirteenth, XUX, carries ext_ref and powers up low in the same way, so a late DVDD leaves every stage of a cascade on its own reference. exth and exthb go to the converter only.
 
 ## Down shifter
 
