@@ -17,7 +17,8 @@ agatrim cascade of two stages on the leader's reference, follower's range at ful
 .include harness/logic_buffers.sp
 .param vdd=3.3 dvdd=1.2
 .param step=1m
-.option method=gear reltol=1e-4 rshunt=1e12
+* reltol=5e-5: at 1e-4 a fresh ss_cold draw (seed 73) stopped at 1.43 us, just after the ramp
+.option method=gear reltol=5e-5 rshunt=1e12
 
 * supplies and reference ramp over 1 us; each stage has its own avdd source for its current.
 * avdd's ramp has a corner every 100 ns, because the plain ramp stopped at 0.5 us at ff_cold

@@ -18,13 +18,13 @@ agatrim cascade of two stages on the leader's reference, follower trimmed at gai
 .param vdd=3.3 dvdd=1.2
 * the leader's own input offset, 4 mV at the follower's input through the leader's gain of 8
 .param lead_mv=0.5
-* the trim bench's settings, which held its fresh mismatch draws (benches/trim.sp)
-.option method=gear reltol=5e-4 rshunt=1e12
+* reltol=1e-4, the reload bench's: at the trim bench's 5e-4 fresh draws stopped in the supply
+* ramp, seed 71 at ff_cold (0.51 us) and, with a corner every 100 ns in the ramp, seed 73 at
+* ss_cold (0.39 us); both ran through at 1e-4 with either ramp
+.option method=gear reltol=1e-4 rshunt=1e12
 
-* supplies and reference through 1 ohm, ramped over the first microsecond. avdd's ramp has a
-* corner every 100 ns, as in the cascade range bench: with the plain ramp a fresh ff_cold draw
-* (seed 71) stopped 0.51 us into it
-vavdd avdd_s 0 pwl(0 0 0.1u {vdd*0.1} 0.2u {vdd*0.2} 0.3u {vdd*0.3} 0.4u {vdd*0.4} 0.5u {vdd*0.5} 0.6u {vdd*0.6} 0.7u {vdd*0.7} 0.8u {vdd*0.8} 0.9u {vdd*0.9} 1.0u {vdd*1.0})
+* supplies and reference through 1 ohm, ramped over the first microsecond
+vavdd avdd_s 0 pwl(0 0 1u {vdd})
 ravdd avdd_s avdd 1
 vdvdd dvdd_s 0 pwl(0 0 1u {dvdd})
 rdvdd dvdd_s dvdd 1

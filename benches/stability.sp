@@ -53,14 +53,21 @@ xload outp outn 0 cm next_stage
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xcomparator.xa)={vdd} v(xdut.xcomparator.xb)={vdd} v(xdut.xcomparator.sa)=0 v(xdut.xcomparator.sb)=0
 
 * the ramps' breakpoints and the step control place the points; 50 ns is the largest step kept,
-* since with 200 ns newton lost avdd at 9.5 us at ff_cold and with 1 us at 10 us at tt
+* since with 200 ns newton lost avdd at 9.5 us at ff_cold and with 1 us at 10 us at tt, and with
+* 100 ns three of 24 fresh draws stalled in the ramp even at reltol=1e-4
 .tran 50n 80u
 
 .control
 save outp outn xdut.rvi xdut.vb xdut.iref xdut.ibias_amp xdut.vgp xdut.vgn vref avdd_s dvdd_s vref_s vprp#branch vprn#branch
 
-* bias from the ramp
+* bias from the ramp. the ramp runs at reltol=1e-4, and op and ac get the default 1e-3 back. at the
+* default, newton lost avdd near 0.7 V on fresh draws (seed 17 sample 2 and seed 53 sample 1 at
+* ff_cold, seed 53 sample 1 and seed 59 sample 1 at ss_cold). pwl corners every 1, 0.5 or 0.25 us
+* still stalled one of those draws or others. with reltol=1e-4 all 24 draws of seeds 17 and 43
+* (samples 1 and 2) and 53 and 59 (samples 1 to 4) ran at both corners
+option reltol=1e-4
 run
+option reltol=1e-3
 let ramped = vector(8)
 let ramped[0] = outp[length(outp) - 1]
 let ramped[1] = outn[length(outn) - 1]

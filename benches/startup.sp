@@ -17,8 +17,10 @@ agatrim start-up from ramped supplies
 .include harness/logic_buffers.sp
 .param vdd=3.3 dvdd=1.2
 .param sign=0 mag=0 gain32=0
-* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold
-.option method=gear reltol=1e-4 rshunt=1e12
+* 1 Tohm from every node to ground (picoamperes) lets the operating point converge at ss_cold.
+* reltol=5e-5: at 1e-4 a fresh ff_cold draw (seed 73 sample 2) stopped 4.43 us into the ramp, with
+* newton losing avdd near 0.8 v
+.option method=gear reltol=5e-5 rshunt=1e12
 
 * supplies and reference ramp from zero, through 1 ohm
 vavdd avdd_s 0 pwl(0 0 20u {vdd})

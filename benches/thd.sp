@@ -23,8 +23,12 @@ agatrim distortion at 10 kHz, 4 Vpp differential output, gain 8, full code
 
 * supplies and reference through 1 ohm
 * supplies ramp up from zero, so the operating point is the trivial one at zero supply.
-* avdd takes 2 us: with 1 us the kit-model nan stop ended the ss_cold run at 0.39 us
-vavdd avdd_s 0 pwl(0 0 2u {vdd})
+* avdd takes 2 us: with 1 us the kit-model nan stop ended the ss_cold run at 0.39 us.
+* the ramp has a corner every 0.25 us, which ngspice takes as a breakpoint. without them fresh
+* draws at ff_cold stopped 1.75 us in (seed 53 samples 1 and 3, seed 59 sample 2), and with them
+* 24 of 24 draws of seeds 17, 43, 53 and 59 at ss_cold and ff_cold ran past the code steps
+vavdd avdd_s 0 pwl(0 0 0.25u {vdd/8} 0.5u {vdd/4} 0.75u {vdd*3/8} 1u {vdd/2} 1.25u {vdd*5/8} 1.5u {vdd*3/4}
++ 1.75u {vdd*7/8} 2u {vdd})
 ravdd avdd_s avdd 1
 vdvdd dvdd_s 0 pwl(0 0 1u {dvdd})
 rdvdd dvdd_s dvdd 1

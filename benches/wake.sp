@@ -21,10 +21,11 @@ agatrim power-down current and wake at full code, gain 32
 * ramp stopped in "timestep too small" at ff_cold as the shifters woke
 .param dvdd_loss=0
 .param pd_low_at={60u - 10u * dvdd_loss}
-* reltol=5e-5: at 1e-4 a fresh ss_cold draw (seed 5) stopped at 58.9 us, as dvdd returned and the
-* pd shifter's latch flipped slowly with 0.83 v on its input devices; forced 10 and 20 ns points
-* there moved the stop instead (doc/notes/stage.md, "Shared reference and fresh draws")
-.option method=gear reltol=5e-5 rshunt=1e12
+* reltol=2e-5: fresh ss_cold draws stopped at 58.9 us as dvdd returned and the pd shifter's latch
+* flipped slowly with 0.83 v on its input devices, seed 5 at 1e-4 and seed 73 at 5e-5; forced
+* 10 and 20 ns points there moved the stop instead (doc/notes/stage.md, "Shared reference and
+* fresh draws")
+.option method=gear reltol=2e-5 rshunt=1e12
 
 * supplies and reference ramp over 1 us, through 1 ohm
 vavdd avdd_s 0 pwl(0 0 1u {vdd})

@@ -121,7 +121,7 @@ The static currents are leakage of the whole cell and are highest with the fast 
 
 ## Trims under fresh mismatch draws
 
-`make robustness` runs the stage's trim bench under mismatch with seed 7, which CI does not use, at the four locked corners and the four crossings above:
+Until the shared reference was added, `make robustness` ran only the stage's trim bench under mismatch with seed 7, which CI does not use, at the four locked corners and the four crossings above (section "Stage benches that ramp the supply" gives the target that replaced it):
 
     signoff sim benches/robustness.toml trim --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_high,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 8 --seed 7 -j 2 --out build/robustness
 

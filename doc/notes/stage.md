@@ -277,3 +277,20 @@ The two modes added 663 s (wake 434, reload 229). The rest grew by 1,414 s, 18%,
 The power-up excess at ss_hot fell from 31.536 µA in the CI of c449edb to 13.337 µA in both CI runs above, the settled current in that bench being 483.6 µA. The window that sets it was not run down.
 
 `make` on a fresh clone of commit dc07e10 with an empty HOME built the SAR library, drew the op-amp, network and driver, and ran its one trim at tt with up_mv=4 (code -72, residual 0.18954 mV, 10.988 cycles, power 1.80194 mW) in 193 s with other runs on the machine.
+
+## Shared reference and fresh draws
+
+The converter's shared-reference mode is described in doc/notes/converter.md, section "Shared reference". Two stage benches hold it. benches/cascade_range.sp ramps the supplies over 1 µs, runs a leader on its own reference at code 0 and gain 8, and feeds its outputs and its iref_out to a follower with ext_ref high. The follower goes to gain 32 at 10 µs, a 1 mV step at the leader's input from 14 to 18 µs gives the follower's gain from its own input, and the follower is set to +255 at 18 µs and to -255 at 22 µs. It prints cascade_range_pos_mv and cascade_range_neg_mv, input-referred to the follower, each stage's AVDD current at code 0 and the follower's rvi. benches/cascade_trim.sp gives the leader an input offset of 0.5 mV, 4 mV at the follower's input through the leader's gain, and trims the follower with its SAR in d_cosim at the trim bench's settings, printing cascade_residual_mv, cascade_code and cascade_cycles. The rows cascade_range_pos and cascade_range_neg hold the range rows' limits at every corner, and cascade_residual holds 5 mV at tt.
+
+| Figure (`signoff sim signoff/agatrim.toml cascade_range`, 2026-12-26) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cascade_range_pos_mv | 14.040 | 13.978 | 14.014 | 14.093 |
+| cascade_range_neg_mv | 14.040 | 13.987 | 14.014 | 14.093 |
+| follower's gain from its input | 31.986 | 31.974 | 31.988 | 31.988 |
+| leader's AVDD current (µA) | 543.3 | 482.9 | 466.7 | 611.3 |
+| follower's AVDD current (µA) | 539.5 | 479.7 | 460.1 | 607.9 |
+| follower's rvi (µV) | 0.74 | 3.6 | 0.44 | 0.44 |
+
+The tt, ss_hot and ss_cold runs had AVDD's ramp as one segment and the ff_cold run its final ramp with a corner every 100 ns. Under two mismatch samples of seed 5 at ss_cold and ff_cold the follower's range spanned 13.16 to 14.35 mV, which adds both stages' ladder, mirror and driver mismatch and the copy's own, against the nominal 14.01 to 14.09. The range rows, like the single stage's, are judged without mismatch. One trim of the follower at tt (plain ramp) ended at code -72 with a residual of 0.918 mV in 10.988 cycles, against the single stage's 0.19 mV at the same code, and one at ff_cold at 0.344 mV. With its own reference left open (iref_out unconnected) the stage's settled AVDD current at tt, code 0, is 544.01 µA in the power-up bench, against 544.09 µA in the CI run of 18104a7.
+
+**Design failures met in the new benches.** The first cascade deck ramped AVDD in one segment over 1 µs, as the trim and wake benches do. The two-stage decks then stopped with "timestep too small" about 0.5 µs into the ramp at ff_cold: cascade_range at the nominal corner (0.497 µs, trouble with node avdd_lead) and cascade_trim on a fresh draw (seed 71, ff_cold sample 2, 0.508 µs). A corner every 100 ns inside the ramp let both through (cascade_range at ff_cold in 72 s, against 70 s with a 2 µs ramp and 87 s with a breakpoint every 10 ns over 1.5 µs, on copies of the run deck; the cascade_trim draw through its first 6 µs), and both decks keep it. The wake bench, run under fresh draws by `make robustness` for the first time with its case dvdd_loss=1 (seed 5, ss_cold sample 2), stopped at 58.9 µs, as DVDD returned and the pd shifter's latch flipped slowly with 0.83 V on its input devices. On copies of that run deck a corner every 0.5 µs in DVDD's return and a DVDD return over 10 µs stopped too, forced points every 20 ns finished in one placement and stopped in another, forced points every 10 ns finished that draw but stopped the nominal ss_cold case, and abstol=1e-11 stopped. reltol=5e-5 finished it, and the wake bench keeps it: 18 runs finished at ss_cold and ff_cold (nominal, both cases, 125 C, and seed 5 with both cases), at 73 to 79 s a run with four runs on the machine, against 55 s at 1e-4.
