@@ -35,16 +35,25 @@ XPC9 pd vb pm avdd sg13_hv_pmos w=4u l=2u
 XPM10 pm pd avdd avdd sg13_hv_pmos w=4u l=2u
 XPC10 pd vb pm avdd sg13_hv_pmos w=4u l=2u
 
-* copy into the nmos diode, two units
-* a second diode stacked on it gives the iref_out cascode its gate at no extra current
+* copy into the nmos diode, four units
+* four rather than two, so the start-up charges the gates of 39 sink units within the supply ramp;
+* a second diode stacked on it gives the iref_out cascode its gate from the same current
 XPM11 pn pd avdd avdd sg13_hv_pmos w=4u l=2u
 XPC11 vcn vb pn avdd sg13_hv_pmos w=4u l=2u
 XPM12 pn pd avdd avdd sg13_hv_pmos w=4u l=2u
 XPC12 vcn vb pn avdd sg13_hv_pmos w=4u l=2u
-XNK1 vcn vcn nd avss sg13_hv_nmos w=4u l=4u
-XNK2 vcn vcn nd avss sg13_hv_nmos w=4u l=4u
+XPM13 pn pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC13 vcn vb pn avdd sg13_hv_pmos w=4u l=2u
+XPM14 pn pd avdd avdd sg13_hv_pmos w=4u l=2u
+XPC14 vcn vb pn avdd sg13_hv_pmos w=4u l=2u
+XNK1 vcn vcn nd avss sg13_hv_nmos w=1u l=1u $ same density as xnoc, small so vcn charges fast
+XNK2 vcn vcn nd avss sg13_hv_nmos w=1u l=1u
+XNK3 vcn vcn nd avss sg13_hv_nmos w=1u l=1u
+XNK4 vcn vcn nd avss sg13_hv_nmos w=1u l=1u
 XND1 nd nd avss avss sg13_hv_nmos w=4u l=4u
 XND2 nd nd avss avss sg13_hv_nmos w=4u l=4u
+XND3 nd nd avss avss sg13_hv_nmos w=4u l=4u
+XND4 nd nd avss avss sg13_hv_nmos w=4u l=4u
 
 * ladder sink, ten units
 XNR1 iref nd avss avss sg13_hv_nmos w=4u l=4u
@@ -61,7 +70,7 @@ XNR10 iref nd avss avss sg13_hv_nmos w=4u l=4u
 * copy for a following stage, ten units like the ladder sink
 * cascoded, since a follower's mirror input sits 1.5 v above the ladder input and the bare
 * sink copied 3% high at tt; the cascode holds the sink drains at the diode's own level
-XNOC iref_out vcn xo avss sg13_hv_nmos w=40u l=4u ng=4 $ ten units' current at the stacked diode's density
+XNOC iref_out vcn xo avss sg13_hv_nmos w=10u l=1u $ ten units' current at the stacked diode's density
 XNO1 xo nd avss avss sg13_hv_nmos w=4u l=4u
 XNO2 xo nd avss avss sg13_hv_nmos w=4u l=4u
 XNO3 xo nd avss avss sg13_hv_nmos w=4u l=4u

@@ -148,7 +148,7 @@ AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is 
 
 The kit's PSP103 MOS model (psp103.va) has no limiting of the Newton step. When a step that spans a logic edge overshoots, the iterates can reach megavolts, the model's junction current turns nan there, and ngspice then stops with "timestep too small" because every retry starts from the nan iterate (doc/notes/stage.md, section "The nan stop"; benches/blocks/mos_junction_nan.sp shows it on lone devices). Such a stop is the simulator's and not the circuit's. The stage benches keep clear of it with these settings, and a deck that drives the stage should start from them:
 
-- gear integration, reltol=1e-4 for stepped codes (range bench) or reltol=5e-4 with chgtol at its default for a whole trim (trim bench), and rshunt=1e12. With chgtol=1e-13, or with trtol raised above the 1 that ngspice sets beside XSPICE devices (`set xtrtol=3`), fresh mismatch draws stopped (doc/notes/crossings.md, section "Trims under fresh mismatch draws");
+- gear integration, reltol=1e-4 for stepped codes (range bench) or reltol=5e-4 with chgtol at its default for a whole trim (trim bench), and rshunt=1e12. Supply ramps under mismatch need tighter settings: 1e-4 for two stages in one deck and for the stability bench's ramp, 5e-5 for the start-up bench's 20 µs ramp and for two stages stepped after a ramp, and 2e-5 where DVDD returns while the pd shifter releases (doc/notes/stage.md, section "Shared reference and fresh draws"). With chgtol=1e-13, or with trtol raised above the 1 that ngspice sets beside XSPICE devices (`set xtrtol=3`), fresh mismatch draws stopped (doc/notes/crossings.md, section "Trims under fresh mismatch draws");
 - supply ramps and slow steps need no fine step limit, but not an unlimited one: the start-up and stability benches stopped with 1 µs and 200 ns steps in their supply ramps and run at 50 ns;
 - code, gain and clock edges of 1 ns or slower, as the SAR's bridges and the kit buffers give them;
 - AVDD, DVDD and VREF ramped from zero in the transient itself (2 µs for AVDD in the THD bench), so the operating point is the trivial one;

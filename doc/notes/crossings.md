@@ -186,6 +186,12 @@ The start-up output common-mode error reached 59.9 mV at ss_cold sample 2 (28.3 
 | network_beta | phase_5m_deg | ss_cold_high | +11.45° | ±10° | schematic lacks the drawn array's capacitance along Rb, and the compensation was set on the extracted array | listed, the drawn array gives +5.56° |
 | network_beta | phase_5m_deg | ff_cold_slow_passives | +11.69° | ±10° | as above | listed, the drawn array gives +5.80° |
 
+## Stage benches that ramp the supply
+
+`make robustness` now runs every stage bench that ramps its supply (trim, stability, start-up, power-up, wake, reload, THD and the two-stage cascade_range and cascade_trim) under fresh mismatch seeds at the coldest corners, ss_cold and ff_cold. ROBUSTNESS_SEEDS lists the seeds (71 and 73 by default), ROBUSTNESS_SAMPLES the samples a corner (2, and ROBUSTNESS_TRIM_SAMPLES 4 for the trim), ROBUSTNESS_BENCHES a subset, and ROBUSTNESS_JOBS the runs at a time for each seed, the seeds running side by side. Each bench and seed is one `signoff sim benches/robustness.toml BENCH` into build/robustness/seedN/BENCH, whose old runs are removed first. tools/robustness_record.py then judges every run folder on its own log: a run stopped when its log shows an aborted analysis or lacks a finite figure, because the decks go on after a failed transient and print what their variables held (the wake bench printed wake_err_mv = 0 after a stop). It expects exactly the folders that the corners, samples and `at` values of each row give, and fails on a missing or an extra one, on a signoff exit above 1 and on a missing deck. A missed row is printed but is not a stop. The record goes to build/robustness/record.txt, one line a bench and seed with the stop count and the worst figure of each row, and the target fails if any run stopped. The old trim-only target counted a run as finished when its log printed a residual; the 12 trim logs of seed 43 still in build/robustness were read again with the new rule and none shows an aborted analysis, and the logs of the earlier seeds are gone.
+
+The record of seeds 71 and 73 on the decks of 717ce0b is in doc/notes/stage.md, section "Shared reference and fresh draws": 96 of 96 runs finished, after the wake, start-up and two-stage decks had been mended on stops met with these same seeds.
+
 ## Not run
 
 Only each block's shortest bench was run. The op-amp's operating point and output pole (opamp_op), the converter's loop and start-up, the trim path's settling (trimpath_step), the comparator's offset and the level shift's power-up and burst benches were not run at the crossings, and no stage bench was run there. The ladder and the mirror were changed after this run, and the stage benches of CI ran on the changed cells.

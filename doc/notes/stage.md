@@ -293,4 +293,25 @@ The converter's shared-reference mode is described in doc/notes/converter.md, se
 
 The tt, ss_hot and ss_cold runs had AVDD's ramp as one segment and the ff_cold run its final ramp with a corner every 100 ns. Under two mismatch samples of seed 5 at ss_cold and ff_cold the follower's range spanned 13.16 to 14.35 mV, which adds both stages' ladder, mirror and driver mismatch and the copy's own, against the nominal 14.01 to 14.09. The range rows, like the single stage's, are judged without mismatch. One trim of the follower at tt (plain ramp) ended at code -72 with a residual of 0.918 mV in 10.988 cycles, against the single stage's 0.19 mV at the same code, and one at ff_cold at 0.344 mV. With its own reference left open (iref_out unconnected) the stage's settled AVDD current at tt, code 0, is 544.01 µA in the power-up bench, against 544.09 µA in the CI run of 18104a7.
 
-**Design failures met in the new benches.** The first cascade deck ramped AVDD in one segment over 1 µs, as the trim and wake benches do. The two-stage decks then stopped with "timestep too small" about 0.5 µs into the ramp at ff_cold: cascade_range at the nominal corner (0.497 µs, trouble with node avdd_lead) and cascade_trim on a fresh draw (seed 71, ff_cold sample 2, 0.508 µs). A corner every 100 ns inside the ramp let both through (cascade_range at ff_cold in 72 s, against 70 s with a 2 µs ramp and 87 s with a breakpoint every 10 ns over 1.5 µs, on copies of the run deck; the cascade_trim draw through its first 6 µs), and both decks keep it. The wake bench, run under fresh draws by `make robustness` for the first time with its case dvdd_loss=1 (seed 5, ss_cold sample 2), stopped at 58.9 µs, as DVDD returned and the pd shifter's latch flipped slowly with 0.83 V on its input devices. On copies of that run deck a corner every 0.5 µs in DVDD's return and a DVDD return over 10 µs stopped too, forced points every 20 ns finished in one placement and stopped in another, forced points every 10 ns finished that draw but stopped the nominal ss_cold case, and abstol=1e-11 stopped. reltol=5e-5 finished it, and the wake bench keeps it: 18 runs finished at ss_cold and ff_cold (nominal, both cases, 125 C, and seed 5 with both cases), at 73 to 79 s a run with four runs on the machine, against 55 s at 1e-4.
+**Design failures met in the new benches.** The first cascade deck ramped AVDD in one segment over 1 µs, as the trim and wake benches do. The two-stage decks then stopped with "timestep too small" about 0.5 µs into the ramp at ff_cold: cascade_range at the nominal corner (0.497 µs, trouble with node avdd_lead) and cascade_trim on a fresh draw (seed 71, ff_cold sample 2, 0.508 µs). A corner every 100 ns inside the ramp let both through (cascade_range at ff_cold in 72 s, against 70 s with a 2 µs ramp and 87 s with a breakpoint every 10 ns over 1.5 µs, on copies of the run deck; the cascade_trim draw through its first 6 µs), and both decks keep it. The wake bench, run under fresh draws by `make robustness` for the first time with its case dvdd_loss=1 (seed 5, ss_cold sample 2), stopped at 58.9 µs, as DVDD returned and the pd shifter's latch flipped slowly with 0.83 V on its input devices. On copies of that run deck a corner every 0.5 µs in DVDD's return and a DVDD return over 10 µs stopped too, forced points every 20 ns finished in one placement and stopped in another, forced points every 10 ns finished that draw but stopped the nominal ss_cold case, and abstol=1e-11 stopped. reltol=5e-5 finished it, and 18 runs finished at ss_cold and ff_cold with it (nominal, both cases, 125 C, and seed 5 with both cases), but `make robustness` then stopped seed 73's ss_cold sample 2 with dvdd_loss=1 at 58.84 µs, the same place. On copies of that run deck reltol=2e-5 finished it, and so did 5e-5 with DVDD returning over 1 µs instead of 5 µs, while 1e-4 with the 1 µs return stopped; changing reltol between `stop` and `resume` inside the deck did not run. The wake bench keeps reltol=2e-5 and the 5 µs return, which is the case the dvdd_loss row describes. Its runs took 65 to 78 s with seven runs on the machine.
+
+The two-stage decks met the same kind of stop. With AVDD's ramp in corners of 100 ns and reltol=1e-4, cascade_range stopped seed 73's ss_cold sample 1 at 1.43 µs, just after the ramp, and it finished that draw at 5e-5 (118 s on a copy) or with the plain ramp at 1e-4 (92 s). cascade_range keeps the corners and takes 5e-5. cascade_trim at the trim bench's 5e-4 stopped seed 73's ss_cold sample 1 at 0.39 µs with the corners, having finished that draw with the plain ramp, and seed 71's ff_cold sample 2 at 0.51 µs with the plain ramp. At reltol=1e-4, the reload bench's setting, both draws ran through their first 6 µs with either ramp, and cascade_trim keeps the plain ramp and 1e-4. The start-up bench stopped seed 73's ff_cold sample 2 at 4.43 µs into its 20 µs ramp (AVDD near 0.8 V) at reltol=1e-4; 5e-5, a 20 ns step or a corner every 1 µs in the ramp each ran the first 8 µs, and the deck takes 5e-5. On the draws of seeds 17 and 43 (samples 1 and 2) and 53 and 59 (samples 1 to 4) at ss_cold and ff_cold, 23 of 24 ran at 1e-4, and seed 59's ss_cold sample 2 stopped at 12.1 µs as the converter's start-up pulled vb from 1.22 to 0.98 V. Corners every 1 µs in the ramp ran that draw but stopped seed 59's ss_cold sample 3 at 12.12 µs and ff_cold sample 2 at 4.08 µs, while reltol=5e-5 ran all 24, the 23 with the same figures, at 4 to 5% more iterations. The nominal figures are the same at 5e-5 (ref_err 0.493, 0.451, 1.177 and 1.703 mV and cm_err 6.868, 7.103, 28.464 and 15.115 mV at tt, ss_hot, ss_cold and ff_cold). Under those 24 draws cm_err reached 88.0 mV (seed 17, ss_cold sample 1) and ref_err 5.035 mV (seed 59, ff_cold sample 3), against the rows' 50 and 5 mV, which CI judges without mismatch.
+
+The stability and THD benches were mended on the same 24 draws of seeds 17, 43, 53 and 59, run on a frozen copy of the tree whose cells and benches match 717ce0b. At the default reltol the stability bench stopped 4 of 24 (seed 17 sample 2 and seed 53 sample 1 at ff_cold at 3.84 and 3.79 µs, seed 53 sample 1 and seed 59 sample 1 at ss_cold at 6.07 and 4.84 µs), each with newton losing AVDD near 0.7 V. Corners every 1, 0.5 or 0.25 µs in the ramp, and reltol=1e-4 with a 100 ns step, still stopped one to three draws. Its transient now runs at reltol=1e-4 and hands the default back to the operating point and loop-gain runs: 24 of 24 ran, the nominal margins are the same to every printed digit (pm_dm 75.4553, 78.0618, 79.9721 and 71.2941 deg at tt, ss_hot, ss_cold and ff_cold), and a run takes about 10 s more, all in the ramp (4,031 against 5,018 iterations at tt). The THD bench stopped 3 of 12 ff_cold draws at 1.75 µs in its 2 µs AVDD ramp (seed 53 samples 1 and 3, seed 59 sample 2). With a corner every 0.25 µs in the ramp 24 of 24 ran, at the same nominal figures (-94.730, -92.050, -93.128 and -96.281 dBc) and 0.5% more iterations. Note that `signoff sim signoff/agatrim.toml thd --samples` runs the samples at the corner's own supply, since the row's 3.0 V is an `at` of a row without samples, so those draws ran at 3.6 V at ff_cold; benches/robustness.toml gives its row the 3.0 V. The range bench stopped none of 38 draws (26 at ss_cold, 12 at ff_cold, seeds 17, 43, 53 and 59), so the stop recorded on the first code step, from cells before the power-down devices, could not be reproduced and the deck is unchanged.
+
+Seeds 71 and 73 had not been run before. The settings of the wake, start-up and two-stage benches were chosen on their own stopped draws of these seeds, so for those four benches the record below is not an independent test of the settings, while the trim, power-up, reload, stability and THD decks were judged on them without change. `make robustness` (ss_cold and ff_cold, seeds 71 and 73, four trim samples and two of every other bench a corner and seed, on the decks of 717ce0b) finished every run:
+
+| Bench | Runs | Finished | Worst figure | Row's limit |
+|---|---|---|---|---|
+| trim | 16 | 16 | residual 2.21 mV (seed 73, ff_cold sample 3) | 20 mV |
+| stability | 8 | 8 | pm_dm 71.24 deg (seed 71, ff_cold sample 1) | 55 deg |
+| start-up | 8 | 8 | ref_err 2.71 mV; cm_err 79.9 mV (seed 73, ff_cold sample 1) | 5 mV; 50 mV, missed |
+| power-up, DVDD late and absent | 16 | 16 | excess 0.337 µA | 50 µA |
+| wake, both cases | 16 | 16 | wake_err 4.9e-5 mV | 0.88 mV |
+| reload | 8 | 8 | reload_err 1.76e-5 mV | 0.44 mV |
+| THD at 3.0 V | 8 | 8 | -92.67 dBc | -60 dBc |
+| cascade_range | 8 | 8 | range_pos 13.71 to 14.38 mV | 13.3 to 14.7 mV |
+| cascade_trim | 8 | 8 | residual 1.89 mV (seed 73, ff_cold sample 2) | 20 mV |
+| all | 96 | 96 | | |
+
+The record was assembled from runs of the target over subsets of the benches (`make robustness ROBUSTNESS_BENCHES=...`), each bench's runs on its final deck, and judged together by `python3 tools/robustness_record.py` over build/robustness. The start-up bench's output common-mode error under mismatch (72.6 and 79.9 mV at worst for the two seeds, against its row's 50 mV, which CI judges without mismatch) is a figure and not a stop, and its cause was not traced. It stays in signoff/pending (startup_mismatch).
