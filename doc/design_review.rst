@@ -242,7 +242,7 @@ say so.
      - The limit is 2%, or the sink area grows tenfold for 0.5%.
      - The limit is 2%. Row iref_out_copy of benches/blocks/blocks.toml (benches/blocks/converter_copy.sp,
        iref_out into a follower's iref_in against the ladder sink, 16 samples at tt), part of
-       `make block-mismatch`: worst 1.10% in `signoff sim benches/blocks/blocks.toml
+       `make block-mismatch`: worst 1.90% in `signoff sim benches/blocks/blocks.toml
        converter_copy --corner tt --samples 16 --schematic` (doc/notes/converter.md, section
        Results).
    * - B9

@@ -125,7 +125,7 @@ The wake bench (benches/wake.sp) holds code +255 at gain 32 from 12 µs, the lar
 
 ## Shared reference
 
-The stages of a cascade can trim against one Iref. The leading stage runs on its own VREF and R_VI with ext_ref low, and its iref_out, a ten-unit copy of Iref, is wired to the iref_in of one following stage, whose ext_ref is high. The follower's error amplifier and pass device are then off and its R_VI carries nothing, so its ladder, its range mirror and every bias of its op-amp and comparator copy the leader's Iref. Each stage brings out one iref_out, so a longer cascade is a chain in which every stage but the last leads the next. With ext_ref low, iref_in may be left open, and an unused iref_out may be left open too: the stage's supply current with iref_out open is the same as without the pin (544.01 µA against 544.09 µA at tt, code 0, in the power-up bench's settled figure, against the CI run of 18104a7).
+The stages of a cascade can trim against one Iref. The leading stage runs on its own VREF and R_VI with ext_ref low, and its iref_out, a ten-unit copy of Iref, is wired to the iref_in of one following stage, whose ext_ref is high. The follower's error amplifier and pass device are then off and its R_VI carries nothing, so its ladder, its range mirror and every bias of its op-amp and comparator copy the leader's Iref. Each stage brings out one iref_out, so a longer cascade is a chain in which every stage but the last leads the next. With ext_ref low, iref_in may be left open, and an unused iref_out may be left open too: with iref_out open the stage's settled AVDD current at tt, code 0, is 548.719 µA in the power-up bench, the same to the printed digit as with the sink deleted from the netlist (`signoff sim signoff/agatrim.toml powerup --corner tt`, 2026-12-26, and a copy of its run deck).
 
 A follower's input-referred range is VREF·R1A over the leader's R_VI instead of its own. Both are rppd in arrays on one die, so the process corners cancel as they do within a stage, and what remains is the local mismatch and any gradient between the two arrays. The stages should therefore be placed close together, with their arrays in one orientation.
 
@@ -138,7 +138,7 @@ A leader's pd stops its iref_out, and with it every current of its followers exc
 | leader's AVDD current (µA) | | 543.3 | 482.9 | 466.7 | 611.3 |
 | follower's AVDD current (µA) | | 539.5 | 479.7 | 460.1 | 607.9 |
 
-The figures are from `signoff sim signoff/agatrim.toml cascade_range` on 2026-12-26, two stages with the drawn core extracted: the leader at code 0 and gain 8 feeds the follower's inputs, and the follower is stepped to codes +255 and -255 at gain 32. Its gain is taken from its own input, the leader's output. One trim of the follower at tt (benches/cascade_trim.sp, the leader's input offset 0.5 mV, so 4 mV at the follower's input) ended at code -72 with a residual of 0.92 mV in 10.988 cycles. The iref_out copy against the ladder's own sink was at most 1.10% in 16 mismatch samples at tt (row iref_out_copy, `signoff sim benches/blocks/blocks.toml converter_copy --corner tt --samples 16 --schematic`, the seed of `make block-mismatch`, converter schematic).
+The figures are from `signoff sim signoff/agatrim.toml cascade_range` on 2026-12-26, two stages with the drawn core extracted: the leader at code 0 and gain 8 feeds the follower's inputs, and the follower is stepped to codes +255 and -255 at gain 32. Its gain is taken from its own input, the leader's output. One trim of the follower at tt (benches/cascade_trim.sp, the leader's input offset 0.5 mV, so 4 mV at the follower's input) ended at code -72 with a residual of 0.92 mV in 10.988 cycles. The iref_out copy against the ladder's own sink was at most 1.90% in 16 mismatch samples at tt (row iref_out_copy, `signoff sim benches/blocks/blocks.toml converter_copy --corner tt --samples 16 --schematic`, the seed of `make block-mismatch`, converter schematic).
 
 ## Power-up and supply order
 

@@ -2,7 +2,7 @@
 
 The converter forces VREF onto R_VI so that Iref = VREF/R_VI flows, and hands out copies of that current. A five-transistor OTA (NMOS pair w=20u l=2u in weak inversion, PMOS mirror load) drives the gate of an NMOS pass device whose source is rvi. The pass device's drain current is exactly the current in R_VI. It flows through a cascoded PMOS mirror of ten units (main and cascode w=4u l=2u each, 2.35 µA per unit at tt), whose input is a low-voltage cascoded diode with the cascodes at vb.
 
-Two PMOS units copy Iref/5 into an NMOS diode of two units (w=4u l=4u). NMOS units on that diode make every sink:
+Four PMOS units copy 2·Iref/5 into an NMOS diode of four units (w=4u l=4u), so each NMOS unit on that diode carries Iref/10. NMOS units on that diode make every sink:
 
 | Sink | Units | Current at tt (µA) |
 |---|---|---|
@@ -47,7 +47,7 @@ With pdh high, XQ1 pulls the mirror gate (pd) to AVDD, so the ten units and ever
 
 A following stage of a cascade runs from the leading stage's Iref. The leader's iref_out is a ten-unit sink like the ladder's, and the follower takes it at iref_in with ext_ref high. Two PMOS switches in series (XE1 on exthb, XE2 on pdh) then join iref_in to the mirror's input node pd, XA7 opens the error amplifier's tail and XE3 holds the pass gate low, so R_VI carries nothing and rvi rests at 0 V. The ladder, the bias sinks and vb of the follower then copy the leader's current. With ext_ref low, or with pd high, one of the two switches is open and the stage is its own reference.
 
-A follower's mirror input sits about 1.5 V above the ladder's input node (2.26 V against 0.7 V at tt), and a bare sink copied about 3% high there by channel-length modulation. The iref_out sink therefore has a cascode (XNOC, ten units' width at the unit's length) whose gate is a second two-unit diode (XNK1, XNK2) stacked on the NMOS diode. The stack carries the diode's own current, so the cascode costs no supply current, and it holds the sink drains within about 3 mV of nd. With iref_out open the cascode's drain falls to AVSS and the sink carries nothing.
+A follower's mirror input sits about 1.5 V above the ladder's input node (2.26 V against 0.7 V at tt), and a bare sink copied about 3% high there by channel-length modulation. The iref_out sink therefore has a cascode (XNOC, w=10u l=1u) whose gate is a stack of four small diodes (XNK1 to XNK4, w=1u l=1u) on the NMOS diode, at the cascode's own current density. The stack carries the diode's own current, so the cascode costs no supply current of its own, and it holds the sink drains 23 to 57 mV below nd over the corners. With iref_out open the cascode's drain falls to AVSS and the sink carries nothing: the stage's settled AVDD current at tt, code 0, is 548.719 µA in the power-up bench with iref_out open and the same to the printed digit with the sink and its cascode deleted from a copy of the netlist.
 
 The start-up has to act differently on an external reference. At rest vb sits at AVDD and every PMOS cascode is off, so iref_in alone cannot start the mirror, and su would stay high for good because rvi stays at 0 V. With exth high the kick on pd (XS3) is opened by XS5, so the start-up never adds current to iref_in, and only the pull on vb (XS4) is left. su is then released by XS6 on nd through XS7, once the mirror carries iref_in. The pull on vb makes no current in nd by itself, so the oscillation described under Design notes (a kick that releases itself) cannot occur. If the leader is powered down and the follower is not, su stays high, every copy of the follower stops, and XS4 and the trickle draw about 6.5 µA (a copy of benches/blocks/converter_copy.sp with the leader's pdh high, tt, 200 µs transient, schematic). Stages that share a reference are therefore powered down together, and a follower's own pd holds su low as usual.
 
@@ -77,12 +77,12 @@ benches/blocks/converter_copy.sp joins a leader's iref_out to a follower's iref_
 
 | Corner | iref_out (µA) | copy error (%) | follower's ladder error (%) | iref_in (V) | follower's rvi (µV) |
 |---|---|---|---|---|---|
-| tt | 23.55 | 0.32 | 0.008 | 2.26 | 0.007 |
-| ss_hot | 21.01 | 0.20 | 0.006 | 1.95 | 2.8 |
-| ss_cold | 21.59 | 0.59 | 0.002 | 1.85 | 0.0001 |
-| ff_cold | 26.38 | 0.35 | 0.012 | 2.60 | 0.0001 |
+| tt | 23.52 | 0.21 | -0.10 | 2.26 | 0.007 |
+| ss_hot | 20.99 | 0.14 | -0.05 | 1.95 | 2.8 |
+| ss_cold | 21.55 | 0.41 | -0.17 | 1.85 | 0.0001 |
+| ff_cold | 26.34 | 0.17 | -0.16 | 2.60 | 0.0001 |
 
-Under 16 mismatch samples at tt (row iref_out_copy, seed 0 as in `make block-mismatch`) the copy error spans -0.64% to 1.10% (σ 0.57%) against the row's ±2%, and the follower's ladder against the leader's spans -1.43% to 1.79% (σ 0.90%), which adds the follower's own mirror and sink mismatch.
+Under 16 mismatch samples at tt (row iref_out_copy, seed 0 as in `make block-mismatch`) the copy error spans -0.94% to 1.90% (σ 0.68%) against the row's ±2%, and the follower's ladder against the leader's spans -1.77% to 1.98% (σ 1.13%), which adds the follower's own mirror and sink mismatch. With the first cut of the cascade (XNOC w=40u l=4u, a two-unit stack of 4u/4u diodes on a two-unit nd branch) the copy error spanned -0.64% to 1.10%, and the margin to 2% is now thin. With the four-unit nd branch the converter draws 78.5 µA at tt and 88.4 µA at ff_cold in converter_dc.sp (with its sinks), against 73.8 and 83.1 µA before, within the 90 µA of its target.
 
 The loop bench derives the loop gain from the follower's closed-loop response, T = H/(1 - H), because the break point is inside the cell. At tt this was checked once against a Tian probe placed on the pass gate of a copy of the netlist: 86.1 degrees at 3.80 MHz against 86.3 degrees at 3.78 MHz.
 
@@ -94,3 +94,4 @@ The loop bench derives the loop gain from the follower's closed-loop response, T
 | stage start-up bench stopped with 'timestep too small' at 13.3 µs while AVDD ramped ahead of VREF | su was released by a copy on nd, and the kick itself raised nd. With VREF at 0 the pass device carried nothing, so the kick switched itself off, the current died and su rose again. This loop oscillated at about 6.8 MHz (su from 0.05 to 1.38 V in converter_ramp.sp, the same at a 5 ns step), and every sink and vb passed the pulses on to the DAC, the mirror and the op-amp bias | su is released by an NMOS on rvi instead, so it responds only to current in R_VI, and the kick devices were lengthened from l=1u to l=40u to bound the steady start-up current (67 µA at most, at ff_cold) |
 | a follower's ladder was 2.7% above the leader's at tt, and iref_out 3% above the ladder sink (converter_copy.sp) | iref_out's bare sink ran at the follower's mirror input, about 1.5 V above the ladder input, and channel-length modulation raised its current | iref_out gets a cascode whose gate is a second diode stacked on nd at no extra current; the copy error fell to 0.2 to 0.6% over the corners |
 | a follower with ext_ref high stayed off in the two-stage bench, iref_in at 0 V and vb at 3.0 V (tt), with the follower drawing 1.9 mA from its mirror copies | with su held low on an external reference, vb had no current and sat near AVDD, so every PMOS cascode blocked the mirror's input and the leader's sink pulled iref_in to AVSS; a subthreshold escape would take milliseconds | on an external reference the kick on pd is opened and the pull on vb stays, released by the diode's current through XS6 and XS7 |
+| power-up excess 568.6 µA at ss_hot in the CI of 717ce0b, against 50 µA (13.3 µA before the shared reference) | the stage draws about 1 mA until its bias starts, and the start-up now had to charge the gates of the ten iref_out sink units and of a 160 µm² cascode through the two-unit copy into nd, so the bias started about 1.5 µs later, after the end of the supply ramp; smaller cascode and stack devices alone left 315 µA | four PMOS units into a four-unit NMOS diode (the same current per sink unit, 4.7 µA more at tt) and the cascode and stack at l=1u; the excess at ss_hot is 0.0009 µA |

@@ -314,4 +314,6 @@ Seeds 71 and 73 had not been run before. The settings of the wake, start-up and 
 | cascade_trim | 8 | 8 | residual 1.89 mV (seed 73, ff_cold sample 2) | 20 mV |
 | all | 96 | 96 | | |
 
-The record was assembled from runs of the target over subsets of the benches (`make robustness ROBUSTNESS_BENCHES=...`), each bench's runs on its final deck, and judged together by `python3 tools/robustness_record.py` over build/robustness. The start-up bench's output common-mode error under mismatch (72.6 and 79.9 mV at worst for the two seeds, against its row's 50 mV, which CI judges without mismatch) is a figure and not a stop, and its cause was not traced. It stays in signoff/pending (startup_mismatch).
+These runs used the converter of 717ce0b, before its nd branch went from two units to four (below); the record was not run again on the converter of 8732305. The record was assembled from runs of the target over subsets of the benches (`make robustness ROBUSTNESS_BENCHES=...`), each bench's runs on its final deck, and judged together by `python3 tools/robustness_record.py` over build/robustness. The start-up bench's output common-mode error under mismatch (72.6 and 79.9 mV at worst for the two seeds, against its row's 50 mV, which CI judges without mismatch) is a figure and not a stop, and its cause was not traced. It stays in signoff/pending (startup_mismatch).
+
+**The power-up excess in the CI of 717ce0b.** The clean-clone CI run of 717ce0b (8 cores, empty HOME, 2026-12-26) ended in SIGNOFF FAIL agatrim with 47 of 48 spec items: the power-up excess read 568.6 µA at ss_hot in both DVDD cases, against 50 µA and 13.3 µA in the CI of 18104a7. In a copy of that run deck the AVDD current stayed near 1.05 mA from 9 to 12 µs and fell to the settled 483.6 µA only after 13 µs, while nd rose from 0.46 V at 10 µs to 0.78 V at 14 µs and rvi reached 1.2 V at 14 µs. The stage draws about 1 mA until its bias starts, and at ss_hot the start-up now had to charge the gates of the ten iref_out sink units and of the 160 µm² cascode through the two-unit copy into nd. On copies of the deck a cascode and stack at l=1u left an excess of 315 µA, and deleting the ten sinks as well left 68 µA, while four PMOS units into a four-unit diode with the small cascode gave 0.0009 µA. The converter (8732305) keeps the last, at the same current per sink unit and 4.7 µA more supply current at tt (548.72 against 544.01 µA settled in the power-up bench). The CI run of 717ce0b gave the same excess at dvdd_at_us 30 and 1000 at every corner, to every printed digit, because the largest window lies in the bias start-up before DVDD arrives in either case; a copy of the tt run deck with dvdd_at_us=1000 held DVDD at 4.5 pV at 60 µs, so that case does run without DVDD.
