@@ -64,8 +64,10 @@ save outp outn xdut.rvi xdut.vb xdut.iref xdut.ibias_amp xdut.vgp xdut.vgn vref 
 * default, newton lost avdd near 0.7 V on fresh draws (seed 17 sample 2 and seed 53 sample 1 at
 * ff_cold, seed 53 sample 1 and seed 59 sample 1 at ss_cold). pwl corners every 1, 0.5 or 0.25 us
 * still stalled one of those draws or others. with reltol=1e-4 all 24 draws of seeds 17 and 43
-* (samples 1 and 2) and 53 and 59 (samples 1 to 4) ran at both corners
-option reltol=1e-4
+* (samples 1 and 2) and 53 and 59 (samples 1 to 4) ran at both corners. with the four-unit diode
+* branch of the converter (8732305) the nominal ff_cold run stopped at 4.55 us at 1e-4 in the clean-
+* clone ci and ran at 5e-5, 2e-5, or 1e-4 with a 20 ns step, to the same margins
+option reltol=5e-5
 run
 option reltol=1e-3
 let ramped = vector(8)

@@ -317,3 +317,5 @@ Seeds 71 and 73 had not been run before. The settings of the wake, start-up and 
 These runs used the converter of 717ce0b, before its nd branch went from two units to four (below); the record was not run again on the converter of 8732305. The record was assembled from runs of the target over subsets of the benches (`make robustness ROBUSTNESS_BENCHES=...`), each bench's runs on its final deck, and judged together by `python3 tools/robustness_record.py` over build/robustness. The start-up bench's output common-mode error under mismatch (72.6 and 79.9 mV at worst for the two seeds, against its row's 50 mV, which CI judges without mismatch) is a figure and not a stop, and its cause was not traced. It stays in signoff/pending (startup_mismatch).
 
 **The power-up excess in the CI of 717ce0b.** The clean-clone CI run of 717ce0b (8 cores, empty HOME, 2026-12-26) ended in SIGNOFF FAIL agatrim with 47 of 48 spec items: the power-up excess read 568.6 µA at ss_hot in both DVDD cases, against 50 µA and 13.3 µA in the CI of 18104a7. In a copy of that run deck the AVDD current stayed near 1.05 mA from 9 to 12 µs and fell to the settled 483.6 µA only after 13 µs, while nd rose from 0.46 V at 10 µs to 0.78 V at 14 µs and rvi reached 1.2 V at 14 µs. The stage draws about 1 mA until its bias starts, and at ss_hot the start-up now had to charge the gates of the ten iref_out sink units and of the 160 µm² cascode through the two-unit copy into nd. On copies of the deck a cascode and stack at l=1u left an excess of 315 µA, and deleting the ten sinks as well left 68 µA, while four PMOS units into a four-unit diode with the small cascode gave 0.0009 µA. The converter (8732305) keeps the last, at the same current per sink unit and 4.7 µA more supply current at tt (548.72 against 544.01 µA settled in the power-up bench). The CI run of 717ce0b gave the same excess at dvdd_at_us 30 and 1000 at every corner, to every printed digit, because the largest window lies in the bias start-up before DVDD arrives in either case; a copy of the tt run deck with dvdd_at_us=1000 held DVDD at 4.5 pV at 60 µs, so that case does run without DVDD.
+
+**The CI of 8732305.** The clean-clone CI run of 8732305 (8 cores, empty HOME, 2026-12-26) ended in SIGNOFF FAIL agatrim with 44 of 48 spec items and 4 of 4 faults, and the three cell configurations in SIGNOFF PASS. The power-up excess was 0.087 µA at worst and cascade_trim ended at code -72 with a residual of 1.059 mV, but the stability bench's nominal ff_cold run stopped 4.55 µs into its ramp at reltol=1e-4, so pm_dm, pm_cm, pm_converter and stability_op had no value there. On copies of that run deck reltol=5e-5 in the ramp, 2e-5, and 1e-4 with a 20 ns step each ran it to the same margins (71.2941, 76.4522 and 85.2844 deg), and the bench takes 5e-5. With it the four CI corners ran (`signoff sim signoff/agatrim.toml stability --corner tt,ss_hot,ss_cold,ff_cold`, pm_dm 71.2941 deg at ff_cold, stability_op 0.144 mV at ss_hot), and so did the four draws of seed 71 at ss_cold and ff_cold (`signoff sim benches/robustness.toml stability --samples 2 --seed 71`, pm_dm 71.30 deg at worst). The clean-clone CI was not run again after this change. Its 91 spec runs added up to 12,951 s of run time (trim 8,949, stability 805, wake 685, power-up 593, cascade_trim 552, cascade_range 393, THD 273, reload 265, start-up 226, range 118, noise 61, ac 30), against 10,088 s for the 86 runs of 18104a7. The two cascade benches add 945 s, and a trim took 203 s on average against 168 s.
