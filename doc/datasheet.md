@@ -129,16 +129,16 @@ The stages of a cascade can trim against one Iref. The leading stage runs on its
 
 A follower's input-referred range is VREF·R1A over the leader's R_VI instead of its own. Both are rppd in arrays on one die, so the process corners cancel as they do within a stage, and what remains is the local mismatch and any gradient between the two arrays. The stages should therefore be placed close together, with their arrays in one orientation.
 
-A leader's pd stops its iref_out, and with it every current of its followers except their start-up, which then draws about 6.5 µA a stage while it waits for iref_in. Stages that share a reference must be powered down together. A follower draws about 3.2 to 6.6 µA less than a leader over the corners (its error amplifier's tail), while the current that its mirror takes through iref_in returns through the leader's AVSS.
+A leader's pd stops its iref_out, and with it every current of its followers except their start-up, which then draws about 6.5 µA a stage while it waits for iref_in. Stages that share a reference must be powered down together. A follower draws 3.5 to 7.4 µA less than a leader over the corners (its error amplifier's tail), while the current that its mirror takes through iref_in returns through the leader's AVSS.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| follower's range at full code, positive (mV) | 13.3 to 14.7 | 14.04 | 13.98 | 14.01 | 14.09 |
-| follower's range at full code, negative (mV) | 13.3 to 14.7 | 14.04 | 13.99 | 14.01 | 14.09 |
-| leader's AVDD current (µA) | | 543.3 | 482.9 | 466.7 | 611.3 |
-| follower's AVDD current (µA) | | 539.5 | 479.7 | 460.1 | 607.9 |
+| follower's range at full code, positive (mV) | 13.3 to 14.7 | 14.025 | 13.968 | 13.990 | 14.069 |
+| follower's range at full code, negative (mV) | 13.3 to 14.7 | 14.025 | 13.981 | 13.990 | 14.069 |
+| leader's AVDD current (µA) | | 548.0 | 487.0 | 471.0 | 616.6 |
+| follower's AVDD current (µA) | | 543.7 | 483.4 | 463.6 | 612.2 |
 
-The figures are from `signoff sim signoff/agatrim.toml cascade_range` on 2026-12-26, two stages with the drawn core extracted: the leader at code 0 and gain 8 feeds the follower's inputs, and the follower is stepped to codes +255 and -255 at gain 32. Its gain is taken from its own input, the leader's output. One trim of the follower at tt (benches/cascade_trim.sp, the leader's input offset 0.5 mV, so 4 mV at the follower's input) ended at code -72 with a residual of 0.92 mV in 10.988 cycles. The iref_out copy against the ladder's own sink was at most 1.90% in 16 mismatch samples at tt (row iref_out_copy, `signoff sim benches/blocks/blocks.toml converter_copy --corner tt --samples 16 --schematic`, the seed of `make block-mismatch`, converter schematic).
+The figures are from the clean-clone CI run of 8732305 (8 cores, 2026-12-26), two stages with the drawn core extracted (the stability bench changed after that run, the cascade decks did not): the leader at code 0 and gain 8 feeds the follower's inputs, and the follower is stepped to codes +255 and -255 at gain 32. Its gain is taken from its own input, the leader's output. One trim of the follower at tt in the same run (benches/cascade_trim.sp, the leader's input offset 0.5 mV, so 4 mV at the follower's input) ended at code -72 with a residual of 1.059 mV. The iref_out copy against the ladder's own sink was at most 1.90% in 16 mismatch samples at tt (row iref_out_copy, `signoff sim benches/blocks/blocks.toml converter_copy --corner tt --samples 16 --schematic`, the seed of `make block-mismatch`, converter schematic).
 
 ## Power-up and supply order
 
