@@ -37,7 +37,7 @@ XPC10 pd vb pm avdd sg13_hv_pmos w=4u l=2u
 
 * copy into the nmos diode, four units
 * four rather than two, so the start-up charges the gates of 39 sink units within the supply ramp;
-* a second diode stacked on it gives the iref_out cascode its gate from the same current
+* a stack of small diodes on it gives the iref_out cascode its gate from the same current
 XPM11 pn pd avdd avdd sg13_hv_pmos w=4u l=2u
 XPC11 vcn vb pn avdd sg13_hv_pmos w=4u l=2u
 XPM12 pn pd avdd avdd sg13_hv_pmos w=4u l=2u
@@ -69,7 +69,7 @@ XNR10 iref nd avss avss sg13_hv_nmos w=4u l=4u
 
 * copy for a following stage, ten units like the ladder sink
 * cascoded, since a follower's mirror input sits 1.5 v above the ladder input and the bare
-* sink copied 3% high at tt; the cascode holds the sink drains at the diode's own level
+* sink copied 3% high at tt; the cascode holds the sink drains within about 60 mV of nd
 XNOC iref_out vcn xo avss sg13_hv_nmos w=10u l=1u $ ten units' current at the stacked diode's density
 XNO1 xo nd avss avss sg13_hv_nmos w=4u l=4u
 XNO2 xo nd avss avss sg13_hv_nmos w=4u l=4u
