@@ -105,7 +105,7 @@ It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus V
 | `make layout`, `make pictures` | draws every cell of layout/ into build/gds, and renders layout/CELL.png from it |
 | `make kit-lvs` | runs the kit's own KLayout LVS on every drawn cell, outside CI |
 | `signoff sim signoff/agatrim.toml BENCH --corner tt` | runs one bench under sign-off's own set-up while designing (`--at vdd=3.0` another supply, `--samples 16` mismatch) |
-| `make robustness` | the stage benches that ramp the supply (trim, stability, startup, powerup, wake, reload, cascade_range, cascade_trim) under fresh mismatch seeds (ROBUSTNESS_SEEDS) at the coldest corners, outside CI; it counts the stopped runs per bench and seed, prints the worst figure of each row and writes build/robustness/record.txt (doc/notes/crossings.md) |
+| `make robustness` | the stage benches that ramp the supply (trim, stability, startup, powerup, wake, reload, thd, cascade_range, cascade_trim) under fresh mismatch seeds (ROBUSTNESS_SEEDS) at the coldest corners, outside CI; it counts the stopped runs per bench and seed, prints the worst figure of each row and writes build/robustness/record.txt (doc/notes/crossings.md) |
 | `make crossings`, `make block-mismatch` | block benches at the crossing corners and under 16 mismatch samples at tt, outside CI (benches/blocks/blocks.toml) |
 | `make model-records` | the model bench and the decision noise deck at tt and ss_hot (MODEL_CORNERS, MODEL_VIEW=--schematic for the schematic), then the model's transfer over 511 codes, the residual over 1,000 draws with decision noise and the noise against code, outside CI (doc/notes/model.md) |
 | `make flow` | the SAR through the OpenROAD flow into build/flow, with its slack and router figures |
