@@ -5,12 +5,12 @@ The plan was reviewed before any circuit was designed, by readings that worked c
 through it from the plan and the kit's model data. A second reading of the plan and the
 specification added case S1, and a reading of the power-up and layout plan added L1 to L4. No
 finding was simulated during the review. Cases P1 to P3 were found in simulation while the
-stage was brought up at its corners. A reading of the plan beyond the specification (residual
-within 5 mV, the modes, the rest drawn, CI cost) added B1 to B12. A reading of the plan for
-drawing the other five cells and the macro added C1 to C7, of which C4 changed the modes before
-they were built and the others belong to the drawing and the macro. Each serious finding is
-covered by a bench row or a test, named below. Rows whose covering run belongs to later work
-say so.
+stage was brought up at its corners, and P4 in copies of the power-up deck with faster ramps. A
+reading of the plan beyond the specification (residual within 5 mV, the modes, the rest drawn,
+CI cost) added B1 to B12. A reading of the plan for drawing the other five cells and the macro
+added C1 to C7, of which C4 changed the modes before they were built and the others belong to
+the drawing and the macro. Each serious finding is covered by a bench row or a test, named
+below. Rows whose covering run belongs to later work say so.
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +126,12 @@ say so.
        bench and the stage share one netlist.
      - Rows pm_dm, pm_cm, pm_converter and stability_op, run on the extracted op-amp, network
        and driver once their layout keys are in signoff/agatrim.toml.
+   * - P4
+     - The datasheet's 50 uA bound on the AVDD current named no ramp, and after a 1 us ramp the
+       current exceeds it until the bias starts.
+     - minor
+     - The bound names the power-up bench's ramp and windows.
+     - Row powerup_excess.
    * - L1
      - One shifter left undefined at power-up (the gain tap) drew about 0.97 mA under a 1 mA
        peak row, and a correct latch that flips as DVDD rises could fail that row.

@@ -142,7 +142,7 @@ The figures are from the clean-clone CI run of 8732305 (8 cores, 2026-12-26), tw
 
 ## Power-up and supply order
 
-AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The AVDD current then stays within 50 µA of its settled value, and no ladder leg drain falls below -0.1 V. The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The pd shifter also comes up low with DVDD absent, so a late DVDD never holds the stage down, and a pd already high when DVDD arrives powers the stage down then. The ext_ref shifter comes up low as well, so until DVDD arrives every stage of a cascade runs on its own reference, and a follower takes iref_in from then on. Once DVDD has been present, a DVDD loss leaves every shifter in its last state, so a stage powered down before the loss stays down until DVDD returns and pd is low. A stored code is restored after power-up by a load once DVDD and the clock run. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end. After a 1 µs AVDD ramp the converter starts the bias about 2 to 3 µs later, the output common mode swings to AVSS and back while the CMFB settles, and the outputs have settled about 4 to 4.5 µs after AVDD (copies of the trim deck of a882f77 at tt and at one ss_cold mismatch sample, doc/notes/stage.md, section "The dip and kick before the strobe"). The first comparator decision comes at least 6 µs after a calibrate strobe, so in those two runs a strobe given as soon as AVDD has settled and reset is released would still be decided on a settled output. The other corners were not run.
+AVDD and DVDD may come up in either order, and DVDD may be absent while AVDD is up. Each up shifter has an AVDD-side hold that keeps the trim path parked until DVDD is valid: every ladder leg is steered to the dump, the driver input is starved, the gain tap is at 8 and the comparator rests in reset. The power-up bench ramps AVDD and VREF from zero over 10 µs and brings DVDD up 20 µs later or never. From 1 µs after the end of that ramp to the end of the run at 70 µs, the AVDD current averaged over any 1 µs exceeds its settled value by at most 50 µA, and no ladder leg drain falls below -0.1 V. The current is higher while the converter starts the bias, and after a 1 µs ramp it exceeds that bound for a few microseconds (copies of the power-up deck with a 1 µs ramp at tt, ss_hot, ss_cold and ff_cold). The SAR is held in reset (rst_n low) while DVDD comes up, so that it starts at code 0 and gain 8, and then no shifter flips when DVDD arrives. The pd shifter also comes up low with DVDD absent, so a late DVDD never holds the stage down, and a pd already high when DVDD arrives powers the stage down then. The ext_ref shifter comes up low as well, so until DVDD arrives every stage of a cascade runs on its own reference, and a follower takes iref_in from then on. Once DVDD has been present, a DVDD loss leaves every shifter in its last state, so a stage powered down before the loss stays down until DVDD returns and pd is low. A stored code is restored after power-up by a load once DVDD and the clock run. The start-up bench ramps AVDD, VREF and DVDD over 200 µs and checks the converter's output and the output common mode at its end. After a 1 µs AVDD ramp the converter starts the bias about 2 to 3 µs later, the output common mode swings to AVSS and back while the CMFB settles, and the outputs have settled about 4 to 4.5 µs after AVDD (copies of the trim deck of a882f77 at tt and at one ss_cold mismatch sample, doc/notes/stage.md, section "The dip and kick before the strobe"). The first comparator decision comes at least 6 µs after a calibrate strobe, so in those two runs a strobe given as soon as AVDD has settled and reset is released would still be decided on a settled output. The other corners were not run.
 
 ## Simulating the stage
 
